@@ -1,0 +1,1 @@
+# AmeTriplerCells layout generators

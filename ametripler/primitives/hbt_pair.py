@@ -1,0 +1,286 @@
+# HBT pair generator
+import argparse
+import json
+import os
+import subprocess
+import sys
+
+SIZES = {
+    "s": {"units_a": 2, "units_b": 2, "nx": 2},
+    "m": {"units_a": 4, "units_b": 4, "nx": 2},
+    "l": {"units_a": 8, "units_b": 8, "nx": 2},
+}
+REQUIRED = ("name", "units_a", "units_b", "nx")
+DEVICE_LAYERS = ["Activ", "EmWind", "Cont", "pSD", "nSD.block", "TRANS", "HeatTrans"]
+
+# routing sizes in um
+STRAP_WIDTH = 0.6
+BUS_WIDTH = 1.0
+BUS_SPACE = 0.5
+BUS_GAP = 0.6
+EMITTER_BUS = (0.12, 0.72)
+BASE_PAD_DROP = 0.3
+
+
+class PairError(ValueError):
+    pass
+
+
+def parameters(size=None, **overrides):
+    values = dict(SIZES[size]) if size else {}
+    if size:
+        values["name"] = f"hbt_pair_{size}"
+    values.update(overrides)
+    missing = [key for key in REQUIRED if key not in values]
+    if missing:
+        raise PairError(f"hbt_pair: missing parameter {', '.join(missing)}")
+    for key in ("units_a", "units_b", "nx"):
+        if not isinstance(values[key], int) or values[key] < 1:
+            raise PairError(f"hbt_pair: {key} must be a positive integer, got {values[key]!r}")
+    if values["nx"] % 2 or values["nx"] > 10:
+        raise PairError(f"hbt_pair: unit Nx must be even and at most 10, got {values['nx']}")
+    return values
+
+
+def pattern(units_a, units_b):
+    if units_a % 2 and units_b % 2:
+        raise PairError(f"hbt_pair: {units_a} and {units_b} units have no mirror-symmetric order")
+    half_a, half_b = units_a // 2, units_b // 2
+    half = []
+    placed_a = placed_b = 0
+    for _ in range(half_a + half_b):
+        if placed_b >= half_b or (placed_a < half_a and
+                                  (placed_a + 0.5) * half_b <= (placed_b + 0.5) * half_a):
+            half.append("a")
+            placed_a += 1
+        else:
+            half.append("b")
+            placed_b += 1
+    centre = ["a"] if units_a % 2 else ["b"] if units_b % 2 else []
+    return ["d"] + half + centre + half[::-1] + ["d"]
+
+
+def devices(values):
+    order = pattern(values["units_a"], values["units_b"])
+    count = {"a": 0, "b": 0, "d": 0}
+    listed = []
+    for position, side in enumerate(order):
+        count[side] += 1
+        listed.append({"name": f"xq{side}{count[side]}", "side": side, "position": position})
+    return listed
+
+
+def schematic(values):
+    from ametripler.schematic import render
+
+    values = parameters(**values)
+    order = pattern(values["units_a"], values["units_b"])
+    context = dict(values, devices=devices(values), pattern="".join(order).upper())
+    return render("hbt_pair.spice.j2", context, REQUIRED)
+
+
+# layout, run inside KLayout
+def _unit_geometry(canvas, unit):
+    geometry = {}
+    labels = canvas.texts(unit, "TEXT")
+    for shape in unit.shapes(canvas.layer("Metal1")).each():
+        box = shape.dbbox()
+        for text, position in labels:
+            if text in ("C", "B") and box.contains(position):
+                geometry[text] = box
+    emitter = canvas.region(unit, "Metal2").bbox().to_dtype(canvas.layout.dbu)
+    ring = canvas.region(unit, "Activ").merged()
+    outer = max(ring.each(), key=lambda polygon: polygon.area()) if not ring.is_empty() else None
+    if "C" not in geometry or "B" not in geometry or outer is None or outer.holes() != 1:
+        raise PairError("npn13G2 PCell: collector, base or substrate ring not found")
+    points = list(outer.each_point_hole(0))
+    dbu = canvas.layout.dbu
+    hole = canvas.pya.DBox(min(p.x for p in points) * dbu, min(p.y for p in points) * dbu,
+                           max(p.x for p in points) * dbu, max(p.y for p in points) * dbu)
+    geometry.update(E=emitter, ring=outer.bbox().to_dtype(canvas.layout.dbu), hole=hole)
+    return geometry
+
+
+def _ring_contacts(canvas, x1, y1, x2, y2, horizontal):
+    size = canvas.kit.rule("Cnt_a")
+    pitch = size + canvas.kit.rule("Cnt_b") + 0.02
+    grid = canvas.kit.grid
+    snap = lambda value: round(round(value / grid) * grid, 3)
+    length = (x2 - x1) if horizontal else (y2 - y1)
+    count = int((length - size) // pitch) + 1
+    start = snap(((x1 if horizontal else y1) + (length - (count - 1) * pitch - size) / 2))
+    middle = snap(((y1 + y2) if horizontal else (x1 + x2)) / 2 - size / 2)
+    for index in range(count):
+        along = snap(start + index * pitch)
+        if horizontal:
+            canvas.box("Cont", along, middle, along + size, middle + size)
+        else:
+            canvas.box("Cont", middle, along, middle + size, along + size)
+
+
+def draw(values, gds_path):
+    from ametripler.layout import Canvas
+
+    values = parameters(**values)
+    canvas = Canvas(values["name"])
+    nx = str(values["nx"])
+    unit = canvas.driver.cell("npn13G2", Nx=nx)
+    unit_geometry = _unit_geometry(canvas, unit)
+    ring, hole = unit_geometry["ring"], unit_geometry["hole"]
+    ring_width = round(hole.left - ring.left, 3)
+    pitch = round(ring.width() - ring_width, 3)
+    listed = devices(values)
+
+    # place units
+    for device in listed:
+        device["x_um"] = round(device["position"] * pitch, 3)
+        device["y_um"] = 0.0
+        canvas.place("npn13G2", device["x_um"], 0.0, Nx=nx)
+    left = ring.left
+    right = ring.right + pitch * (len(listed) - 1)
+
+    # contact the shared substrate ring
+    half = ring_width / 2
+    for y_low, y_high in ((ring.bottom, hole.bottom), (hole.top, ring.top)):
+        canvas.box("Metal1", left, y_low, right, y_high)
+        _ring_contacts(canvas, left + half, y_low, right - half, y_high, True)
+    for index in range(len(listed) + 1):
+        x_low = left + index * pitch
+        canvas.box("Metal1", x_low, ring.bottom, x_low + ring_width, ring.top)
+        _ring_contacts(canvas, x_low, hole.bottom + 0.2, x_low + ring_width, hole.top - 0.2, False)
+
+    # bus rows above, below and through the units
+    near_top = ring.top + BUS_GAP
+    far_top = near_top + BUS_WIDTH + BUS_SPACE
+    near_bottom = ring.bottom - BUS_GAP - BUS_WIDTH
+    far_bottom = near_bottom - BUS_SPACE - BUS_WIDTH
+    buses = {
+        "c_a": (near_top, near_top + BUS_WIDTH),
+        "c_b": (far_top, far_top + BUS_WIDTH),
+        "b_a": (near_bottom, near_bottom + BUS_WIDTH),
+        "b_b": (far_bottom, far_bottom + BUS_WIDTH),
+        "e_a": EMITTER_BUS,
+        "e_b": (-EMITTER_BUS[1], -EMITTER_BUS[0]),
+    }
+    for name, (y_low, y_high) in buses.items():
+        canvas.box("Metal3", left, y_low, right, y_high)
+
+    collector, base, emitter = unit_geometry["C"], unit_geometry["B"], unit_geometry["E"]
+    for device in listed:
+        offset = device["x_um"]
+        centre = offset + collector.center().x
+        strap = (centre - STRAP_WIDTH / 2, centre + STRAP_WIDTH / 2)
+
+        # collector and base onto Metal2
+        canvas.via(offset + collector.left, collector.bottom, offset + collector.right,
+                   collector.top, "Metal1", "Metal2")
+        base_bottom = base.bottom - BASE_PAD_DROP
+        canvas.box("Metal1", offset + base.left, base_bottom, offset + base.right, base.top)
+        canvas.via(offset + base.left, base_bottom, offset + base.right, base.top - 0.04,
+                   "Metal1", "Metal2")
+
+        side = device["side"]
+        if side == "d":
+            # tie a dummy to the substrate ring
+            canvas.box("Metal2", strap[0], ring.bottom, strap[1], ring.top)
+            canvas.via(strap[0], hole.top, strap[1], ring.top, "Metal1", "Metal2")
+            canvas.via(strap[0], ring.bottom, strap[1], hole.bottom, "Metal1", "Metal2")
+            continue
+
+        # straps out to the side's buses
+        c_low, c_high = buses[f"c_{side}"]
+        canvas.box("Metal2", strap[0], collector.bottom, strap[1], c_high)
+        canvas.via(strap[0], c_low, strap[1], c_high, "Metal2", "Metal3")
+        b_low, b_high = buses[f"b_{side}"]
+        canvas.box("Metal2", strap[0], b_low, strap[1], base.top - 0.04)
+        canvas.via(strap[0], b_low, strap[1], b_high, "Metal2", "Metal3")
+        e_low, e_high = buses[f"e_{side}"]
+        canvas.via(offset + emitter.left + 0.1, e_low, offset + emitter.right - 0.1, e_high,
+                   "Metal2", "Metal3")
+
+    # pins
+    for name, (y_low, y_high) in buses.items():
+        canvas.pin(name, "Metal3", left, y_low, left + BUS_WIDTH, y_high)
+    canvas.pin("vss", "Metal1", left, ring.bottom, left + ring_width, hole.bottom)
+
+    canvas.write(gds_path)
+    axis = round((left + right) / 2, 3)
+    return {
+        "cell": values["name"],
+        "generator": "hbt_pair",
+        "kit": canvas.kit.name,
+        "parameters": {key: values[key] for key in REQUIRED},
+        "pattern": "".join(device["side"] for device in listed).upper(),
+        "pitch_um": pitch,
+        "unit_centre_um": round(ring.center().x, 3),
+        "mirror_axis": {"direction": "vertical", "x_um": axis},
+        "device_layers": DEVICE_LAYERS,
+        "devices": [{key: device[key] for key in ("name", "side", "x_um", "y_um")}
+                    for device in listed],
+        "sides": {side: [device["name"] for device in listed if device["side"] == side]
+                  for side in ("a", "b", "d")},
+        "pins": canvas.pins,
+        "bbox_um": [left, far_bottom, right, far_top + BUS_WIDTH],
+    }
+
+
+def build(values, build_dir, layout=True):
+    values = parameters(**values)
+    name = values["name"]
+    spice = os.path.join(build_dir, "spice", f"{name}.spice")
+    os.makedirs(os.path.dirname(spice), exist_ok=True)
+    with open(spice, "w") as handle:
+        handle.write(schematic(values))
+    print(f"hbt_pair: wrote {spice}", flush=True)
+    if not layout:
+        return
+    from ametripler.kit import Kit
+
+    gds = os.path.join(build_dir, "gds", f"{name}.gds")
+    sidecar = os.path.join(build_dir, "sidecar", f"{name}.json")
+    os.makedirs(os.path.dirname(gds), exist_ok=True)
+    os.makedirs(os.path.dirname(sidecar), exist_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=Kit().klayout_path)
+    command = ["klayout", "-zz", "-r", os.path.abspath(__file__),
+               "-rd", f"pair={json.dumps(values)}", "-rd", f"gds={gds}",
+               "-rd", f"sidecar={sidecar}"]
+    result = subprocess.run(command, env=environment, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.exists(gds):
+        sys.stderr.write(result.stdout + result.stderr)
+        raise PairError(f"hbt_pair: KLayout failed to draw {name}")
+    print(f"hbt_pair: wrote {gds} and {sidecar}", flush=True)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="npn13G2 pair in common centroid")
+    parser.add_argument("size", nargs="?", choices=sorted(SIZES))
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--name")
+    parser.add_argument("--units-a", type=int)
+    parser.add_argument("--units-b", type=int)
+    parser.add_argument("--nx", type=int)
+    parser.add_argument("--schematic-only", action="store_true")
+    options = parser.parse_args(arguments)
+    overrides = {key: value for key, value in
+                 (("name", options.name), ("units_a", options.units_a),
+                  ("units_b", options.units_b), ("nx", options.nx)) if value is not None}
+    try:
+        build(parameters(options.size, **overrides), options.build, not options.schematic_only)
+    except ValueError as error:
+        parser.exit(1, f"{error}\n")
+
+
+def _klayout_entry(variables):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(
+        os.path.abspath(variables["__file__"])))))
+    record = draw(json.loads(variables["pair"]), variables["gds"])
+    with open(variables["sidecar"], "w") as handle:
+        json.dump(record, handle, indent=1)
+        handle.write("\n")
+
+
+if __name__ == "__main__":
+    if "gds" in globals() and "pair" in globals():
+        _klayout_entry(globals())
+    else:
+        main()

@@ -1,0 +1,173 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and reviewed a second time by reading the plan
+and the specification. Each row below is a case that breaks the plan as first written, the fix
+that the plan or the project took, and the test or run that covers it. A row marked *open*
+names a part that is not built yet. Its case is then carried on ``signoff/pending`` until the
+test or run exists.
+
+Rows R1 to R13 come from the first review, whose figures come from its own small ngspice 45
+runs on the kit's device models with ideal passives. Those runs are not part of the project.
+Rows S1 to S5 come from the second review, which simulated nothing, so their figures are hand
+estimates. Each S case holds for the plan as written. S3 was also run as a probe, and the
+frequencies in its row come from ``python3 scripts/ring_supply_probe.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - An HBT cascode on an HBT common-emitter stage from one 1.08 to 1.32 V supply leaves the
+       common-emitter device 0.08 to 0.31 V of VCE with its collector junction forward biased.
+       At the slow corner the amplifier loses 6 dB and the generator 14 dB.
+     - blocking
+     - HBT stacks run from their own ``vcc`` of 1.5 V. Cascode bases sit at ``vcc`` behind a
+       filter that drops at most 15 mV. Stacked devices run at low current density, and
+       ``harmonics`` prints ``vce_min_ce_v``.
+     - open: ``harmonics`` at slow and at the crossings
+   * - R2
+     - The cascode VCE is swing plus filter drop plus VBE, whatever the supply. At fast and
+       -40 C with the tank capacitance 10 % low it reaches 1.48 V, and 1.72 V with 4.4 dB more
+       drive.
+     - blocking
+     - The swing is limited by design: quiescent current times load is at most 0.45 V a side
+       at the largest bias code. An overdrive case at fast joins the crossings.
+     - open: ``harmonics`` at fast, crossing with 3 dB overdrive
+   * - R3
+     - One bias code for every corner cannot meet both the gain and the power rows, because the
+       class-C current at one code varies fivefold between slow and fast.
+     - blocking
+     - Benches apply the bias map's code for each corner, and print the nominal-code result
+       beside it. The closed loop is tested in the top.
+     - open: ``harmonics`` at every corner, ``drift`` in the top
+   * - R4
+     - Halving one generator device's Nx leaves the second-harmonic rejection at 20.8 dBc or
+       more in every tank that meets the fundamental rejection, so the fault would not fail
+       ``spec:hrr2``. A unit of Nx 1 cannot be halved.
+     - blocking
+     - Unit Nx is even. Tanks are kept near loaded Q 4 with an 8 GHz trap, and the faulted
+       design is simulated at three corners before layout. If no corner fails clearly, the
+       fault is a listed miss and the design is not weakened.
+     - even unit Nx: ``tests/test_hbt_pair.py`` (odd Nx is refused); the fault on
+       ``spec:hrr2`` is open
+   * - R5
+     - The gain budget had no corner term and counted +14 dB for a 12 dB amplifier. At slow it
+       gives -9 to -11 dB against the -6 dB limit.
+     - blocking
+     - The budget is written for each corner with a 12 dB amplifier, tanks near loaded Q 4,
+       and the bias map recovering the class-C loss at slow.
+     - open: ``harmonics`` at slow
+   * - R6
+     - At 32 points an input period an ideal Q 8 tank reads 0.88 dB low at 24 GHz. The Goertzel
+       filter shares the samples and cannot see it.
+     - serious
+     - 128 points a period with trapezoidal integration and the maximum step equal to the
+       sample step. One 256-point run is kept as a test that bounds the error.
+     - open: bench accuracy test
+   * - R7
+     - At the planned run budgets the sign-off runs need 71 CPU-minutes, and 175 at 128 points,
+       against 60 minutes on two cores.
+     - serious
+     - Two parallel sign-off streams, a measured CI time table, ``track`` at 10 s a
+       temperature and ``gain_drift`` at tt only. Simulated time is cut, never rows, corners or
+       samples.
+     - CI time table in the user guide (primitives so far)
+   * - R8
+     - The class-C self-bias settles over tens of ns. With no tone a 20 ns window reads -9 dBc
+       at 50 MHz offset, and a short settle reads the third harmonic 13.8 dB high.
+     - serious
+     - A run fails when ``settle_db`` exceeds 0.01 dB. ``spur_dbc`` is taken from the tone-on
+       minus the tone-off spectrum, and the tone-off sidebands must lie 20 dB below the limit.
+     - open: ``supply`` with the tone off as a test case
+   * - R9
+     - A four-element lattice has no centre point, so bias fed at one point reaches one base
+       only. A 2 pF return adds a 14 % arm error, and the output lattice's cold inductor ties a
+       collector to ground.
+     - serious
+     - Each base is fed from the replica through its own rppd. Returns are 10 pF or more, and
+       the output lattice's cold end returns to ``vcc``.
+     - open: ``harmonics``, balun error script
+   * - R10
+     - A self-biased delta-VBE reference needs 1.11 to 1.41 V, and a cascoded PMOS output into
+       a replica keeps 0.14 V at the slow crossing, where a test mirror lost 31 % of its
+       current.
+     - serious
+     - Op-amp-forced delta-VBE core with PMOS sources only on ``vdd``, single long-channel
+       mirror outputs and NMOS sinks into the HBT replicas. Start-up is checked with both
+       supplies ramped.
+     - open: crossing run with ramped supplies
+   * - R11
+     - The inductor model had no temperature term. At 125 C skin-limited TopMetal2 has 1.17
+       times the AC resistance, so tank Q reads 15 % high and the slow-corner gain 2 to 2.5 dB
+       optimistic.
+     - serious
+     - The model carries a temperature coefficient of resistivity, stated as an assumed
+       aluminium value. The resistance at 125 C is compared with a hand calculation.
+     - open: inductor model test
+   * - R12
+     - A tracking ADC whose DAC is referenced to VBE resolves 3.7 to 6.5 C per code at -40 C
+       against the 3 C target.
+     - serious
+     - The DAC is referenced to VBE + 6.5 delta-VBE with end taps just beyond -40 and 125 C,
+       which gives 2.8 C per code at worst.
+     - open: ``track`` figure ``resolution_c``
+   * - R13
+     - ``spur_dbc`` meets its lone maximum of -40 only by being negative, which sign-off
+       refuses unless the bench lists it.
+     - minor
+     - The ``supply`` bench lists ``spur_dbc`` under ``as_printed``.
+     - open: ``signoff run`` of the tripler
+   * - S1
+     - Even-order rejection rests on an ideal ``vcc`` source. With 0.2 nH in the real ``vcc``
+       connection (20 ohm at 16 GHz), 5 mA of 16 GHz common-mode current moves ``vcc`` by
+       0.1 V. The output lattice rejects about 8 dB there, which leaves the second-harmonic
+       rejection near 14 dBc.
+     - blocking
+     - On-chip ``vcc`` to ``vss`` decoupling at the tank centre taps and at the output
+       lattice's return. Every tripler bench, those behind the harmonic rows included, feeds
+       ``vcc`` and ``vss`` through a stated package inductance.
+     - open: ``harmonics`` with package inductance (pending ``tripler:spec:package``)
+   * - S2
+     - The rejection rows are judged at 8 GHz only, where the trap is tuned. A trap of Q 12 that
+       just meets 25 dBc at 8 GHz has three times its impedance at 9 GHz, and the fundamental
+       rejection falls to 16 to 20 dBc there.
+     - serious
+     - The trap is designed for 7.5 to 9 GHz, and ``band`` reports the worst ``hrr1``,
+       ``hrr2`` and ``hrr4`` over its four frequencies, held to the same limits as project
+       rows.
+     - open: ``band`` (pending ``tripler:spec:band_rejection``)
+   * - S3
+     - The ring oscillator runs from ``vdd`` and reads supply as process. In the probe, typical
+       silicon at 1.08 V runs at 467 MHz against 478 MHz for slow silicon at 1.20 V, and fast
+       silicon at -40 C and 1.08 V runs at 591 MHz, the typical figure. The bias map then sets
+       a typical code on fast silicon, and power passes 25 mW once the generator draws 6.6 mA.
+     - serious
+     - The ring runs from the supply-independent reference. At each process corner the
+       process code, tripler power and gain are checked with ``vdd`` at both limits,
+       independently of ``vcc``.
+     - ring oscillator probe (case shown); the fix is open (pending
+       ``sensor:spec:process_supply``)
+   * - S4
+     - The tracking counter has no hold state, so at a steady temperature the code toggles
+       between N and N+1 at 50 MHz. Where a bias-map boundary lies between them the bias code
+       toggles too, about 6 % of the class-C current, which puts sidebands near -34 dBc, and
+       the code reverses during a slow temperature rise.
+     - serious
+     - At least two temperature codes of hysteresis before the bias map. A bench holds the
+       temperature on each map boundary and checks that the bias code stays constant over many
+       clocks.
+     - open: ``track`` hold case (pending ``sensor:spec:code_hold``)
+   * - S5
+     - The top's only binding loop row counts reversals, so a loop with its comparator outputs
+       crossed runs to one rail at cold and the other at hot and passes with zero reversals. A
+       missing clock passes too.
+     - serious
+     - ``drift`` also reports the signed smallest temperature-code step and the signed bias-code
+       span, both binding in the top with the sensor's limits and the expected direction.
+     - open: ``drift`` (pending ``tripler_top:spec:loop_direction``)

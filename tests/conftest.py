@@ -1,0 +1,38 @@
+# Shared test fixtures
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+
+@pytest.fixture(scope="session")
+def root():
+    return ROOT
+
+
+@pytest.fixture(scope="session")
+def kit():
+    from ametripler.kit import Kit
+
+    return Kit()
+
+
+def run_klayout(script, variables, kit):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH")
+    command = ["klayout", "-zz", "-r", script]
+    for name, value in variables.items():
+        command += ["-rd", f"{name}={value}"]
+    environment = dict(os.environ, KLAYOUT_PATH=kit.klayout_path)
+    return subprocess.run(command, env=environment, capture_output=True, text=True)
+
+
+def run_ngspice(deck, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    return subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
