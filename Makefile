@@ -8,7 +8,7 @@ SOURCES := $(wildcard ametripler/*.py ametripler/*/*.py ametripler/templates/*)
 PAIR_GDS := $(foreach size,$(PAIR_SIZES),$(BUILD)/gds/hbt_pair_$(size).gds)
 DECKS := $(BUILD)/benches/pair.sp
 
-.PHONY: all layouts benches test pytest signoff clean
+.PHONY: all layouts benches test pytest clean
 
 all: layouts benches
 	@echo "make: built $(words $(PAIR_GDS)) layouts with schematics and sidecar records, $(words $(DECKS)) bench decks in $(BUILD)/"
@@ -31,15 +31,15 @@ test: all
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
+		started=$$(date +%s); \
 		signoff run $$config || status=1; \
+		echo "make: signoff run $$config took $$(( $$(date +%s) - started )) s"; \
 	done; \
 	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -53,8 +53,7 @@ class PCellDriver:
             self._cells[key] = cell
         return self._cells[key]
 
-    def place(self, parent, pcell, x_um, y_um, mirror=False, **values):
+    def place(self, parent, pcell, x_um, y_um, **values):
         cell = self.cell(pcell, **values)
-        transform = self.pya.DTrans(self.pya.DTrans.M90 if mirror else self.pya.DTrans.R0,
-                                    self.pya.DVector(x_um, y_um))
+        transform = self.pya.DTrans(self.pya.DVector(x_um, y_um))
         return parent.insert(self.pya.DCellInstArray(cell.cell_index(), transform))

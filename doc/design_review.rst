@@ -13,6 +13,14 @@ Rows S1 to S5 come from the second review, which simulated nothing, so their fig
 estimates. Each S case holds for the plan as written. S3 was also run as a probe, and the
 frequencies in its row come from ``python3 scripts/ring_supply_probe.py``.
 
+The rules that the S rows added change the plan, so they were reviewed once more against the
+requirements and the plan alone. Rows C1 to C5 are the faults that review showed. Its runs used
+kit device models with ideal passives and an ideal core where no project model exists, and they
+are not part of the project. The same review found that 20 pF of decoupling resonates with the
+package inductance near 1.8 GHz (0.2 nH) and 0.8 GHz (1 nH), far from the band, that two codes
+of hysteresis keep a one-way sweep monotonic within 3 C, and that a loop with crossed
+comparator outputs or no tracking clock fails the signed drift figures.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 38 9 30 18
@@ -171,3 +179,52 @@ frequencies in its row come from ``python3 scripts/ring_supply_probe.py``.
      - ``drift`` also reports the signed smallest temperature-code step and the signed bias-code
        span, both binding in the top with the sensor's limits and the expected direction.
      - open: ``drift`` (pending ``tripler_top:spec:loop_direction``)
+   * - C1
+     - The package-inductance rule of S1 does not say where ``rf_in`` and ``rf_out`` return. A
+       bench that leaves the 50 ohm source and load on ground while ``vss`` sits behind 0.2 nH
+       leaks -25.8 dB of the 8 GHz input into the output through the shared inductance, which
+       gives 21.8 dBc of fundamental rejection (19.9 dBc at 9 GHz). With 1 nH the 24 GHz path
+       also loses 5.5 dB.
+     - blocking
+     - ``rf_in`` and ``rf_out`` return to the on-chip ``vss`` pads (probe ground), and the
+       package inductance sits only in the supply feeds. The decoupling is at least 20 pF,
+       which keeps its resonance with the package far below the band.
+     - open: ``harmonics`` with package inductance (pending ``tripler:spec:package``)
+   * - C2
+     - Holding the second-harmonic row over the band to its 40-sample definition at four
+       frequencies costs about 160 runs of 30 s, 80 minutes, against the CI hour. At nominal
+       only, the band figure misses the worst case, because two Q 4 tanks select the third
+       harmonic over the second about 11 dB less at 9 GHz than at 8 GHz.
+     - serious
+     - The 40 mismatch samples run at 8 GHz and at 9 GHz, the worst band frequency by that
+       selectivity, and the other band frequencies run at nominal.
+     - open: ``band`` (pending ``tripler:spec:band_rejection``)
+   * - C3
+     - From a 0.9 V supply the ring drifts about 0.17 counts per C in a 640 ns window, 26 % of
+       the span from ss to ff over the temperature range, so every chip crosses process-map
+       boundaries as temperature moves. Held at 29 C on a boundary, the count fell on either
+       side in 1703 of 2000 windows and ``bias_code`` toggled. The hysteresis of S4 covers the
+       temperature code only.
+     - serious
+     - The process code is latched once after start-up. A bench holds the process on a map
+       boundary and checks that ``bias_code`` stays constant.
+     - open: ``track`` process hold case (pending ``sensor:spec:process_hold``)
+   * - C4
+     - A stuck process code (dead ring-counter clock) applies one process column of the map at
+       every corner. Each column is monotonic in temperature, so every drift figure passes,
+       while a slow-corner code on fast silicon draws (20 + 8) x 1.65 + 0.8 x 1.32 = 47.3 mW
+       against the 25 mW limit.
+     - serious
+     - ``drift`` reports the process code at each temperature, held to the corner's bin, and
+       ``pdc_mw``. A stuck ring-counter patch is a must-fail fault of the top.
+     - open: ``drift`` (pending ``tripler_top:spec:process_code`` and
+       ``tripler_top:faults``)
+   * - C5
+     - S3 states neither the ring's supply level nor its tolerance. The sensor's reference
+       (VBE + 6.5 delta-VBE) reads 1.059 to 1.082 V, at or above the lowest ``vdd``, so the ring
+       cannot run from it directly. At 0.9 V the ring moves 13 to 21 % over temperature, which
+       the locked corner temperatures alone do not exercise.
+     - minor
+     - The ring runs from about 0.9 V, a scaled copy of the reference, with its tolerance
+       stated. The process code is also checked at the slow-cold and fast-hot crossings.
+     - open: crossing runs (pending ``sensor:spec:process_supply`` and ``study:crossings``)

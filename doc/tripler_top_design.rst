@@ -9,9 +9,14 @@ The top is not built yet.
 Rules the design must keep
 --------------------------
 
-This rule comes from the second review of the plan and is open until the top is built.
+These rules come from the second review of the plan and from the review of its changes. They
+are open until the top is built.
 
 * The ``drift`` bench reports the signed smallest temperature-code step and the signed
   bias-code span over the sweep, besides the reversals. Both are binding project rows in the
   top, with the sensor's limits and the expected direction, so that a loop with crossed
   comparator outputs or a missing clock fails.
+* ``drift`` also reports the process code at each temperature, held to the corner's bin, and
+  the tripler's ``pdc_mw``. A patch that stops the ring counter is a must-fail fault of the top,
+  because a stuck process code passes every temperature figure while a slow-corner code on fast
+  silicon draws far more than 25 mW.
