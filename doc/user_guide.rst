@@ -122,29 +122,30 @@ CI time table
 -------------
 
 CI runs ``.ci/run`` on a fresh clone with an empty HOME. The table gives the wall time of each
-step from that script's progress lines. The whole run must end within 60 minutes on two cores,
-and the target is 45.
+step from the script's progress lines, in one run held to two cores (``taskset -c 0,1``). The
+whole run must end within 60 minutes on two cores, and the target is 45.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - runs
-     - seconds, 2 cores
-     - seconds, 8 cores
+     - seconds
+   * - package install
+     - pip, packages already present
+     - 3
    * - ``make``
      - 3 layouts, 1 deck
-     - MAKE2
-     - 17
+     - 13
    * - pytest
      - 50 tests
-     - PYTEST2
-     - 35
+     - 34
    * - ``signoff run signoff/primitives.toml``
      - drc, lvs and pex of 3 cells, 40 ``pair`` samples, 4 faults
-     - SIGNOFF2
      - 77
+   * - ``make test``
+     - pytest and every configuration
+     - 111
    * - whole ``.ci/run``
      -
-     - TOTAL2
-     - 112
+     - 127
