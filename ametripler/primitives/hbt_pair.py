@@ -20,6 +20,14 @@ BUS_SPACE = 0.5
 BUS_GAP = 0.6
 EMITTER_BUS = (0.12, 0.72)
 BASE_PAD_DROP = 0.3
+EMITTER_VIA_INSET = 0.1
+
+# The base bar's Metal2 pad stops short of the bar's top edge to keep the Metal2 space to the
+# emitter strip, which is only 0.235 um above the bar in the PCell.
+BASE_PAD_TRIM = 0.04
+
+# Contacts in the vertical ring segments stay clear of the contact rows of the horizontal ones.
+RING_CORNER_CLEARANCE = 0.2
 
 
 class PairError(ValueError):
@@ -101,21 +109,24 @@ def _unit_geometry(canvas, unit):
     return geometry
 
 
+def _nanometres(value_um):
+    return round(value_um * 1000)
+
+
 def _ring_contacts(canvas, x1, y1, x2, y2, horizontal):
-    size = canvas.kit.rule("Cnt_a")
-    pitch = size + canvas.kit.rule("Cnt_b") + 0.02
-    grid = canvas.kit.grid
-    snap = lambda value: round(round(value / grid) * grid, 3)
-    length = (x2 - x1) if horizontal else (y2 - y1)
-    count = int((length - size) // pitch) + 1
-    start = snap(((x1 if horizontal else y1) + (length - (count - 1) * pitch - size) / 2))
-    middle = snap(((y1 + y2) if horizontal else (x1 + x2)) / 2 - size / 2)
+    grid = _nanometres(canvas.kit.grid)
+    size = _nanometres(canvas.kit.rule("Cnt_a"))
+    pitch = size + _nanometres(canvas.kit.rule("Cnt_b"))
+    low, high = (x1, x2) if horizontal else (y1, y2)
+    across = (y1 + y2) if horizontal else (x1 + x2)
+    length = _nanometres(high - low)
+    count = (length - size) // pitch + 1
+    start = _nanometres(low) + (length - (count - 1) * pitch - size) // 2 // grid * grid
+    middle = (_nanometres(across) // 2 - size // 2) // grid * grid
     for index in range(count):
-        along = snap(start + index * pitch)
-        if horizontal:
-            canvas.box("Cont", along, middle, along + size, middle + size)
-        else:
-            canvas.box("Cont", middle, along, middle + size, along + size)
+        along = start + index * pitch
+        first, second = (along, middle) if horizontal else (middle, along)
+        canvas.box("Cont", first / 1000, second / 1000, (first + size) / 1000, (second + size) / 1000)
 
 
 def draw(values, gds_path):
@@ -147,7 +158,8 @@ def draw(values, gds_path):
     for index in range(len(listed) + 1):
         x_low = left + index * pitch
         canvas.box("Metal1", x_low, ring.bottom, x_low + ring_width, ring.top)
-        _ring_contacts(canvas, x_low, hole.bottom + 0.2, x_low + ring_width, hole.top - 0.2, False)
+        _ring_contacts(canvas, x_low, hole.bottom + RING_CORNER_CLEARANCE, x_low + ring_width,
+                       hole.top - RING_CORNER_CLEARANCE, False)
 
     # bus rows above, below and through the units
     near_top = ring.top + BUS_GAP
@@ -176,7 +188,7 @@ def draw(values, gds_path):
                    collector.top, "Metal1", "Metal2")
         base_bottom = base.bottom - BASE_PAD_DROP
         canvas.box("Metal1", offset + base.left, base_bottom, offset + base.right, base.top)
-        canvas.via(offset + base.left, base_bottom, offset + base.right, base.top - 0.04,
+        canvas.via(offset + base.left, base_bottom, offset + base.right, base.top - BASE_PAD_TRIM,
                    "Metal1", "Metal2")
 
         side = device["side"]
@@ -192,11 +204,11 @@ def draw(values, gds_path):
         canvas.box("Metal2", strap[0], collector.bottom, strap[1], c_high)
         canvas.via(strap[0], c_low, strap[1], c_high, "Metal2", "Metal3")
         b_low, b_high = buses[f"b_{side}"]
-        canvas.box("Metal2", strap[0], b_low, strap[1], base.top - 0.04)
+        canvas.box("Metal2", strap[0], b_low, strap[1], base.top - BASE_PAD_TRIM)
         canvas.via(strap[0], b_low, strap[1], b_high, "Metal2", "Metal3")
         e_low, e_high = buses[f"e_{side}"]
-        canvas.via(offset + emitter.left + 0.1, e_low, offset + emitter.right - 0.1, e_high,
-                   "Metal2", "Metal3")
+        canvas.via(offset + emitter.left + EMITTER_VIA_INSET, e_low,
+                   offset + emitter.right - EMITTER_VIA_INSET, e_high, "Metal2", "Metal3")
 
     # pins
     for name, (y_low, y_high) in buses.items():

@@ -31,8 +31,9 @@ python3 -m pip install -r requirements.txt
 ```
 
 Every package that the requirements name is served on the build machine, so none was replaced.
-The `klayout` package from PyPI gives Python 3.11 the same `klayout.db` module that KLayout
-runs inside, and the tests draw with it where no kit PCell is needed.
+The `klayout` package from PyPI gives Python 3.11 the `klayout.db` module, which the tests use
+to draw and measure shapes where no kit PCell is needed. Kit PCells are drawn inside KLayout
+itself (`klayout -zz -r`).
 
 ## Use
 
