@@ -136,16 +136,16 @@ whole run must end within 60 minutes on two cores, and the target is 45.
      - 3
    * - ``make``
      - 3 layouts, 1 deck
-     - 13
+     - 14
    * - pytest
      - 50 tests
-     - 34
+     - 33
    * - ``signoff run signoff/primitives.toml``
      - drc, lvs and pex of 3 cells, 40 ``pair`` samples, 4 faults
-     - 77
+     - 63
    * - ``make test``
      - pytest and every configuration
-     - 111
+     - 97
    * - whole ``.ci/run``
      -
-     - 127
+     - 114
