@@ -40,6 +40,5 @@ test: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-
 clean:
 	rm -rf $(BUILD)

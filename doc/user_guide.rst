@@ -69,8 +69,8 @@ pitch, the mirror axis, each device with its side and place, and the pins.
      - 1789 um2
      - 146.6 fF
 
-All three pass the kit's DRC deck, LVS and extraction in that run. The wiring capacitance is
-extracted without wire resistance, because the sign-off extraction gives npn13G2 wiring none.
+All three pass the kit's DRC deck, LVS and extraction in that run. The configuration keeps the
+sign-off's default capacitance-only extraction, so no wire resistance is extracted.
 
 Pair bench
 ----------
@@ -87,7 +87,8 @@ With 40 mismatch samples at tt, the sign-off run reads a mean of -0.22 mV and a 
 1.61 mV, so mean plus three sigma is 4.61 mV and mean minus three sigma is -5.05 mV. The
 stretch row ``pair_offset`` (3 mV at three sigma) is missed. The kit's mismatch model gives every
 npn13G2 instance the same area spread whatever its Nx, so the offset falls only with the number
-of units. About 20 units a side would be needed for 3 mV. Note that the row holds only the upper
+of units. Scaling the measured sigma by the square root of the unit count, about 20 units a
+side would be needed for 3 mV. Note that the row holds only the upper
 value, so the lower tail must be read from the printout.
 
 The figure is checked against a hand calculation in ``tests/test_pair_bench.py``. A pair of 2

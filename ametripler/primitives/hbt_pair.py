@@ -114,15 +114,16 @@ def _nanometres(value_um):
 
 
 def _ring_contacts(canvas, x1, y1, x2, y2, horizontal):
-    grid = _nanometres(canvas.kit.grid)
-    size = _nanometres(canvas.kit.rule("Cnt_a"))
-    pitch = size + _nanometres(canvas.kit.rule("Cnt_b"))
+    from ametripler.via import via_array
+
+    rules = canvas.via_rules
+    size = rules.dbu("Cnt_a")
     low, high = (x1, x2) if horizontal else (y1, y2)
     across = (y1 + y2) if horizontal else (x1 + x2)
-    length = _nanometres(high - low)
-    count = (length - size) // pitch + 1
-    start = _nanometres(low) + (length - (count - 1) * pitch - size) // 2 // grid * grid
-    middle = (_nanometres(across) // 2 - size // 2) // grid * grid
+    count, offset = via_array(_nanometres(high - low), size, rules.dbu("Cnt_b"), 0)
+    pitch = size + rules.dbu("Cnt_b")
+    start = _nanometres(low) + offset // rules.grid * rules.grid
+    middle = (_nanometres(across) // 2 - size // 2) // rules.grid * rules.grid
     for index in range(count):
         along = start + index * pitch
         first, second = (along, middle) if horizontal else (middle, along)
