@@ -1,25 +1,30 @@
 # AmeTriplerCells build
 PYTHON ?= python3
 BUILD := build
-PAIR_SIZES := s m l
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard ametripler/*.py ametripler/*/*.py ametripler/templates/*)
 
-PAIR_GDS := $(foreach size,$(PAIR_SIZES),$(BUILD)/gds/hbt_pair_$(size).gds)
+# every cell of the library, as the generators list it
+LIBRARY := $(shell $(PYTHON) -m ametripler.draw --list)
+ifeq ($(strip $(LIBRARY)),)
+$(error the library list is empty; run '$(PYTHON) -m ametripler.draw --list' to see why)
+endif
+LIBRARY_GDS := $(LIBRARY:%=$(BUILD)/gds/%.gds)
 DECKS := $(BUILD)/benches/pair.sp
 
 .PHONY: all layouts benches test pytest clean
 
 all: layouts benches
-	@echo "make: built $(words $(PAIR_GDS)) layouts with schematics and sidecar records, $(words $(DECKS)) bench decks in $(BUILD)/"
+	@echo "make: built $(words $(LIBRARY_GDS)) layouts with schematics and sidecar records, $(words $(DECKS)) bench decks in $(BUILD)/"
 
-layouts: $(PAIR_GDS)
+layouts: $(LIBRARY_GDS)
 
 benches: $(DECKS)
 
-$(BUILD)/gds/hbt_pair_%.gds: $(SOURCES)
-	@echo "make: drawing hbt_pair_$*"
-	$(PYTHON) -m ametripler.primitives.hbt_pair $* --build $(BUILD)
+# draw the whole library in one KLayout run
+$(LIBRARY_GDS) &: $(SOURCES)
+	@echo "make: drawing $(LIBRARY)"
+	$(PYTHON) -m ametripler.draw --build $(BUILD) $(LIBRARY)
 
 $(BUILD)/benches/%.sp: benches/%.sp.j2 ametripler/bench.py
 	$(PYTHON) -m ametripler.bench $* --out $@

@@ -1,41 +1,29 @@
 # Drawing helpers on kit layers
-from .kit import Kit
+from .kit import KIT_NAME
 from .pcell import PCellDriver, _pya
 from .via import ViaRules, via_stack
 
 
+class LayoutError(RuntimeError):
+    pass
+
+
 class Canvas:
-    def __init__(self, cell_name, kit_name="ihp-sg13g2"):
+    def __init__(self, kit_name=KIT_NAME):
         self.pya = _pya()
         self.layout = self.pya.Layout()
         self.layout.dbu = 0.001
         self.driver = PCellDriver(self.layout, kit_name)
         self.kit = self.driver.kit
-        self.top = self.layout.create_cell(cell_name)
         self.via_rules = ViaRules(self.kit)
-        self.pins = []
+
+    def open(self, cell_name):
+        if self.layout.has_cell(cell_name):
+            raise LayoutError(f"cell {cell_name} is already drawn in this layout")
+        return Drawing(self, self.layout.create_cell(cell_name))
 
     def layer(self, name, purpose="drawing"):
         return self.layout.layer(*self.kit.layer(name, purpose))
-
-    def box(self, name, x1, y1, x2, y2, purpose="drawing"):
-        box = self.pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.layer(name, purpose)).insert(box)
-        return box
-
-    def via(self, x1, y1, x2, y2, bottom="Metal1", top="Metal2"):
-        return via_stack(self.top, self.layout, (x1, y1, x2, y2), bottom, top, self.via_rules)
-
-    def pin(self, name, metal, x1, y1, x2, y2):
-        self.box(metal, x1, y1, x2, y2)
-        self.box(metal, x1, y1, x2, y2, purpose="pin")
-        text = self.pya.DText(name, self.pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
-        self.top.shapes(self.layer(metal, "pin")).insert(text)
-        self.top.shapes(self.layer(metal, "text")).insert(text)
-        self.pins.append({"name": name, "layer": metal, "box_um": [x1, y1, x2, y2]})
-
-    def place(self, pcell, x_um, y_um, **values):
-        return self.driver.place(self.top, pcell, x_um, y_um, **values)
 
     def region(self, cell, name, purpose="drawing"):
         index = self.layout.find_layer(*self.kit.layer(name, purpose))
@@ -53,7 +41,58 @@ class Canvas:
                 found.append((shape.text_string, shape.dtext.position()))
         return found
 
-    def write(self, path):
+    def write(self, path, cell=None):
         options = self.pya.SaveLayoutOptions()
         options.format = "GDS2"
+        if cell is not None:
+            options.select_cell(cell.cell_index())
         self.layout.write(path, options)
+
+
+class Drawing:
+    def __init__(self, canvas, cell):
+        self.canvas = canvas
+        self.cell = cell
+        self.pya = canvas.pya
+        self.kit = canvas.kit
+        self.via_rules = canvas.via_rules
+        self.pin_sides = {}
+
+    @property
+    def name(self):
+        return self.cell.name
+
+    def layer(self, name, purpose="drawing"):
+        return self.canvas.layer(name, purpose)
+
+    def box(self, name, x1, y1, x2, y2, purpose="drawing"):
+        box = self.pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layer(name, purpose)).insert(box)
+        return box
+
+    def via(self, x1, y1, x2, y2, bottom="Metal1", top="Metal2"):
+        return via_stack(self.cell, self.canvas.layout, (x1, y1, x2, y2), bottom, top,
+                         self.via_rules)
+
+    def pin(self, name, metal, x1, y1, x2, y2, side=None):
+        from .record import snap
+
+        self.box(metal, x1, y1, x2, y2)
+        box = self.box(metal, x1, y1, x2, y2, purpose="pin")
+        if side is not None:
+            grid = self.kit.grid
+            key = tuple(snap(value, grid) for value in (box.left, box.bottom, box.right, box.top))
+            self.pin_sides[(name, metal, key)] = side
+        text = self.pya.DText(name, self.pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
+        self.cell.shapes(self.layer(metal, "pin")).insert(text)
+        self.cell.shapes(self.layer(metal, "text")).insert(text)
+
+    def place(self, pcell, x_um, y_um, **values):
+        return self.canvas.driver.place(self.cell, pcell, x_um, y_um, **values)
+
+    def insert(self, child, x_um, y_um):
+        transform = self.pya.DTrans(self.pya.DVector(x_um, y_um))
+        return self.cell.insert(self.pya.DCellInstArray(child.cell_index(), transform))
+
+    def region(self, name, purpose="drawing"):
+        return self.canvas.region(self.cell, name, purpose)

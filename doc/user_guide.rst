@@ -3,8 +3,73 @@ User guide
 
 The generators draw each cell on the kit's SG13_dev PCells, write its schematic from the same
 parameter set through a jinja2 template, and write a sidecar record (JSON) that tells the
-geometry check what the cell must contain. ``make`` draws the library sizes into ``build/``.
-You can draw other sizes from the command line.
+geometry check and any placer what the cell contains. ``make`` draws every library cell into
+``build/`` in one KLayout run. You can draw other sizes from the command line.
+
+Drawing cells
+-------------
+
+Every generator has the same entry points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - function
+     - returns
+   * - ``parameters(size, **overrides)``
+     - the checked parameter values of a library size or of your own
+   * - ``schematic(values)``
+     - the subcircuit's name and its ``.subckt`` text
+   * - ``draw(canvas, values)``
+     - the new cell, drawn into the canvas's layout, and its record
+
+A ``Canvas`` (``ametripler.layout``) holds one KLayout layout with the kit's PCell library.
+``canvas.open(name)`` gives a ``Drawing`` of a new cell in that layout, with methods for boxes,
+via stacks, pins, kit PCells and placed child cells (``insert``). A block generator therefore
+calls the primitive generators on its own canvas and places the cells they return. The kit's
+PCell variants stay apart in one layout (a second npn13G2 variant is written as
+``npn13G2$1``), which would not hold if cells were read back from separate GDS files that
+all name their variant ``npn13G2``.
+
+The runner draws a list of cells in one KLayout run and writes each cell's files::
+
+    python3 -m ametripler.draw hbt_pair_s hbt_pair_l --build build
+    python3 -m ametripler.draw --library --build build
+    python3 -m ametripler.draw --list
+
+For each cell it writes ``build/gds/NAME.gds`` (the cell and its subcells),
+``build/spice/NAME.spice`` and ``build/sidecar/NAME.json``. Schematics are written outside
+KLayout, because KLayout's own Python has no jinja2. The library is listed once, in
+``ametripler/library.py``, and the Makefile takes its cell list from ``--list``. The
+configuration ``signoff/primitives.toml`` lists the same cells and the generators still to
+come, and a test holds the two lists together.
+
+Records
+-------
+
+A record is read from the drawn cell, not computed beside it. Its bounding box is the cell's
+``dbbox()``, its pins are the labelled shapes on the pin layers, and device places come from
+the placed instances. Every coordinate is rounded to the kit's 5 nm grid, and every key that
+ends in ``_um`` holds a coordinate or a length in um.
+
+.. list-table:: Pin entries
+   :header-rows: 1
+
+   * - key
+     - content
+   * - ``name``
+     - the label
+   * - ``layer``
+     - the metal that carries it
+   * - ``box_um``
+     - left, bottom, right, top
+   * - ``side``
+     - ``left``, ``right``, ``bottom`` or ``top``: the side of the cell nearest to the pin
+
+A pin equally near two sides (the end of a bus in a corner of the cell) takes the side that
+its generator declares in ``Drawing.pin``. Without a declaration such a pin is refused, and a
+declaration that does not name a nearest side is refused too. Buses that other cells connect
+to reach both ends of the cell and carry a pin at each end.
 
 HBT pair
 --------
@@ -13,8 +78,9 @@ HBT pair
 centroid order with one dummy at each end. Each unit keeps the substrate ring that its PCell
 draws. Neighbouring rings overlap exactly, and every ring is contacted and strapped on Metal1 to
 ``vss``. Collectors and bases leave their bars on Metal2 straps to Metal3 buses above and below
-the row. The emitters join two Metal3 buses that run through the middle of the row. The dummies
-have collector, base and emitter tied to ``vss``.
+the row. The emitters join two Metal3 buses that run through the middle of the row. Every bus
+runs the whole width of the cell and has a pin at both ends, and the ``vss`` ring has a pin in
+both bottom corners. The dummies have collector, base and emitter tied to ``vss``.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -37,13 +103,14 @@ To draw a pair, run the generator with a library size or your own counts::
     python3 -m ametripler.primitives.hbt_pair l --build build
     python3 -m ametripler.primitives.hbt_pair --name hbt_pair_ratio --units-a 2 --units-b 4 --nx 2
 
-It writes ``build/gds/NAME.gds``, ``build/spice/NAME.spice`` and ``build/sidecar/NAME.json``.
-Add ``--schematic-only`` to skip KLayout. Nx must be even and at most 10, because the kit's
+This command hands its one cell to the runner, which writes the same three files. Add
+``--schematic-only`` to skip KLayout. Nx must be even and at most 10, because the kit's
 model scales with Nx alone (0.9 um of emitter a stripe) and the half-emitter fault halves it.
 Two odd unit counts have no mirror-symmetric order and are refused.
 
 The sidecar record holds the order of the units (``pattern``, with D for a dummy), the unit
-pitch, the mirror axis, each device with its side and place, and the pins.
+pitch, the mirror axis, each device with its side, origin and drawn box, and the pins. The
+mirror axis is the centre of the row of placed units, taken from their drawn boxes.
 
 .. list-table:: Library sizes, from ``signoff run signoff/primitives.toml`` in CI
    :header-rows: 1
@@ -88,13 +155,31 @@ With 40 mismatch samples at tt, the sign-off run reads a mean of -0.22 mV and a 
 stretch row ``pair_offset`` (3 mV at three sigma) is missed. The kit's mismatch model gives every
 npn13G2 instance the same area spread whatever its Nx, so the offset falls only with the number
 of units. Scaling the measured sigma by the square root of the unit count, about 20 units a
-side would be needed for 3 mV. Note that the row holds only the upper
-value, so the lower tail must be read from the printout.
+side would be needed for 3 mV. The row bounds both tails (-3 to 3 mV), and both miss.
 
 The figure is checked against a hand calculation in ``tests/test_pair_bench.py``. A pair of 2
 and 4 units at equal collector currents must read VT ln 2, which is 17.93 mV at 27 C. The
 schematic simulation reads 18.41 mV (2.7 % high, within the 5 % allowed), and -18.41 mV with
 the sides swapped.
+
+Layout regression tests
+-----------------------
+
+The tests draw the whole library into a temporary folder with the runner and compare each
+cell with ``tests/cases/fingerprints.json``. For every layer of the flattened cell the file
+holds the shape count, the merged area, the bounding box and a digest of the merged polygons
+and labels, so a shape moved or grown by one grid step fails. After a deliberate change of a
+drawing, rebuild and write the file again::
+
+    make layouts
+    python3 scripts/write_fingerprints.py
+
+Name the layers that changed, and why, in the commit message. The same tests hold each
+record's bounding box to the drawn cell, every record coordinate to the grid, and the pins of
+every bus to both ends of the cell. One test draws an Nx=2 and an Nx=4 pair into one canvas
+and checks that each cell keeps its own npn13G2 variant and the geometry it has when drawn
+alone. The grid of the drawn shapes is not tested here, because the kit's DRC deck that
+``signoff`` runs on every library cell holds the off-grid rules.
 
 Faults
 ------

@@ -45,7 +45,8 @@ def netlist_sides(text):
 
 @pytest.mark.parametrize("units_a, units_b", [(2, 4), (4, 2)])
 def test_schematic_with_unequal_sides(units_a, units_b):
-    text = hbt_pair.schematic({"name": "pair_test", "units_a": units_a, "units_b": units_b, "nx": 2})
+    name, text = hbt_pair.schematic({"name": "pair_test", "units_a": units_a, "units_b": units_b, "nx": 2})
+    assert name == "pair_test"
     assert ".subckt pair_test c_a b_a e_a c_b b_b e_b vss" in text
     assert netlist_sides(text) == {"a": units_a, "b": units_b, "d": 2}
 
@@ -92,5 +93,6 @@ def test_layout_and_sidecar_agree(root, tmp_path):
         assert device["side"] == mirrored["side"]
         centres = device["x_um"] + mirrored["x_um"] + 2 * record["unit_centre_um"]
         assert centres == pytest.approx(2 * axis)
+        assert device["box_um"][0] + mirrored["box_um"][2] == pytest.approx(2 * axis)
     assert {pin["name"] for pin in record["pins"]} == {"c_a", "b_a", "e_a", "c_b", "b_b", "e_b", "vss"}
     assert os.path.getsize(tmp_path / "gds" / "pair_sidecar.gds") > 0

@@ -31,7 +31,7 @@ def test_ratio_pair_reads_vt_ln2(kit, tmp_path, units_a, units_b, sign):
     print(f"simulating a {units_a}:{units_b} pair at equal collector currents, 27 C")
     name = f"hbt_pair_ratio_{units_a}_{units_b}"
     values = {"name": name, "units_a": units_a, "units_b": units_b, "nx": 2}
-    (tmp_path / f"{name}.spice").write_text(hbt_pair.schematic(values))
+    (tmp_path / f"{name}.spice").write_text(hbt_pair.schematic(values)[1])
     header = [f".lib {kit.models}/cornerHBT.lib hbt_typ", f".include {name}.spice", ".temp 27"]
     (tmp_path / "pair.sp").write_text(render("pair", cell=name, header=header))
     result = run_ngspice("pair.sp", tmp_path)

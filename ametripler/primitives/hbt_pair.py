@@ -1,9 +1,5 @@
 # HBT pair generator
 import argparse
-import json
-import os
-import subprocess
-import sys
 
 SIZES = {
     "s": {"units_a": 2, "units_b": 2, "nx": 2},
@@ -84,7 +80,7 @@ def schematic(values):
     values = parameters(**values)
     order = pattern(values["units_a"], values["units_b"])
     context = dict(values, devices=devices(values), pattern="".join(order).upper())
-    return render("hbt_pair.spice.j2", context, REQUIRED)
+    return values["name"], render("hbt_pair.spice.j2", context, REQUIRED)
 
 
 # layout, run inside KLayout
@@ -113,10 +109,10 @@ def _nanometres(value_um):
     return round(value_um * 1000)
 
 
-def _ring_contacts(canvas, x1, y1, x2, y2, horizontal):
+def _ring_contacts(drawing, x1, y1, x2, y2, horizontal):
     from ametripler.via import via_array
 
-    rules = canvas.via_rules
+    rules = drawing.via_rules
     size = rules.dbu("Cnt_a")
     low, high = (x1, x2) if horizontal else (y1, y2)
     across = (y1 + y2) if horizontal else (x1 + x2)
@@ -127,14 +123,14 @@ def _ring_contacts(canvas, x1, y1, x2, y2, horizontal):
     for index in range(count):
         along = start + index * pitch
         first, second = (along, middle) if horizontal else (middle, along)
-        canvas.box("Cont", first / 1000, second / 1000, (first + size) / 1000, (second + size) / 1000)
+        drawing.box("Cont", first / 1000, second / 1000, (first + size) / 1000, (second + size) / 1000)
 
 
-def draw(values, gds_path):
-    from ametripler.layout import Canvas
+def draw(canvas, values):
+    from ametripler.record import cell_record, snap
 
     values = parameters(**values)
-    canvas = Canvas(values["name"])
+    drawing = canvas.open(values["name"])
     nx = str(values["nx"])
     unit = canvas.driver.cell("npn13G2", Nx=nx)
     unit_geometry = _unit_geometry(canvas, unit)
@@ -145,21 +141,21 @@ def draw(values, gds_path):
 
     # place units
     for device in listed:
-        device["x_um"] = round(device["position"] * pitch, 3)
-        device["y_um"] = 0.0
-        canvas.place("npn13G2", device["x_um"], 0.0, Nx=nx)
+        device["instance"] = drawing.place("npn13G2", round(device["position"] * pitch, 3), 0.0, Nx=nx)
     left = ring.left
     right = ring.right + pitch * (len(listed) - 1)
+    edge_left = unit.dbbox().left
+    edge_right = unit.dbbox().right + pitch * (len(listed) - 1)
 
     # contact the shared substrate ring
     half = ring_width / 2
     for y_low, y_high in ((ring.bottom, hole.bottom), (hole.top, ring.top)):
-        canvas.box("Metal1", left, y_low, right, y_high)
-        _ring_contacts(canvas, left + half, y_low, right - half, y_high, True)
+        drawing.box("Metal1", left, y_low, right, y_high)
+        _ring_contacts(drawing, left + half, y_low, right - half, y_high, True)
     for index in range(len(listed) + 1):
         x_low = left + index * pitch
-        canvas.box("Metal1", x_low, ring.bottom, x_low + ring_width, ring.top)
-        _ring_contacts(canvas, x_low, hole.bottom + RING_CORNER_CLEARANCE, x_low + ring_width,
+        drawing.box("Metal1", x_low, ring.bottom, x_low + ring_width, ring.top)
+        _ring_contacts(drawing, x_low, hole.bottom + RING_CORNER_CLEARANCE, x_low + ring_width,
                        hole.top - RING_CORNER_CLEARANCE, False)
 
     # bus rows above, below and through the units
@@ -176,92 +172,82 @@ def draw(values, gds_path):
         "e_b": (-EMITTER_BUS[1], -EMITTER_BUS[0]),
     }
     for name, (y_low, y_high) in buses.items():
-        canvas.box("Metal3", left, y_low, right, y_high)
+        drawing.box("Metal3", edge_left, y_low, edge_right, y_high)
 
     collector, base, emitter = unit_geometry["C"], unit_geometry["B"], unit_geometry["E"]
     for device in listed:
-        offset = device["x_um"]
+        offset = device["instance"].dtrans.disp.x
         centre = offset + collector.center().x
         strap = (centre - STRAP_WIDTH / 2, centre + STRAP_WIDTH / 2)
 
         # collector and base onto Metal2
-        canvas.via(offset + collector.left, collector.bottom, offset + collector.right,
-                   collector.top, "Metal1", "Metal2")
+        drawing.via(offset + collector.left, collector.bottom, offset + collector.right,
+                    collector.top, "Metal1", "Metal2")
         base_bottom = base.bottom - BASE_PAD_DROP
-        canvas.box("Metal1", offset + base.left, base_bottom, offset + base.right, base.top)
-        canvas.via(offset + base.left, base_bottom, offset + base.right, base.top - BASE_PAD_TRIM,
-                   "Metal1", "Metal2")
+        drawing.box("Metal1", offset + base.left, base_bottom, offset + base.right, base.top)
+        drawing.via(offset + base.left, base_bottom, offset + base.right, base.top - BASE_PAD_TRIM,
+                    "Metal1", "Metal2")
 
         side = device["side"]
         if side == "d":
             # tie a dummy to the substrate ring
-            canvas.box("Metal2", strap[0], ring.bottom, strap[1], ring.top)
-            canvas.via(strap[0], hole.top, strap[1], ring.top, "Metal1", "Metal2")
-            canvas.via(strap[0], ring.bottom, strap[1], hole.bottom, "Metal1", "Metal2")
+            drawing.box("Metal2", strap[0], ring.bottom, strap[1], ring.top)
+            drawing.via(strap[0], hole.top, strap[1], ring.top, "Metal1", "Metal2")
+            drawing.via(strap[0], ring.bottom, strap[1], hole.bottom, "Metal1", "Metal2")
             continue
 
         # straps out to the side's buses
         c_low, c_high = buses[f"c_{side}"]
-        canvas.box("Metal2", strap[0], collector.bottom, strap[1], c_high)
-        canvas.via(strap[0], c_low, strap[1], c_high, "Metal2", "Metal3")
+        drawing.box("Metal2", strap[0], collector.bottom, strap[1], c_high)
+        drawing.via(strap[0], c_low, strap[1], c_high, "Metal2", "Metal3")
         b_low, b_high = buses[f"b_{side}"]
-        canvas.box("Metal2", strap[0], b_low, strap[1], base.top - BASE_PAD_TRIM)
-        canvas.via(strap[0], b_low, strap[1], b_high, "Metal2", "Metal3")
+        drawing.box("Metal2", strap[0], b_low, strap[1], base.top - BASE_PAD_TRIM)
+        drawing.via(strap[0], b_low, strap[1], b_high, "Metal2", "Metal3")
         e_low, e_high = buses[f"e_{side}"]
-        canvas.via(offset + emitter.left + EMITTER_VIA_INSET, e_low,
-                   offset + emitter.right - EMITTER_VIA_INSET, e_high, "Metal2", "Metal3")
+        drawing.via(offset + emitter.left + EMITTER_VIA_INSET, e_low,
+                    offset + emitter.right - EMITTER_VIA_INSET, e_high, "Metal2", "Metal3")
 
-    # pins
+    # pins at both ends of every bus and of the ring
     for name, (y_low, y_high) in buses.items():
-        canvas.pin(name, "Metal3", left, y_low, left + BUS_WIDTH, y_high)
-    canvas.pin("vss", "Metal1", left, ring.bottom, left + ring_width, hole.bottom)
+        drawing.pin(name, "Metal3", edge_left, y_low, edge_left + BUS_WIDTH, y_high, "left")
+        drawing.pin(name, "Metal3", edge_right - BUS_WIDTH, y_low, edge_right, y_high, "right")
+    drawing.pin("vss", "Metal1", left, ring.bottom, left + ring_width, hole.bottom, "left")
+    drawing.pin("vss", "Metal1", right - ring_width, ring.bottom, right, hole.bottom, "right")
 
-    canvas.write(gds_path)
-    axis = round((left + right) / 2, 3)
-    return {
+    # record what was drawn
+    grid = canvas.kit.grid
+    placed = []
+    for device in listed:
+        box = device["instance"].dbbox()
+        placed.append({"name": device["name"], "side": device["side"],
+                       "x_um": snap(device["instance"].dtrans.disp.x, grid),
+                       "y_um": snap(device["instance"].dtrans.disp.y, grid),
+                       "box_um": [snap(box.left, grid), snap(box.bottom, grid),
+                                  snap(box.right, grid), snap(box.top, grid)]})
+    row_left = min(device["box_um"][0] for device in placed)
+    row_right = max(device["box_um"][2] for device in placed)
+    record = {
         "cell": values["name"],
         "generator": "hbt_pair",
         "kit": canvas.kit.name,
         "parameters": {key: values[key] for key in REQUIRED},
-        "pattern": "".join(device["side"] for device in listed).upper(),
-        "pitch_um": pitch,
-        "unit_centre_um": round(ring.center().x, 3),
-        "mirror_axis": {"direction": "vertical", "x_um": axis},
+        "pattern": "".join(device["side"] for device in placed).upper(),
+        "pitch_um": snap(placed[1]["x_um"] - placed[0]["x_um"], grid),
+        "unit_centre_um": snap(ring.center().x, grid),
+        "mirror_axis": {"direction": "vertical", "x_um": snap((row_left + row_right) / 2, grid)},
         "device_layers": DEVICE_LAYERS,
-        "devices": [{key: device[key] for key in ("name", "side", "x_um", "y_um")}
-                    for device in listed],
-        "sides": {side: [device["name"] for device in listed if device["side"] == side]
+        "devices": placed,
+        "sides": {side: [device["name"] for device in placed if device["side"] == side]
                   for side in ("a", "b", "d")},
-        "pins": canvas.pins,
-        "bbox_um": [left, far_bottom, right, far_top + BUS_WIDTH],
     }
+    record.update(cell_record(drawing))
+    return drawing.cell, record
 
 
 def build(values, build_dir, layout=True):
-    values = parameters(**values)
-    name = values["name"]
-    spice = os.path.join(build_dir, "spice", f"{name}.spice")
-    os.makedirs(os.path.dirname(spice), exist_ok=True)
-    with open(spice, "w") as handle:
-        handle.write(schematic(values))
-    print(f"hbt_pair: wrote {spice}", flush=True)
-    if not layout:
-        return
-    from ametripler.kit import Kit
+    from ametripler.draw import build as build_cells
 
-    gds = os.path.join(build_dir, "gds", f"{name}.gds")
-    sidecar = os.path.join(build_dir, "sidecar", f"{name}.json")
-    os.makedirs(os.path.dirname(gds), exist_ok=True)
-    os.makedirs(os.path.dirname(sidecar), exist_ok=True)
-    environment = dict(os.environ, KLAYOUT_PATH=Kit().klayout_path)
-    command = ["klayout", "-zz", "-r", os.path.abspath(__file__),
-               "-rd", f"pair={json.dumps(values)}", "-rd", f"gds={gds}",
-               "-rd", f"sidecar={sidecar}"]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.exists(gds):
-        sys.stderr.write(result.stdout + result.stderr)
-        raise PairError(f"hbt_pair: KLayout failed to draw {name}")
-    print(f"hbt_pair: wrote {gds} and {sidecar}", flush=True)
+    build_cells([("hbt_pair", parameters(**values))], build_dir, layout)
 
 
 def main(arguments=None):
@@ -279,21 +265,9 @@ def main(arguments=None):
                   ("units_b", options.units_b), ("nx", options.nx)) if value is not None}
     try:
         build(parameters(options.size, **overrides), options.build, not options.schematic_only)
-    except ValueError as error:
+    except (ValueError, RuntimeError) as error:
         parser.exit(1, f"{error}\n")
 
 
-def _klayout_entry(variables):
-    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(
-        os.path.abspath(variables["__file__"])))))
-    record = draw(json.loads(variables["pair"]), variables["gds"])
-    with open(variables["sidecar"], "w") as handle:
-        json.dump(record, handle, indent=1)
-        handle.write("\n")
-
-
 if __name__ == "__main__":
-    if "gds" in globals() and "pair" in globals():
-        _klayout_entry(globals())
-    else:
-        main()
+    main()

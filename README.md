@@ -64,10 +64,10 @@ configuration `signoff/NAME.toml` includes its own.
 
 | path | content |
 | --- | --- |
-| `ametripler/` | kit facts, PCell driver, via-stack generator, primitive generators, schematic templates |
+| `ametripler/` | kit facts, PCell driver, canvas and cell runner, via-stack generator, records, primitive generators, schematic templates |
 | `benches/` | bench deck templates and their post scripts |
 | `signoff/` | configurations, locked limits, `pending` |
-| `tests/` | pytest; `tests/cases/` for inputs the project writes, `tests/faults/` for fault patches |
+| `tests/` | pytest; `tests/cases/` for inputs and fixtures the project writes (the library's geometry fingerprints among them), `tests/faults/` for fault patches |
 | `scripts/` | studies and probes |
 | `doc/` | user guide, design review, block descriptions |
 
