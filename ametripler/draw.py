@@ -96,18 +96,15 @@ def build(jobs, build_dir="build", layout=True, kit_name="ihp-sg13g2"):
 
 # inside KLayout
 def _draw_request(path):
-    import importlib
-
     from ametripler.layout import Canvas
-    from ametripler.library import GENERATORS
+    from ametripler.library import generator
 
     with open(path) as handle:
         request = json.load(handle)
     canvas = Canvas(request["kit"])
     drawn = []
     for generator_name, values in request["jobs"]:
-        module = importlib.import_module(GENERATORS[generator_name])
-        cell, record = module.draw(canvas, values)
+        cell, record = generator(generator_name).draw(canvas, values)
         drawn.append((cell, record))
         print(f"draw: drew {cell.name}", flush=True)
 

@@ -124,17 +124,17 @@ mirror axis is the centre of the row of placed units, taken from their drawn box
      - 2
      - DABBAD
      - 604 um2
-     - 44.7 fF
+     - 44.9 fF
    * - ``hbt_pair_m``
      - 4
      - DABABBABAD
      - 999 um2
-     - 78.6 fF
+     - 78.9 fF
    * - ``hbt_pair_l``
      - 8
      - DABABABABBABABABAD
      - 1789 um2
-     - 146.6 fF
+     - 146.8 fF
 
 All three pass the kit's DRC deck, LVS and extraction in that run. The configuration keeps the
 sign-off's default capacitance-only extraction, so no wire resistance is extracted.
@@ -221,17 +221,17 @@ whole run must end within 60 minutes on two cores, and the target is 45.
      - pip, packages already present
      - 3
    * - ``make``
-     - 3 layouts, 1 deck
-     - 14
+     - 3 layouts in one KLayout run, 1 deck
+     - 6
    * - pytest
-     - 50 tests
-     - 33
+     - 88 tests
+     - 45
    * - ``signoff run signoff/primitives.toml``
      - drc, lvs and pex of 3 cells, 40 ``pair`` samples, 4 faults
-     - 63
+     - 67
    * - ``make test``
      - pytest and every configuration
-     - 97
+     - 114
    * - whole ``.ci/run``
      -
-     - 114
+     - 123
