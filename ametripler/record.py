@@ -58,12 +58,9 @@ def pins(drawing, bounds):
         index = canvas.layout.find_layer(*canvas.kit.layer(metal, "pin"))
         if index is None:
             continue
-        labels, boxes = [], []
-        for shape in drawing.cell.shapes(index).each():
-            if shape.is_text():
-                labels.append((shape.text_string, shape.dtext.position()))
-            elif shape.is_box() or shape.is_polygon():
-                boxes.append(shape.dbbox())
+        labels = canvas.texts(drawing.cell, metal, "pin")
+        boxes = [shape.dbbox() for shape in drawing.cell.shapes(index).each()
+                 if shape.is_box() or shape.is_polygon()]
 
         # pair each label with the pin shape under it
         used = set()

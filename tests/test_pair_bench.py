@@ -40,7 +40,7 @@ def test_ratio_pair_reads_vt_ln2(kit, tmp_path, units_a, units_b, sign):
     assert checked.returncode == 0, checked.stderr
     expected = sign * 1000 * BOLTZMANN_OVER_CHARGE * 300.15 * math.log(2)
     measured = figure(checked.stdout, "offset_mv")
-    print(f"offset {measured:.3f} mV against {expected:.3f} mV by hand")
+    print(f"offset {measured:.3f} mV against VT ln 2 = {expected:.3f} mV")
     assert measured == pytest.approx(expected, rel=0.05)
 
 

@@ -2,7 +2,7 @@
 import pya
 import pytest
 
-from ametripler.layout import Drawing
+from ametripler.layout import Canvas, Drawing
 from ametripler.record import RecordError, cell_record, off_grid, side_of, snap
 from ametripler.via import ViaRules
 
@@ -10,7 +10,7 @@ GRID = 0.005
 BOUNDS = [0.0, 0.0, 10.0, 4.0]
 
 
-class PlainCanvas:
+class PlainCanvas(Canvas):
     """A canvas without the PCell library, enough for shapes and pins."""
 
     def __init__(self, kit):
@@ -19,9 +19,6 @@ class PlainCanvas:
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.via_rules = ViaRules(kit)
-
-    def layer(self, name, purpose="drawing"):
-        return self.layout.layer(*self.kit.layer(name, purpose))
 
 
 def drawing(kit, name="record_case"):

@@ -247,7 +247,7 @@ def draw(canvas, values):
 def build(values, build_dir, layout=True):
     from ametripler.draw import build as build_cells
 
-    build_cells([("hbt_pair", parameters(**values))], build_dir, layout)
+    build_cells([("hbt_pair", values)], build_dir, layout)
 
 
 def main(arguments=None):
