@@ -21,6 +21,13 @@ package inductance near 1.8 GHz (0.2 nH) and 0.8 GHz (1 nH), far from the band, 
 of hysteresis keep a one-way sweep monotonic within 3 C, and that a loop with crossed
 comparator outputs or no tracking clock fails the signed drift figures.
 
+The plan later changed its input balun from a passive lattice to an active differential pair,
+after a schematic study read ``hrr2`` at 13.9 dBc at 9 GHz with the lattice. That change was
+reviewed against the requirements and the changed plan alone, and rows B1 to B3 are the faults
+the review showed with small ngspice runs on the kit's models. It found that the power budget,
+the balun's input impedance, its collector-emitter voltage with resistive loads and its
+limiting at 125 C hold.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 38 9 30 18
@@ -228,3 +235,33 @@ comparator outputs or no tracking clock fails the signed drift figures.
      - The ring runs from about 0.9 V, a scaled copy of the reference, with its tolerance
        stated. The process code is also checked at the slow-cold and fast-hot crossings.
      - open: crossing runs (pending ``sensor:spec:process_supply`` and ``study:crossings``)
+   * - B1
+     - The tail node of the active input balun carries its capacitance current through the
+       driven device only. With 40 fF on the tail the phase error at the class-C bases is 10 to
+       19 degrees over 7.5 to 9 GHz across corners, and ``hrr2`` at 9 GHz comes out at 7 to
+       16 dBc, no better than the lattice. A 2 mA sg13_lv NMOS sink alone has 27 to 46 fF.
+     - blocking
+     - The tail is an npn13G2 mirrored from the bias with at most 10 fF on the tail node,
+       routing included, and the base drive is limited near 0.35 V peak. A balance bench runs
+       at 7.5 and 9 GHz at every corner and with 3 dB more input. A second pair driven
+       differentially follows if one pair cannot hold 3 degrees.
+     - open: balance bench (pending ``tripler:spec``)
+   * - B2
+     - A 10 mV tone on ``vcc`` appears in full on the balun's resistive loads and reaches the
+       class-C bases through the coupling cmim and the base feed. With 10 kohm feeds (the
+       self-bias option) the spur is -31 to -36 dBc at fast against -40 dBc.
+     - serious
+     - Self-bias is dropped. Feed R times coupling C is at most 0.4 ns from a stiff replica
+       node decoupled to ``vss``, and the ``vcc`` tone bench runs at fast on the schematic. The
+       class-C range is covered by DAC steps that grow about 14 % a code (59 to 1 in 31 codes).
+     - open: ``supply`` at fast (pending ``tripler:spec``)
+   * - B3
+     - The common-mode resonance of a centre-tapped tank depends on the return inductance from
+       the tap through its decoupling to the emitters as well as on k. With 45 to 80 pH of
+       return it falls to 30 to 35 GHz, inside the fourth-harmonic band, where the study read
+       ``hrr4`` 14.3 dBc. The own extraction keeps only R and C, so sign-off cannot see it.
+     - serious
+     - A study adds the route's return inductance, bracketed from half to double, and shows the
+       common-mode resonance above 40 GHz for both centre-tapped tanks. The inductor model's k
+       is checked against a Neumann sum.
+     - open: return inductance study (pending ``study:return_inductance``)
