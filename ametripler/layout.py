@@ -87,8 +87,8 @@ class Drawing:
         self.cell.shapes(self.layer(metal, "pin")).insert(text)
         self.cell.shapes(self.layer(metal, "text")).insert(text)
 
-    def place(self, pcell, x_um, y_um, **values):
-        return self.canvas.driver.place(self.cell, pcell, x_um, y_um, **values)
+    def place(self, pcell, x_um, y_um, rotation_deg=0, **values):
+        return self.canvas.driver.place(self.cell, pcell, x_um, y_um, rotation_deg, **values)
 
     def insert(self, child, x_um, y_um):
         transform = self.pya.DTrans(self.pya.DVector(x_um, y_um))

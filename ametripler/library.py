@@ -3,6 +3,7 @@ import importlib
 
 GENERATORS = {
     "hbt_pair": "ametripler.primitives.hbt_pair",
+    "transformer": "ametripler.primitives.transformer",
 }
 
 

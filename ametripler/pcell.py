@@ -42,9 +42,7 @@ class PCellDriver:
         unknown = sorted(set(values) - set(known))
         if unknown:
             raise PCellError(f"PCell {pcell} has no parameter {', '.join(unknown)}")
-        for name, value in values.items():
-            if not isinstance(value, str):
-                raise PCellError(f"PCell {pcell} parameter {name} must be a string, got {value!r}")
+        values = {name: self._value(pcell, known[name], value) for name, value in values.items()}
         key = (pcell, tuple(sorted(values.items())))
         if key not in self._cells:
             cell = self.layout.create_cell(pcell, PCELL_LIBRARY, dict(values))
@@ -53,7 +51,22 @@ class PCellDriver:
             self._cells[key] = cell
         return self._cells[key]
 
-    def place(self, parent, pcell, x_um, y_um, **values):
+    def _value(self, pcell, declaration, value):
+        # Integer parameters (nr_r, Nx) go in as int, because the kit code compares them with
+        # numbers and fails on a string. Every other parameter goes in as a string ("2u").
+        name = declaration.name
+        if declaration.type == self.pya.PCellParameterDeclaration.TypeInt:
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise PCellError(f"PCell {pcell} parameter {name} must be an integer, got {value!r}")
+            return value
+        if not isinstance(value, str):
+            raise PCellError(f"PCell {pcell} parameter {name} must be a string, got {value!r}")
+        return value
+
+    def place(self, parent, pcell, x_um, y_um, rotation_deg=0, **values):
+        if type(rotation_deg) is not int or rotation_deg not in (0, 90, 180, 270):
+            raise PCellError(f"PCell {pcell} rotation must be 0, 90, 180 or 270 degrees, "
+                             f"got {rotation_deg!r}")
         cell = self.cell(pcell, **values)
-        transform = self.pya.DTrans(self.pya.DVector(x_um, y_um))
+        transform = self.pya.DTrans(rotation_deg // 90, False, self.pya.DVector(x_um, y_um))
         return parent.insert(self.pya.DCellInstArray(cell.cell_index(), transform))

@@ -25,7 +25,10 @@ Every generator has the same entry points:
 
 A ``Canvas`` (``ametripler.layout``) holds one KLayout layout with the kit's PCell library.
 ``canvas.open(name)`` gives a ``Drawing`` of a new cell in that layout, with methods for boxes,
-via stacks, pins, kit PCells and placed child cells (``insert``). A block generator therefore
+via stacks, pins, kit PCells and placed child cells (``insert``). Kit PCell parameters are given as
+strings (``w="2u"``), except those that the PCell declares as integers (``Nx``, ``nr_r``),
+which must be Python integers. The kit's inductor code fails on ``nr_r="2"``, so the driver
+refuses it. A PCell can be placed turned by 90, 180 or 270 degrees. A block generator therefore
 calls the primitive generators on its own canvas and places the cells they return. The kit's
 PCell variants stay apart in one layout (a second npn13G2 variant is written as
 ``npn13G2$1``), which would not hold if cells were read back from separate GDS files that
@@ -139,6 +142,113 @@ mirror axis is the centre of the row of placed units, taken from their drawn box
 All three pass the kit's DRC deck, LVS and extraction in that run. The configuration keeps the
 sign-off's default capacitance-only extraction, so no wire resistance is extracted.
 
+Transformer
+-----------
+
+``transformer`` places two single-turn inductor2 windings, the primary and the secondary, in
+one of two arrangements. Both are mirror symmetric about the vertical axis at x = 0, and no
+instance is mirrored. A winding with more turns is refused, because the PCell's crossings put
+TopMetal1 on one side of each crossing only and would break the symmetry.
+
+- ``side``: two equal windings side by side, both upright, with 5 um between their IND markers.
+  The leads of both leave at the bottom on TopMetal2.
+- ``nested``: the secondary inside the primary, concentric, turned by 180 degrees. Its TopMetal2
+  leads end inside the primary's hole and go down through TopVia2 to TopMetal1 wires, which
+  pass under the primary's turn to the top of the cell.
+
+A substrate ring (Activ, pSD, Cont and Metal1, 0.8 um wide) runs 2 um outside the markers and
+ties the substrate terminal of both windings to ``vss``. The leads cross the ring and end 2 um
+beyond it. No metal of the generator's own lies inside a marker of a ``side`` cell, because the
+kit's LVS deck measures w, s, d and nr_r from all TopMetal2 inside the marker.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - ``p1``, ``p2``
+     - TopMetal2
+     - LA and LB of the primary, at the bottom
+   * - ``s1``, ``s2``
+     - TopMetal2 (``side``), TopMetal1 (``nested``)
+     - LA and LB of the secondary, at the bottom (``side``) or the top (``nested``)
+   * - ``vss``
+     - Metal1
+     - substrate ring, pins at the left and the right
+
+The parameters are the arrangement and, for each winding, w, s and d in um and nr_r. Lengths
+must be whole 10 nm steps, so that the PCell's half widths stay on the 5 nm grid. The generator
+refuses a d below the kit's minimum for w and s (the PCell would raise it to a value off the
+grid), a marker (d + 2 w + 60 um) of 400 um or more (the kit's limit on a nofill area, GFil.i),
+unequal ``side`` windings, and a ``nested`` primary whose turn starts less than 2 um (TopMetal2
+space) beyond the ends of the secondary's leads. The secondary's leads run 31 um past its turn,
+so the primary's d must be at least the secondary's d plus twice its w plus 66 um.
+
+The schematic lists each winding as ``inductor2`` with its nodes from left to right as drawn,
+which is the order in which the kit's deck numbers the terminals, and ``vss`` as the substrate
+node. The record holds the arrangement, the mirror axis, the windings as placed (PCell, w, s,
+d, nr_r, origin, rotation and mirror, with the geometry in the PCell's own frame), the IND
+marker of each winding and the ring.
+
+.. list-table:: Library sizes, from ``signoff run signoff/primitives.toml``
+   :header-rows: 1
+
+   * - cell
+     - primary w / d (um)
+     - secondary w / d (um)
+     - size (um)
+     - drc
+     - lvs
+   * - ``transformer_side_s``
+     - 5 / 60
+     - 5 / 60
+     - 271.04 x 137.82
+     - pass
+     - pass
+   * - ``transformer_side_m``
+     - 8 / 110
+     - 8 / 110
+     - 383.04 x 193.82
+     - pass
+     - pass
+   * - ``transformer_side_l``
+     - 10 / 200
+     - 10 / 200
+     - 571.04 x 287.82
+     - pass
+     - pass
+   * - ``transformer_nested_s``
+     - 3 / 116
+     - 3 / 40
+     - 188.02 x 191.62
+     - pass
+     - fail
+   * - ``transformer_nested_m``
+     - 5 / 140
+     - 5 / 60
+     - 216.02 x 219.62
+     - pass
+     - fail
+   * - ``transformer_nested_l``
+     - 8 / 176
+     - 8 / 90
+     - 258.02 x 261.62
+     - pass
+     - fail
+
+Every winding has s = 2.1 um and nr_r = 1. The nested cells fail LVS as expected: the kit's
+deck takes all TopMetal1 and TopMetal2 inside the merged markers as one core and extracts one
+inductor2 on the primary's leads, and the secondary's ports are lost. The ``side`` cells have
+no extraction yet, because Magic cannot extract inductor2 and the project's own extraction is
+not written. Both stand as rows in ``signoff/pending``.
+
+To draw a transformer, run the generator with a library size or your own windings::
+
+    python3 -m ametripler.primitives.transformer nested_m --build build
+    python3 -m ametripler.primitives.transformer --name tx_test --arrangement nested \
+        --primary 5,2.1,140 --secondary 5,2.1,60
+
 Pair bench
 ----------
 
@@ -176,10 +286,13 @@ drawing, rebuild and write the file again::
 
 Name the layers that changed, and why, in the commit message. The same tests hold each
 record's bounding box to the drawn cell, every record coordinate to the grid, and the pins of
-every bus to both ends of the cell. One test draws an Nx=2 and an Nx=4 pair into one canvas
+every bus of a pair to both ends of the cell. The transformer tests hold the record's windings
+to the placed instances and their shapes, the TopMetal, TopVia2, IND and ring layers to their
+mirror image (zero XOR area), the secondary of a nested cell to the primary's hole, and the
+TopMetal and IND vertices to the 5 nm grid. One test draws an Nx=2 and an Nx=4 pair into one canvas
 and checks that each cell keeps its own npn13G2 variant and the geometry it has when drawn
-alone. The grid of the drawn shapes is not tested here, because the kit's DRC deck that
-``signoff`` runs on every library cell holds the off-grid rules.
+alone. Apart from the transformer's layers, the grid of the drawn shapes is not tested here,
+because the kit's DRC deck that ``signoff`` runs on every library cell holds the off-grid rules.
 
 Faults
 ------

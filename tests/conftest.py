@@ -36,3 +36,13 @@ def run_ngspice(deck, folder):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     return subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+
+
+@pytest.fixture(scope="session")
+def library(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("library")
+    print(f"drawing the whole library into {folder} in one KLayout run")
+    result = subprocess.run([sys.executable, "-m", "ametripler.draw", "--library", "--build",
+                             str(folder)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder

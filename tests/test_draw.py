@@ -20,16 +20,6 @@ FINGERPRINTS = os.path.join(ROOT, "tests", "cases", "fingerprints.json")
 TWO_CANVASES = os.path.join(ROOT, "tests", "cases", "two_canvases.py")
 
 
-@pytest.fixture(scope="module")
-def library(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("library")
-    print(f"drawing the whole library into {folder} in one KLayout run")
-    result = subprocess.run([sys.executable, "-m", "ametripler.draw", "--library", "--build",
-                             str(folder)], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder
-
-
 def load_record(folder, name):
     with open(folder / "sidecar" / f"{name}.json") as handle:
         return json.load(handle)
@@ -58,7 +48,7 @@ def test_record_is_on_the_grid(library, kit, name):
     assert off_grid(load_record(library, name), kit.grid) == []
 
 
-@pytest.mark.parametrize("name", cells())
+@pytest.mark.parametrize("name", [name for name in cells() if name.startswith("hbt_pair_")])
 def test_every_bus_has_a_pin_at_both_ends(library, name):
     pins = load_record(library, name)["pins"]
     for bus in ("c_a", "b_a", "e_a", "c_b", "b_b", "e_b", "vss"):

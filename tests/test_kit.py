@@ -39,30 +39,68 @@ def test_garbled_layer_properties_fail(kit, tmp_path):
         broken.layer("Metal1")
 
 
-def test_driver_places_a_kit_pcell(kit):
-    print("placing npn13G2 with string parameters in KLayout")
-    result = run_klayout(PROBE, {"kit": "ihp-sg13g2", "pcell": "npn13G2",
-                                 "values": json.dumps({"Nx": "2"})}, kit)
+INDUCTOR = {"w": "2u", "s": "2.1u", "d": "30u"}
+CASES = {
+    "npn13G2 Nx=2": ("ihp-sg13g2", "npn13G2", {"Nx": 2}, 0),
+    "wrong kit": ("nokit", "npn13G2", {"Nx": 2}, 0),
+    "unknown parameter": ("ihp-sg13g2", "npn13G2", {"Nx": 2, "emitters": "2"}, 0),
+    "Nx as a string": ("ihp-sg13g2", "npn13G2", {"Nx": "2"}, 0),
+    "inductor2 nr_r=1": ("ihp-sg13g2", "inductor2", dict(INDUCTOR, nr_r=1), 0),
+    "inductor2 nr_r=2": ("ihp-sg13g2", "inductor2", dict(INDUCTOR, nr_r=2), 0),
+    "inductor2 nr_r=1 turned": ("ihp-sg13g2", "inductor2", dict(INDUCTOR, nr_r=1), 90),
+    "nr_r as a string": ("ihp-sg13g2", "inductor2", dict(INDUCTOR, nr_r="2"), 0),
+    "nr_r as a boolean": ("ihp-sg13g2", "inductor2", dict(INDUCTOR, nr_r=True), 0),
+    "nr_r as a float": ("ihp-sg13g2", "inductor2", dict(INDUCTOR, nr_r=2.0), 0),
+    "w as a number": ("ihp-sg13g2", "inductor2", dict(INDUCTOR, w=2, nr_r=1), 0),
+    "odd rotation": ("ihp-sg13g2", "inductor2", dict(INDUCTOR, nr_r=1), 45),
+}
+
+
+@pytest.fixture(scope="module")
+def probe(kit):
+    cases = [{"kit": name, "pcell": pcell, "values": values, "rotation_deg": rotation}
+             for name, pcell, values, rotation in CASES.values()]
+    print(f"placing {len(cases)} PCell cases in one KLayout run")
+    result = run_klayout(PROBE, {"cases": json.dumps(cases)}, kit)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "placed npn13G2" in result.stdout
+    lines = [line for line in result.stdout.splitlines() if line.startswith("case ")]
+    assert len(lines) == len(cases), result.stdout + result.stderr
+    return {label: line.split(": ", 1)[1] for label, line in zip(CASES, lines)}
 
 
-def test_driver_refuses_a_wrong_kit(kit):
-    result = run_klayout(PROBE, {"kit": "nokit", "pcell": "npn13G2",
-                                 "values": json.dumps({"Nx": "2"})}, kit)
-    assert result.returncode != 0
-    assert "kit 'nokit' is not installed" in result.stdout
+def size(line):
+    width, _, height, _ = line.rsplit(": ", 1)[1].split()
+    return float(width), float(height)
 
 
-def test_driver_refuses_an_unknown_parameter(kit):
-    result = run_klayout(PROBE, {"kit": "ihp-sg13g2", "pcell": "npn13G2",
-                                 "values": json.dumps({"Nx": "2", "emitters": "2"})}, kit)
-    assert result.returncode != 0
-    assert "npn13G2 has no parameter emitters" in result.stdout
+def test_driver_places_a_kit_pcell(probe):
+    assert probe["npn13G2 Nx=2"].startswith("placed npn13G2")
 
 
-def test_driver_refuses_a_number_parameter(kit):
-    result = run_klayout(PROBE, {"kit": "ihp-sg13g2", "pcell": "npn13G2",
-                                 "values": json.dumps({"Nx": 2})}, kit)
-    assert result.returncode != 0
-    assert "must be a string" in result.stdout
+def test_driver_refuses_a_wrong_kit(probe):
+    assert "kit 'nokit' is not installed" in probe["wrong kit"]
+
+
+def test_driver_refuses_an_unknown_parameter(probe):
+    assert "npn13G2 has no parameter emitters" in probe["unknown parameter"]
+
+
+def test_driver_passes_integer_parameters_as_integers(probe):
+    one, two = size(probe["inductor2 nr_r=1"]), size(probe["inductor2 nr_r=2"])
+    print(f"inductor2 at nr_r=1 is {one}, at nr_r=2 {two}")
+    assert two[0] > one[0] and two[1] > one[1]
+    assert size(probe["inductor2 nr_r=1 turned"]) == (one[1], one[0])
+
+
+@pytest.mark.parametrize("label", ["Nx as a string", "nr_r as a string", "nr_r as a boolean",
+                                   "nr_r as a float"])
+def test_driver_refuses_a_non_integer_for_an_integer_parameter(probe, label):
+    assert "must be an integer" in probe[label]
+
+
+def test_driver_refuses_a_number_for_a_string_parameter(probe):
+    assert "parameter w must be a string, got 2" in probe["w as a number"]
+
+
+def test_driver_refuses_an_odd_rotation(probe):
+    assert "rotation must be 0, 90, 180 or 270" in probe["odd rotation"]

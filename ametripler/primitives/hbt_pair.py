@@ -131,7 +131,7 @@ def draw(canvas, values):
 
     values = parameters(**values)
     drawing = canvas.open(values["name"])
-    nx = str(values["nx"])
+    nx = values["nx"]
     unit = canvas.driver.cell("npn13G2", Nx=nx)
     unit_geometry = _unit_geometry(canvas, unit)
     ring, hole = unit_geometry["ring"], unit_geometry["hole"]
