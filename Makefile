@@ -12,9 +12,9 @@ endif
 LIBRARY_GDS := $(LIBRARY:%=$(BUILD)/gds/%.gds)
 DECKS := $(BUILD)/benches/pair.sp
 
-.PHONY: all layouts benches test pytest clean
+.PHONY: all layouts benches pex test pytest clean
 
-all: layouts benches
+all: layouts benches pex
 	@echo "make: built $(words $(LIBRARY_GDS)) layouts with schematics and sidecar records, $(words $(DECKS)) bench decks in $(BUILD)/"
 
 layouts: $(LIBRARY_GDS)
@@ -25,6 +25,10 @@ benches: $(DECKS)
 $(LIBRARY_GDS) &: $(SOURCES)
 	@echo "make: drawing $(LIBRARY)"
 	$(PYTHON) -m ametripler.draw --build $(BUILD) $(LIBRARY)
+
+# extract every cell that holds a kit inductor, which Magic cannot extract alone
+pex: $(LIBRARY_GDS)
+	$(PYTHON) -m ametripler.pex --library --build $(BUILD)
 
 $(BUILD)/benches/%.sp: benches/%.sp.j2 ametripler/bench.py
 	$(PYTHON) -m ametripler.bench $* --out $@

@@ -32,6 +32,7 @@ class Kit:
         self.layer_properties = os.path.join(self.klayout_path, "tech", f"{TECHNOLOGY}.lyp")
         self.tech_params = os.path.join(
             self.klayout_path, "python", "sg13g2_pycell_lib", f"{TECHNOLOGY}_tech.json")
+        self.magicrc = os.path.join(self.root, "libs.tech", "magic", f"{name}.magicrc")
         self.models = os.path.join(self.root, "libs.tech", "ngspice", "models")
         self.osdi = os.path.join(self.root, "libs.tech", "ngspice", "osdi")
 

@@ -162,6 +162,66 @@ and 4 units at equal collector currents must read VT ln 2, which is 17.93 mV at 
 schematic simulation reads 18.41 mV (2.7 % high, within the 5 % allowed), and -18.41 mV with
 the sides swapped.
 
+Cells with kit inductors
+------------------------
+
+Magic cannot extract the kit's ``inductor2`` and ``inductor3`` PCells, so ``signoff`` takes
+the netlist of a cell that holds one from ``build/pex/CELL.spice``, which the cell's
+``extracted`` entry in ``signoff/primitives.toml`` names. ``make pex`` (part of ``make``)
+writes it for every library cell whose layout holds a kit inductor and skips the others. You
+can extract one cell by name::
+
+    python3 -m ametripler.pex transformer_side_s --build build
+
+A cell named on the command line that holds no kit inductor is refused.
+
+The extraction reads the parameters w, s, d and nr_r of each inductor from the context records
+that KLayout writes into the GDS, and checks them against the parameter label that the PCell
+draws. It then writes a flattened copy of the cell in which every inductor is replaced by its
+terminal shapes (LA and LB, and LC of an ``inductor3``, each on its own top metal) with a label
+on each, and extracts the copy with Magic, capacitance only. The inductors go back in as
+subcircuit calls on the nets that carry those labels, in the kit's terminal order with the
+substrate last::
+
+    xl1 la1 lb1 sub inductor2 w=2u s=2.1u d=25u nr_r=1
+
+The inductors are numbered from left to right. The ports follow the schematic's order, and a
+net that only joins two coil terminals is named after the first of them (``xl1_lb``). The
+netlist holds Magic's kit devices, the inductors and the wiring capacitors (``Cw``), and
+nothing else, because ``signoff`` refuses any other element in an extracted netlist. A mutual
+inductance between two coils is refused too (``tests/cases/transformer_coupled_pex.txt``).
+
+The run fails when:
+
+- the GDS has no PCell context for a cell named like a kit inductor,
+- a parameter differs from the PCell's label by more than the label's rounding (0.05 um for w
+  and s, 0.005 um for d, and exactly for nr_r),
+- a terminal lands on no net, that is, it touches no port, no device and no other inductor,
+- the layout's ports differ from the schematic's,
+- the cell holds an npn13G2, which Magic extracts with one unconnected emitter,
+- Magic stops or writes no netlist.
+
+The coil's own capacitance is left to the inductor model, so the netlist holds only the wiring
+outside the coils. ``signoff`` asks for at least half of the capacitance that Magic finds in the
+flat layout, where the coil metal counts as wiring. Two bare ``inductor2`` coils side by side,
+labelled on their terminals, came to 45 % (w=2u, d=25u) and 11 % (w=5u, d=60u, nr_r=2) of
+Magic's figure and fail that check. The probe cell of the tests, whose leads and cmim plate
+add wiring, holds 8.6 fF and passes.
+
+KLayout-PEX (``klayout-pex`` 0.6.12, the newest release on PyPI, in a Python 3.12 venv) was tried
+first on the same probe cell. Its 2.5D engine runs the kit's LVS deck and finds both inductors
+in about 10 s, but it writes no netlist for a cell that holds them. The capacitance-only mode
+stops because its technology data maps no model to the deck's inductor class, and the RC mode
+stops because it has no layer for the inductor pin layer (IND pin). Its capacitance table
+agreed with Magic's within 20 % for every net to the substrate, and gave a quarter of Magic's
+coupling between the two terminals of one coil.
+
+``tests/test_pex.py`` draws four probe cells in one KLayout run: the pair, the pair with its
+two coil sizes swapped, the pair with one coil end left open, and a lone ``inductor3``. The
+capacitance of the cmim's bottom-plate net to the substrate is compared with a hand
+calculation from Magic's Metal5 area and fringe values (168.64 um2 and 73.6 um give
+3.229 fF), and ``signoff``'s own Magic run of the same layout gives the same figure.
+
 Layout regression tests
 -----------------------
 
@@ -221,17 +281,20 @@ whole run must end within 60 minutes on two cores, and the target is 45.
      - pip, packages already present
      - 3
    * - ``make``
-     - 3 layouts in one KLayout run, 1 deck
-     - 6
+     - 3 layouts in one KLayout run, 1 deck, own extraction of 0 cells
+     - 8
    * - pytest
-     - 88 tests
-     - 45
+     - 128 tests
+     - 54
    * - ``signoff run signoff/primitives.toml``
      - drc, lvs and pex of 3 cells, 40 ``pair`` samples, 4 faults
-     - 67
+     - 65
    * - ``make test``
      - pytest and every configuration
-     - 114
+     - 121
    * - whole ``.ci/run``
      -
-     - 123
+     - 129
+
+The own extraction takes about 1.2 s a cell on one core, of which the Magic run is about
+0.6 s, and its tests take 8 s, most of it in their one KLayout run.
