@@ -12,14 +12,21 @@ endif
 LIBRARY_GDS := $(LIBRARY:%=$(BUILD)/gds/%.gds)
 DECKS := $(BUILD)/benches/pair.sp
 
-.PHONY: all layouts benches test pytest clean
+.PHONY: all layouts benches models check-models test pytest clean
 
-all: layouts benches
+all: check-models layouts benches
 	@echo "make: built $(words $(LIBRARY_GDS)) layouts with schematics and sidecar records, $(words $(DECKS)) bench decks in $(BUILD)/"
 
 layouts: $(LIBRARY_GDS)
 
 benches: $(DECKS)
+
+# inductor model, generated from ametripler/model and committed
+models:
+	$(PYTHON) -m ametripler.model.inductor
+
+check-models:
+	$(PYTHON) -m ametripler.model.inductor --check
 
 # draw the whole library in one KLayout run
 $(LIBRARY_GDS) &: $(SOURCES)

@@ -116,8 +116,10 @@ comparator outputs or no tracking clock fails the signed drift figures.
        optimistic.
      - serious
      - The model carries a temperature coefficient of resistivity, stated as an assumed
-       aluminium value. The resistance at 125 C is compared with a hand calculation.
-     - open: inductor model test
+       aluminium value. The resistance at 125 C is compared with a hand calculation. At 24 GHz
+       the model's coils read 1.21 to 1.34 times their 27 C resistance, because they are only
+       partly skin-limited and their vias scale in full.
+     - ``tests/test_inductor_model.py``, the two 125 C hand calculations
    * - R12
      - A tracking ADC whose DAC is referenced to VBE resolves 3.7 to 6.5 C per code at -40 C
        against the 3 C target.

@@ -1,0 +1,1 @@
+# Inductor model and Neumann sums
