@@ -162,6 +162,99 @@ and 4 units at equal collector currents must read VT ln 2, which is 17.93 mV at 
 schematic simulation reads 18.41 mV (2.7 % high, within the 5 % allowed), and -18.41 mV with
 the sides swapped.
 
+Balun error
+-----------
+
+``scripts/balun_error.py`` computes the balance of a balun as eq. (5) of the reference tripler
+paper (section II.B) states it, S21/S31 = (1 + A_err) exp(j(180 deg + phi_err)). Port 1 is the
+single-ended side and ports 2 and 3 are the balanced side. The script takes A_err = |S21/S31| - 1
+and phi_err = arg(S21/S31) - 180 deg, wrapped to (-180, 180], so a positive A_err means port 2
+is the larger and a positive phi_err means port 2 leads its ideal opposite. Every port is
+terminated in its reference impedance, which is 50 ohm for all three ports of every network
+below (100 ohm across the balanced side). S21 and S31 come from one ngspice AC run for each
+network, with one thread, in its own folder under ``build/balun/``::
+
+    python3 scripts/balun_error.py
+    python3 scripts/balun_error.py --cases output --inductors models/inductors.spice
+
+The networks are the planned lattice baluns, sized from the lumped-lattice relations
+L = Z/w0 and C = 1/(w0 Z) with the image impedance Z = sqrt(50 ohm x 100 ohm) = 70.7 ohm. Each
+coil is an ``inductor2`` of the project's inductor model whose d is chosen, at or above the
+kit's minimum, so that the coil gives L at the centre frequency in the place it sits: a series
+coil on its own path, a shunt coil with its capacitance at the driven end. The series coil's
+capacitance at port 2 loads only one arm, so it is taken off the shunt capacitor at that port.
+The capacitors are the kit's ``cap_cmim`` (typical corner), sized from its area and
+perimeter densities.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - input lattice, 8 GHz
+     - output lattice, 24 GHz
+   * - target L, C
+     - 1406.7 pH, 281.35 fF
+     - 468.9 pH, 93.78 fF
+   * - series coil to port 2
+     - w=8u s=2.1u d=155.40u nr_r=2 (Q 27)
+     - w=8u s=2.1u d=176.28u nr_r=1 (Q 36)
+   * - shunt capacitor at port 2
+     - 12.445 um square, 234.3 fF
+     - 6.155 um square, 57.8 fF
+   * - series capacitor to port 3
+     - 13.640 um square, 281.3 fF
+     - 7.855 um square, 93.8 fF
+   * - shunt coil at port 3
+     - w=8u s=2.1u d=137.72u nr_r=2 (Q 22)
+     - w=8u s=2.1u d=139.54u nr_r=1 (Q 26)
+   * - cold-end return to ``vss``
+     - 10 pF cmim
+     - 20 pF cmim (the ``vcc`` decoupling)
+
+.. list-table::
+   :header-rows: 1
+
+   * - network
+     - frequency
+     - A_err
+     - phi_err
+     - S11 at the centre
+     - reference paper, for comparison only
+   * - input lattice
+     - 7.5 / 8 / 8.5 / 9 GHz
+     - +0.154 / +0.009 / -0.106 / -0.200
+     - +0.23 / +1.48 / +2.61 / +3.59 deg
+     - -20.5 dB
+     - input transformer 0.052, 1.308 deg
+   * - output lattice
+     - 22.5 / 24 / 25.5 / 27 GHz
+     - +0.152 / +0.009 / -0.105 / -0.196
+     - -0.11 / +1.45 / +2.93 / +4.27 deg
+     - -16.5 dB
+     - output transformer 0.107, 5.615 deg
+
+At the centre both lattices are well inside the output balun's limits (amplitude error at most
+0.1, phase error at most 6 degrees). The phase error there comes mostly from the coil loss, and
+the cold-end return takes off about 0.3 deg at 8 GHz and 0.1 deg at 24 GHz. Away from the
+centre the amplitude error reaches 0.1 to 0.15 at 6 % off, which is the narrow band that led to
+the active input balun. The figures depend on the inductor model, so run the script again after
+the model changes.
+
+The nested transformer is not run yet. ``balun.transformer_network`` takes any subcircuit text
+and the nets of its terminals (for example ``"p1 0 p2 p3 0"``: primary driven at la with lb
+grounded, secondary on ports 2 and 3, sub grounded), so the case needs only the primitive's
+coupled model. Note that a model whose windings couple only through K lines, with equal
+capacitance from each secondary terminal to ground, gives S21 = -S31 exactly for a floating
+secondary, so eq. (5) reads zero until the capacitance between the windings is modelled.
+
+The tests in ``tests/test_balun_error.py`` hold the figures to hand calculations. An ideal
+lattice has no error at its centre and follows the arm dividers off it. A lattice with one
+arm's L and C scaled by k reads S21/S31 = -1/(k + j x (k^2 - 1)) when the arm to port 2 is
+scaled and -(1/k + j x (k^2 - 1)/k^2) when the arm to port 3 is, with x = 50/70.7. With k of
+1.2 and 0.8 the phase error changes sign with the arm and with k, and the amplitude error with
+k. Swapping ports 2 and 3 inverts the ratio. A missing or garbled ngspice output, a NaN and a
+port with |S| below 0.001 fail.
+
 Layout regression tests
 -----------------------
 
