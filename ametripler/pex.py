@@ -11,8 +11,17 @@ from dataclasses import dataclass, field
 INDUCTORS = {"inductor2": ("LA", "LB"), "inductor3": ("LA", "LC", "LB")}
 PARAMETERS = ("w", "s", "d", "nr_r")
 TERMINAL_METALS = ("TopMetal1", "TopMetal2")
+COIL_METALS = ("TopMetal2", "TopVia2", "TopMetal1")
 PIN_LABEL = "pexpin"
+COIL_LABEL = "pexcoil"
 DONE = "PEX MAGIC DONE"
+
+# Each coil keeps its drawn metal as a net of its own. Its leads are cut back this far, in um,
+# from the pins and from the cell's own metal that lands on them, so that Magic finds the coil
+# net apart from LA and LB. The nested transformer's via pads reach 6 um past the PCell's pins,
+# and the cut may reach no farther than LEAD_REACH from a pin.
+LEAD_GAP = 2.0
+LEAD_REACH = 10.0
 
 # the PCell's own parameter label, rounded as the PCell prints it
 PCELL_LABEL = re.compile(r"width=([\d.]+)\s+space=([\d.]+)\s+diameter=([\d.]+)\s+turns=(\d+)")
@@ -48,6 +57,8 @@ class Coil:
     origin: tuple
     terminals: list = field(default_factory=list)
     name: str = ""
+    placement: object = None
+    label: str = ""
 
 
 def spice_number(text):
@@ -211,6 +222,19 @@ def _terminals(cell, layout, kit, pcell):
     return found
 
 
+def deck_order(coil):
+    """Terminals of a coil in the order in which the kit's LVS deck numbers them.
+
+    The deck numbers the two ends of an inductor2 from left to right, so a coil turned by 180
+    degrees lists LB first. The inductor model is symmetric in them. An inductor3 keeps LA, LC
+    and LB.
+    """
+    if coil.pcell != "inductor2":
+        return list(coil.terminals)
+    return sorted(coil.terminals, key=lambda terminal: (terminal.box[0] + terminal.box[2],
+                                                         terminal.box[1] + terminal.box[3]))
+
+
 def find_coils(layout, top, contexts, kit):
     """Each kit inductor under top, with its parameters and its terminals in top's coordinates."""
     cells = inductor_cells(contexts)
@@ -233,11 +257,12 @@ def find_coils(layout, top, contexts, kit):
             if not placement.is_ortho():
                 raise PexError(f"{pcell} cell {cell.name} is placed at an angle")
             origin = (round(placement.disp.x, 3), round(placement.disp.y, 3))
-            coil = Coil(pcell, cell.name, parameters, origin)
+            coil = Coil(pcell, cell.name, parameters, origin, placement=placement)
             for name, metal, box in _terminals(cell, layout, kit, pcell):
                 box = box.transformed(placement)
                 corners = (box.left, box.bottom, box.right, box.top)
                 coil.terminals.append(Terminal(name, metal, corners))
+            coil.terminals = deck_order(coil)
             coils.append(coil)
         elif cell.name.lower().startswith(tuple(INDUCTORS)):
             raise PexError(f"cell {cell.name} looks like a kit inductor but the layout holds no "
@@ -246,32 +271,165 @@ def find_coils(layout, top, contexts, kit):
     coils.sort(key=lambda coil: (coil.origin[0], coil.origin[1]))
     for number, coil in enumerate(coils, 1):
         coil.name = f"xl{number}"
+        coil.label = f"{COIL_LABEL}_{coil.name}"
         for terminal in coil.terminals:
             terminal.label = f"{PIN_LABEL}_{coil.name}_{terminal.name.lower()}"
     return coils
 
 
-def pin_layout(layout, top, coils, kit, path):
-    """Write top with every kit inductor replaced by its terminal shapes, each labelled."""
+# coil nets
+CONNECTED = {("TopMetal2", "TopMetal2"), ("TopMetal1", "TopMetal1"), ("TopVia2", "TopVia2"),
+             ("TopMetal2", "TopVia2"), ("TopVia2", "TopMetal2"), ("TopMetal1", "TopVia2"),
+             ("TopVia2", "TopMetal1")}
+
+
+def _where(box, dbu):
+    return ", ".join(f"{value * dbu:g}" for value in (box.left, box.bottom, box.right, box.top))
+
+
+def coil_metal(layout, coil, kit):
+    """The PCell's drawn metal of one coil, by layer, in the top cell's database units."""
     db = _db()
+    to_micron = db.CplxTrans(layout.dbu)
+    placement = to_micron.inverted() * coil.placement * to_micron
+    cell = layout.cell(coil.cell)
+    return {metal: db.Region(cell.begin_shapes_rec(_layer(layout, kit, metal, "drawing")))
+            .transformed(placement).merged() for metal in COIL_METALS}
+
+
+def _touching(first, second):
+    """Polygons of first that Magic would join to second, over the layer pairs that connect."""
+    db = _db()
+    found = db.Region()
+    for mine, theirs in sorted(CONNECTED):
+        found += first[mine].interacting(second[theirs])
+    return found.merged()
+
+
+def _pieces(metal):
+    """Number of separate pieces of metal, joined through TopVia2."""
+    polygons = [(name, polygon) for name in ("TopMetal2", "TopMetal1")
+                for polygon in metal[name].each_merged()]
+    parent = list(range(len(polygons)))
+
+    def find(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    db = _db()
+    for via in metal["TopVia2"].each_merged():
+        landed = [index for index, (_, polygon) in enumerate(polygons)
+                  if not db.Region(polygon).interacting(db.Region(via)).is_empty()]
+        for index in landed[1:]:
+            parent[find(index)] = find(landed[0])
+    return len({find(index) for index in range(len(polygons))})
+
+
+def cut_coil(name, metal, pins, foreign, gap, reach, dbu):
+    """The coil's own net: its metal less a gap around its pins and the metal that lands there.
+
+    metal and foreign map each of COIL_METALS to a Region, pins is this coil's pin boxes, and
+    gap and reach are in database units.
+    """
+    db = _db()
+
+    # find what lands on the coil
+    landing = db.Region()
+    for mine, theirs in sorted(CONNECTED):
+        landing += foreign[theirs].interacting(metal[mine])
+    landing = (landing + pins).merged()
+    for piece in landing.each_merged():
+        if db.Region(piece).interacting(pins).is_empty():
+            raise PexError(f"{name}: metal of the cell at {_where(piece.bbox(), dbu)} um lands on "
+                           "the coil away from its pins")
+
+    # cut the leads back
+    cut = landing.sized(gap)
+    net = {layer: (region - cut).merged() for layer, region in metal.items()}
+    removed = db.Region()
+    for layer in COIL_METALS:
+        removed += metal[layer] - net[layer]
+    beyond = removed.merged() - pins.sized(reach)
+    if not beyond.is_empty():
+        raise PexError(f"{name}: its leads cannot be cut back: the cut reaches "
+                       f"{_where(beyond.bbox(), dbu)} um, more than {reach * dbu:g} um from a pin")
+    if net["TopMetal2"].is_empty():
+        raise PexError(f"{name}: no TopMetal2 of the coil is left after its leads are cut back")
+    pieces = _pieces(net)
+    if pieces != 1:
+        raise PexError(f"{name}: cutting its leads back leaves the coil in {pieces} pieces")
+    return net
+
+
+def check_apart(names, nets, dbu):
+    for number, net in enumerate(nets):
+        for other in range(number):
+            touched = _touching(net, nets[other])
+            if not touched.is_empty():
+                raise PexError(f"the coils of {names[other]} and {names[number]} touch at "
+                               f"{_where(touched.bbox(), dbu)} um")
+
+
+def label_point(region):
+    """A point inside the largest trapezoid of a region."""
+    db = _db()
+    best = None
+    for polygon in region.each_merged():
+        for piece in polygon.decompose_trapezoids():
+            if best is None or piece.area() > best.area():
+                best = piece
+    points = list(best.each_point())
+    return db.Point(round(sum(point.x for point in points) / len(points)),
+                    round(sum(point.y for point in points) / len(points)))
+
+
+def pin_layout(layout, top, coils, kit, path, gap=LEAD_GAP, reach=LEAD_REACH):
+    """Write top with every kit inductor replaced by its pins and its coil net, each labelled."""
+    db = _db()
+    metals = [coil_metal(layout, coil, kit) for coil in coils]
 
     # delete the inductor cells with all their instances
     for name in sorted({coil.cell for coil in coils}):
         layout.delete_cell(layout.cell(name).cell_index())
 
     # draw and label each terminal
+    pins = []
     for coil in coils:
+        boxes = db.Region()
         for terminal in coil.terminals:
             box = db.DBox(*terminal.box)
             top.shapes(_layer(layout, kit, terminal.metal, "drawing")).insert(box)
             text = db.DText(terminal.label, db.DTrans(box.center().x, box.center().y))
             top.shapes(_layer(layout, kit, terminal.metal, "text")).insert(text)
+            boxes.insert(box.to_itype(layout.dbu))
+        pins.append(boxes)
+
+    # cut each coil free of its pins
+    foreign = {}
+    for metal in COIL_METALS:
+        shapes = top.begin_shapes_rec(_layer(layout, kit, metal, "drawing"))
+        foreign[metal] = db.Region(shapes).merged()
+    nets = [cut_coil(f"{coil.name} ({coil.pcell})", metal, boxes, foreign, round(gap / layout.dbu),
+                     round(reach / layout.dbu), layout.dbu)
+            for coil, metal, boxes in zip(coils, metals, pins)]
+    check_apart([coil.name for coil in coils], nets, layout.dbu)
+
+    # draw and label each coil net
+    for coil, net in zip(coils, nets):
+        for metal, region in net.items():
+            top.shapes(_layer(layout, kit, metal, "drawing")).insert(region)
+        point = label_point(net["TopMetal2"])
+        top.shapes(_layer(layout, kit, "TopMetal2", "text")).insert(
+            db.Text(coil.label, db.Trans(point.x, point.y)))
     layout.flatten(top.cell_index(), -1, True)
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
     options.select_cell(top.cell_index())
     options.write_context_info = False
     layout.write(path, options)
+    return nets
 
 
 # Magic run
@@ -329,7 +487,7 @@ def run_magic(work, cell, gds, kit):
 def _logical_lines(text):
     lines = []
     for raw in text.splitlines():
-        line = raw.strip()
+        line = re.split(r"\s\$", raw)[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
@@ -441,8 +599,51 @@ def _spice_name(name, aliases, used, what):
     return printed[0] if printed else None
 
 
-def assemble(cell, schematic_ports, coils, magic_text, ext_text, sources):
-    """The extracted netlist: Magic's devices and wiring, with the kit inductors added back."""
+def coil_shares(coil):
+    """Part of a coil's capacitance that goes to each terminal, as the model splits its own."""
+    from ametripler.model.inductor import ModelError, shunt_shares
+    from ametripler.model.spiral import GeometryError
+
+    sizes = [round(spice_number(coil.parameters[key]) * 1e6, 4) for key in ("w", "s", "d")]
+    try:
+        shares = shunt_shares(coil.pcell, *sizes, coil.parameters["nr_r"])
+    except (ModelError, GeometryError) as error:
+        raise PexError(f"{coil.name} ({coil.pcell}): the inductor model refuses its size: "
+                       f"{error}") from error
+    return [(terminal.name, shares[terminal.name.lower()]) for terminal in coil.terminals]
+
+
+def redistribute(capacitors, shares):
+    """Capacitors with each coil net's part moved to the coil's terminals.
+
+    capacitors holds (node, node, farads); shares maps a coil net to (terminal net, part) pairs.
+    Returns the capacitors on no coil net unchanged and in order, then the moved capacitance
+    summed for each pair of nets, and the moved capacitance that fell between two ends of one net.
+    """
+    kept = []
+    moved = {}
+    dropped = 0.0
+    for first, second, farads in capacitors:
+        if first not in shares and second not in shares:
+            kept.append((first, second, farads))
+            continue
+        for one, one_part in shares.get(first, [(first, 1.0)]):
+            for other, other_part in shares.get(second, [(second, 1.0)]):
+                value = farads * one_part * other_part
+                if one == other:
+                    dropped += value
+                    continue
+                key = (one, other) if (other, one) not in moved else (other, one)
+                moved[key] = moved.get(key, 0.0) + value
+    return kept, [(first, second, farads) for (first, second), farads in moved.items()], dropped
+
+
+def assemble(cell, schematic_ports, coils, magic_text, ext_text, sources, figures=None):
+    """The extracted netlist: Magic's devices and wiring, with the kit inductors added back.
+
+    The coil nets' capacitors are moved to the coils' terminals, and figures, if given, gets the
+    capacitance of each coil net in F by its other net.
+    """
     magic_ports, elements = parse_magic(magic_text)
     aliases, substrate = parse_ext(ext_text)
     if any("npn13g2" in " ".join(element.rest).lower() for element in elements):
@@ -492,11 +693,41 @@ def assemble(cell, schematic_ports, coils, magic_text, ext_text, sources):
     if clash:
         raise PexError(f"net names {', '.join(sorted(clash))} are taken in Magic's netlist")
 
+    # find each coil's own net
+    coil_nets = {}
+    for coil in coils:
+        where = f"{coil.name} ({coil.pcell}) coil"
+        net = _spice_name(coil.label, aliases, used, where)
+        if net is None:
+            raise PexError(f"{where}: its net {coil.label} holds nothing in Magic's netlist")
+        if net in coil_nets:
+            raise PexError(f"{where}: its metal is one net with the coil of {coil_nets[net].name}")
+        if net in set(terminal_nets.values()) | {substrate_net}:
+            raise PexError(f"{where}: its metal is one net with {net}")
+        if net in device_nodes:
+            raise PexError(f"{where}: its net {net} is a port or holds a device in Magic's "
+                           "netlist")
+        coil_nets[net] = coil
+    shares = {net: [(terminal_nets[terminal.label], part) for terminal, (_, part)
+                    in zip(coil.terminals, coil_shares(coil))]
+              for net, coil in coil_nets.items()}
+    capacitors = [(*element.nodes, spice_number(element.rest[0])) for element in elements
+                  if element.parasitic]
+    if figures is not None:
+        for net, coil in coil_nets.items():
+            found = figures.setdefault(coil.name, {})
+            for first, second, farads in capacitors:
+                if net in (first, second):
+                    other = second if first == net else first
+                    found[other] = found.get(other, 0.0) + farads
+    _, moved, _ = redistribute(capacitors, shares)
+
     # write the netlist
     def net(name):
         return renamed.get(name, name)
 
-    lines = [f"* {cell}, kit inductors added back at their pins, wiring extracted by Magic",
+    lines = [f"* {cell}, kit inductors added back at their pins with csub=0, wiring and coils "
+             "extracted by Magic, each coil's capacitance moved to its terminals",
              f"* written by ametripler/pex.py from {', '.join(sources)}; do not edit",
              f".subckt {cell} {' '.join(schematic_ports)}"]
     for element in elements:
@@ -506,13 +737,17 @@ def assemble(cell, schematic_ports, coils, magic_text, ext_text, sources):
     for coil in coils:
         nodes = [net(terminal_nets[terminal.label]) for terminal in coil.terminals]
         values = " ".join(f"{key}={coil.parameters[key]}" for key in PARAMETERS)
-        lines.append(f"{coil.name} {' '.join(nodes)} {net(substrate_net)} {coil.pcell} {values}")
+        lines.append(f"{coil.name} {' '.join(nodes)} {net(substrate_net)} {coil.pcell} {values} "
+                     "csub=0")
     number = 0
     for element in elements:
-        if element.parasitic:
+        if element.parasitic and not set(element.nodes) & set(coil_nets):
             first, second = (net(node) for node in element.nodes)
             lines.append(f"Cw{number} {first} {second} {element.rest[0]}")
             number += 1
+    for first, second, farads in moved:
+        lines.append(f"Cw{number} {net(first)} {net(second)} {farads * 1e15:.6g}f")
+        number += 1
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
 
@@ -528,7 +763,7 @@ def wiring_capacitance(text, net=None):
     return total
 
 
-def extract(cell, build_dir="build", kit_name="ihp-sg13g2"):
+def extract(cell, build_dir="build", kit_name="ihp-sg13g2", figures=None):
     from ametripler.kit import Kit, KitError
 
     try:
@@ -551,19 +786,27 @@ def extract(cell, build_dir="build", kit_name="ihp-sg13g2"):
         raise PexError(f"{cell} holds no kit inductor; signoff extracts it with Magic")
     ports = subckt_ports(schematic_path, cell)
 
-    # extract the copy with pins in place of the inductors
+    # extract the copy with pins and coil nets in place of the inductors
     pins = os.path.join(work, f"{cell}.pins.gds")
     pin_layout(layout, top, coils, kit, pins)
     print(f"pex: {cell}: {len(coils)} kit inductor{'s' if len(coils) > 1 else ''} replaced by "
-          f"their pins in {pins}", flush=True)
+          f"their pins and coil nets in {pins}", flush=True)
     spice, ext = run_magic(work, cell, pins, kit)
     with open(spice) as handle:
         magic_text = handle.read()
     with open(ext) as handle:
         ext_text = handle.read()
-    text = assemble(cell, ports, coils, magic_text, ext_text, [layout_path, schematic_path])
+    figures = {} if figures is None else figures
+    text = assemble(cell, ports, coils, magic_text, ext_text, [layout_path, schematic_path],
+                    figures)
     with open(output, "w") as handle:
         handle.write(text)
+    for coil in coils:
+        found = figures[coil.name]
+        parts = ", ".join(f"{value * 1e15:.3f} fF to {other}"
+                          for other, value in sorted(found.items()))
+        print(f"pex: {coil.name} coil {sum(found.values()) * 1e15:.2f} fF ({parts}), moved to its "
+              "terminals", flush=True)
     print(f"pex: wrote {output} ({wiring_capacitance(text) * 1e15:.2f} fF of wiring)", flush=True)
     return output
 

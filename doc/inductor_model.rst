@@ -156,6 +156,13 @@ lead. For a 2 um TopMetal2 line the formula gives 83 aF/um, where Magic's area a
 rules give 69 aF/um. Narrow TopMetal2 lines lie below the formula's fitted range (W/H and T/H
 from 0.3), so take the capacitance as good to about 20 %.
 
+The parameter ``csub`` (default 1) multiplies every capacitor to sub. A schematic simulation
+keeps the default and so uses the model's capacitance. An extracted netlist carries the layout's
+own capacitance of the coil metal and sets ``csub=0`` on every inductor, so that the capacitance
+is counted once (see the user guide's section on cells with kit inductors)::
+
+    xl1 p1 p2 vss inductor2 w=5u s=2.1u d=60u nr_r=1 csub=0
+
 Left out
 --------
 

@@ -239,9 +239,9 @@ marker of each winding and the ring.
 
 Every winding has s = 2.1 um and nr_r = 1. The nested cells fail LVS as expected: the kit's
 deck takes all TopMetal1 and TopMetal2 inside the merged markers as one core and extracts one
-inductor2 on the primary's leads, and the secondary's ports are lost. The ``side`` cells have
-no extraction yet, because Magic cannot extract inductor2 and the project's own extraction is
-not written. Both stand as rows in ``signoff/pending``.
+inductor2 on the primary's leads, and the secondary's ports are lost. That failure stands as a
+row in ``signoff/pending``. Every cell passes ``signoff``'s pex check with the project's own
+extraction (see `Cells with kit inductors`_).
 
 To draw a transformer, run the generator with a library size or your own windings::
 
@@ -288,14 +288,28 @@ A cell named on the command line that holds no kit inductor is refused.
 The extraction reads the parameters w, s, d and nr_r of each inductor from the context records
 that KLayout writes into the GDS, and checks them against the parameter label that the PCell
 draws. It then writes a flattened copy of the cell in which every inductor is replaced by its
-terminal shapes (LA and LB, and LC of an ``inductor3``, each on its own top metal) with a label
-on each, and extracts the copy with Magic, capacitance only. The inductors go back in as
-subcircuit calls on the nets that carry those labels, in the kit's terminal order with the
-substrate last::
+terminal shapes (LA and LB, and LC of an ``inductor3``, each on its own top metal) and by its
+own coil metal (the PCell's TopMetal2, TopVia2 and TopMetal1), each with a label. The leads are
+cut back 2 um from the pins and from any metal of the cell that lands on them, such as the
+via pads of the nested transformer, so the coil stays a net of its own and does not join LA to
+LB. Magic extracts the copy, capacitance only. The inductors go back in as subcircuit calls on
+the nets of the pin labels, in the kit's terminal order with the substrate last, and with the
+model's own capacitance switched off::
 
-    xl1 la1 lb1 sub inductor2 w=2u s=2.1u d=25u nr_r=1
+    xl1 la1 lb1 sub inductor2 w=2u s=2.1u d=25u nr_r=1 csub=0
 
-The inductors are numbered from left to right. The ports follow the schematic's order, and a
+Every capacitor on a coil net is moved to that coil's terminals in the proportions of the
+model's shunt capacitors, so the coil's capacitance is counted once. An ``inductor2`` gives
+half to each end. An ``inductor3`` gives cend/(2 cend + cctr) to LA and to LB and the rest to
+LC, evaluated for its size (0.30, 0.40 and 0.30 at the default size). A capacitor between two
+coils goes to every pair of their terminals, split the same way on both sides, and a part that
+falls between two ends of one net is dropped. The gap at each lead end costs the coil about 2
+um of lead, and Magic finds 0.1 to 0.6 fF across it to the pin, half of which becomes
+capacitance between LA and LB.
+
+The inductors are numbered from left to right. The two ends of an ``inductor2`` are listed from
+left to right, as the kit's deck numbers them, so a coil turned by 180 degrees lists LB first.
+An ``inductor3`` keeps LA, LC and LB. The ports follow the schematic's order, and a
 net that only joins two coil terminals is named after the first of them (``xl1_lb``). The
 netlist holds Magic's kit devices, the inductors and the wiring capacitors (``Cw``), and
 nothing else, because ``signoff`` refuses any other element in an extracted netlist. A mutual
@@ -307,16 +321,108 @@ The run fails when:
 - a parameter differs from the PCell's label by more than the label's rounding (0.05 um for w
   and s, 0.005 um for d, and exactly for nr_r),
 - a terminal lands on no net, that is, it touches no port, no device and no other inductor,
+- metal of the cell lands on a coil away from its pins, a lead cut reaches more than 10 um from
+  its pin, the cut leaves a coil in pieces, or two coils touch,
+- a coil net is missing from Magic's extraction or is one net with a terminal, a port, a device
+  or another coil,
 - the layout's ports differ from the schematic's,
 - the cell holds an npn13G2, which Magic extracts with one unconnected emitter,
 - Magic stops or writes no netlist.
 
-The coil's own capacitance is left to the inductor model, so the netlist holds only the wiring
-outside the coils. ``signoff`` asks for at least half of the capacitance that Magic finds in the
-flat layout, where the coil metal counts as wiring. Two bare ``inductor2`` coils side by side,
-labelled on their terminals, came to 45 % (w=2u, d=25u) and 11 % (w=5u, d=60u, nr_r=2) of
-Magic's figure and fail that check. The probe cell of the tests, whose leads and cmim plate
-add wiring, holds 8.6 fF and passes.
+``signoff`` asks for at least half of the capacitance that Magic finds in the flat layout.
+Before the coils were carried, the netlists held the wiring outside the coils only, and the
+``side`` cells failed that check. The ``nested`` cells failed too, because their turned
+secondary listed LA first where the schematic lists LB first.
+
+.. list-table:: Wiring capacitance, from ``make`` and ``signoff run signoff/primitives.toml``
+   :header-rows: 1
+
+   * - cell
+     - Magic, flat layout (fF)
+     - netlist without coils (fF)
+     - netlist with coils (fF)
+   * - ``transformer_side_s``
+     - 10.45
+     - 3.10
+     - 41.50
+   * - ``transformer_side_m``
+     - 25.42
+     - 4.09
+     - 78.36
+   * - ``transformer_side_l``
+     - 51.32
+     - 4.75
+     - 142.29
+   * - ``transformer_nested_s``
+     - 9.28
+     - 10.76
+     - 54.05
+   * - ``transformer_nested_m``
+     - 17.89
+     - 13.72
+     - 73.84
+   * - ``transformer_nested_l``
+     - 35.19
+     - 18.51
+     - 107.90
+
+Magic's flat figure is low because the kit's Magic rules read the PCell's nofill layers
+(Metal1 to Metal5 and the top metals) as obstruction shapes, which take away the coil's fringe
+capacitance to the substrate and leave only its area capacitance. A 100 by 5 um TopMetal2 line
+reads 8.16 fF alone and 1.62 fF under those layers. The copy holds no nofill layer, so the
+coil net gets its full fringe.
+
+The coil figures agree with Magic's own area and fringe values (3.233 aF/um2 and 31.175 aF/um
+for TopMetal2) and lie 16 to 30 % below the model's, which takes 94 aF/um for a 5 um line where
+Magic's values give 78.5 aF/um.
+
+.. list-table:: Coil capacitance of each winding, Magic against the model (2 cend)
+   :header-rows: 1
+
+   * - winding (w / d in um)
+     - Magic (fF)
+     - model (fF)
+     - difference
+   * - ``side_s`` 5 / 60
+     - 19.78
+     - 26.66
+     - -25.8 %
+   * - ``side_m`` 8 / 110
+     - 38.06
+     - 48.67
+     - -21.8 %
+   * - ``side_l`` 10 / 200
+     - 69.92
+     - 86.77
+     - -19.4 %
+   * - ``nested_s`` primary 3 / 116
+     - 31.51
+     - 39.95
+     - -21.1 %
+   * - ``nested_s`` secondary 3 / 40
+     - 12.65
+     - 18.05
+     - -29.9 %
+   * - ``nested_m`` primary 5 / 140
+     - 41.95
+     - 51.69
+     - -18.8 %
+   * - ``nested_m`` secondary 5 / 60
+     - 19.61
+     - 26.66
+     - -26.4 %
+   * - ``nested_l`` primary 8 / 176
+     - 59.99
+     - 71.75
+     - -16.4 %
+   * - ``nested_l`` secondary 8 / 90
+     - 31.71
+     - 41.67
+     - -23.9 %
+
+Magic's figure is everything on the coil net (to the substrate, to the pins across the gap and,
+for a primary, to the secondary's TopMetal1 wires under it). Both windings of a ``side`` cell
+read the same.
 
 KLayout-PEX (``klayout-pex`` 0.6.12, the newest release on PyPI, in a Python 3.12 venv) was tried
 first on the same probe cell. Its 2.5D engine runs the kit's LVS deck and finds both inductors
@@ -330,7 +436,11 @@ coupling between the two terminals of one coil.
 two coil sizes swapped, the pair with one coil end left open, and a lone ``inductor3``. The
 capacitance of the cmim's bottom-plate net to the substrate is compared with a hand
 calculation from Magic's Metal5 area and fringe values (168.64 um2 and 73.6 um give
-3.229 fF), and ``signoff``'s own Magic run of the same layout gives the same figure.
+3.229 fF), and ``signoff``'s own Magic run of the same layout gives the same figure. The primary
+of ``transformer_side_s``, taken from the library that the tests draw, reads 19.78 fF. A hand
+calculation from Magic's TopMetal2 values over the coil net's area and outline, with the 2.1 um
+slot between the two leads closed, gives 19.44 fF (within the 5 % asked), and the model gives
+26.66 fF (within the 30 % asked).
 
 Layout regression tests
 -----------------------

@@ -238,6 +238,57 @@ def test_ngspice_subcircuit_matches_python(root, tmp_path, temperature, line):
     assert measured["v(la1)"].imag / omega / loading * 1e12 == pytest.approx(model["l_ph"], rel=0.01)
 
 
+CSUB_DECK = """* shunt capacitance switch
+.include {model}
+x_on la1 0 0 inductor2 w=2u s=2.1u d=15.48u nr_r=1
+i_on 0 la1 dc 0 ac 1
+x_off la2 0 0 inductor2 w=2u s=2.1u d=15.48u nr_r=1 csub=0
+i_off 0 la2 dc 0 ac 1
+x_tap la3 lc3 0 0 inductor3 w=4u s=2.1u d=60u nr_r=2 csub=0
+i_tap 0 la3 dc 0 ac 1
+.temp 27
+.control
+set num_threads=1
+ac lin 1 24g 24g
+print v(la1) v(la2) v(la3)
+.endc
+.end
+"""
+
+
+def test_csub_zero_switches_off_the_shunt_capacitance(root, tmp_path):
+    print("ngspice AC at 24 GHz with csub=1 and csub=0 against the Python solution with and without C")
+    (tmp_path / "csub.sp").write_text(CSUB_DECK.format(model=os.path.join(root, "models", "inductors.spice")))
+    result = run_ngspice("csub.sp", tmp_path)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    measured = ngspice_values(result.stdout)
+    small = ("inductor2", 2.0, 2.1, 15.48, 1)
+    expected = {
+        "v(la1)": inductor.solve(*small, 24e9, 27.0, "la", ("sub", "lb")),
+        "v(la2)": inductor.solve(*small, 24e9, 27.0, "la", ("sub", "lb"), capacitors=False),
+        "v(la3)": inductor.solve("inductor3", 4.0, 2.1, 60.0, 2, 24e9, 27.0, "la", ("sub", "lb"),
+                                 capacitors=False),
+    }
+    for name, value in expected.items():
+        print(f"{name}: ngspice {measured[name]:.4f}, Python {value:.4f}")
+        assert measured[name].real == pytest.approx(value.real, rel=1e-4)
+        assert measured[name].imag == pytest.approx(value.imag, rel=1e-4)
+    assert abs(measured["v(la1)"] - measured["v(la2)"]) > 1e-3 * abs(measured["v(la2)"])
+
+
+def test_shunt_shares_follow_the_model_capacitors():
+    assert inductor.shunt_shares("inductor2", 5.0, 2.1, 60.0, 1) == {"la": 0.5, "lb": 0.5}
+    values = inductor.evaluate("inductor3", 4.0, 2.1, 60.0, 2)
+    total = 2 * values["cend"] + values["cctr"]
+    shares = inductor.shunt_shares("inductor3", 4.0, 2.1, 60.0, 2)
+    print(f"inductor3 4/2.1/60: la {shares['la']:.4f}, lc {shares['lc']:.4f}, lb {shares['lb']:.4f}")
+    assert shares == pytest.approx({"la": values["cend"] / total, "lb": values["cend"] / total,
+                                    "lc": values["cctr"] / total}, rel=1e-12)
+    assert sum(shares.values()) == pytest.approx(1.0, rel=1e-12)
+    parts, amounts, _ = inductor.element_values("inductor3", 4.0, 2.1, 60.0, 2, csub=0.0)
+    assert [amounts[name] for kind, name, *_ in parts if kind == "C"] == [0.0, 0.0, 0.0]
+
+
 def test_ngspice_stops_on_a_size_the_pcell_cannot_draw(root, tmp_path):
     deck = DECK.format(model=os.path.join(root, "models", "inductors.spice"), temperature_line=".temp 27")
     deck = deck.replace("x_two la4 0 0 inductor2 w=2u s=2.1u d=15.48u nr_r=1",

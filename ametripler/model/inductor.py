@@ -330,12 +330,12 @@ def elements(pcell):
         parts += [("L", "lhalf_b", "mid", "b1", "lserb"), ("R", "rdc_b", "b1", "b2", "rdcb")]
         parts += _ladder_elements("s2b", "b2", "b3") + _ladder_elements("s1b", "b3", "lb")
         parts += [("R", "rdc_c", "mid", "c1", "rdcc")] + _ladder_elements("s2c", "c1", "lc")
-        parts += [("C", "c_a", "la", "sub", "cend"), ("C", "c_b", "lb", "sub", "cend"),
-                  ("C", "c_c", "lc", "sub", "cctr")]
+        parts += [("C", "c_a", "la", "sub", "cend*csub"), ("C", "c_b", "lb", "sub", "cend*csub"),
+                  ("C", "c_c", "lc", "sub", "cctr*csub")]
         return parts, [("khalves", "lhalf_a", "lhalf_b", "kser")]
     parts = [("L", "lcoil", "la", "n1", "lser*check"), ("R", "rdc", "n1", "n2", "rdc")]
     parts += _ladder_elements("s2", "n2", "n3") + _ladder_elements("s1", "n3", "lb")
-    parts += [("C", "c_a", "la", "sub", "cend"), ("C", "c_b", "lb", "sub", "cend")]
+    parts += [("C", "c_a", "la", "sub", "cend*csub"), ("C", "c_b", "lb", "sub", "cend*csub")]
     return parts, []
 
 
@@ -369,7 +369,7 @@ def evaluate(pcell, w, s, d, nr_r, fit=None):
 def subcircuit(pcell, fit):
     ports = " ".join(spiral.TERMINALS[pcell])
     default = Size(pcell, 2.0, 2.1, 15.48 if pcell == "inductor2" else 25.84, 1 if pcell == "inductor2" else 2)
-    lines = [f".subckt {pcell} {ports} w=2u s=2.1u d={default.d!r}u nr_r={default.turns}"]
+    lines = [f".subckt {pcell} {ports} w=2u s=2.1u d={default.d!r}u nr_r={default.turns} csub=1"]
     for name, expression in expressions(pcell, fit):
         lines.append(f".param {name}={{{expression}}}")
     lines.append(f".model ind_tcr r tc1={_number(TCR)} tnom={_number(TNOM)}")
@@ -393,6 +393,8 @@ def spice_text(fit=None):
         "* Do not edit. Computed from the kit's ITF stack and drawing code, not measured.",
         "* Terminals follow the kit's LVS deck: inductor2 la lb sub, inductor3 la lc lb sub.",
         "* An instance with a size the PCell cannot draw stops ngspice with a nan value.",
+        "* csub scales every capacitor to sub. Extracted netlists that carry the coil's own",
+        "* capacitance set csub=0.",
     ]
     for name, arguments, body in FUNCTIONS:
         lines.append(f".func {name}({','.join(arguments)}) {{{body}}}")
@@ -403,14 +405,25 @@ def spice_text(fit=None):
 
 
 # circuit solution
-def element_values(pcell, w, s, d, nr_r, fit=None):
+def element_values(pcell, w, s, d, nr_r, fit=None, csub=1.0):
     values = evaluate(pcell, w, s, d, nr_r, fit)
     parts, couplings = elements(pcell)
     namespace = _namespace()
-    namespace.update(values)
+    namespace.update(values, csub=csub)
     amounts = {name: eval(value, namespace) for _, name, _, _, value in parts}
     mutuals = {name: (first, second, eval(value, namespace)) for name, first, second, value in couplings}
     return parts, amounts, mutuals
+
+
+def shunt_shares(pcell, w, s, d, nr_r, fit=None):
+    """Part of the model's capacitance to sub at each terminal, summing to 1."""
+    parts, amounts, _ = element_values(pcell, w, s, d, nr_r, fit)
+    shunts = {}
+    for kind, name, first, second, _ in parts:
+        if kind == "C" and second == "sub":
+            shunts[first] = shunts.get(first, 0.0) + amounts[name]
+    total = sum(shunts.values())
+    return {terminal: value / total for terminal, value in shunts.items()}
 
 
 def solve(pcell, w, s, d, nr_r, frequency, temperature=TNOM, drive="la", grounded=("sub",),
@@ -631,12 +644,12 @@ def coupled_model(windings, name="coupled_windings", fit=None):
     for winding, placed in zip(windings, found["paths"]):
         prefix = winding["name"][0] + "_"
         size = neumann.winding_size(winding)
-        names = {item for item, _ in expressions(size.pcell, fit)} | {"w", "s", "d", "nr_r"}
+        names = {item for item, _ in expressions(size.pcell, fit)} | {"w", "s", "d", "nr_r", "csub"}
         ports += [prefix + terminal for terminal in spiral.TERMINALS[size.pcell] if terminal != "sub"]
 
         # this winding's own model, every name prefixed
         body.append(f".param {prefix}w={size.w!r}e-6 {prefix}s={size.s!r}e-6 {prefix}d={size.d!r}e-6 "
-                    f"{prefix}nr_r={size.turns}")
+                    f"{prefix}nr_r={size.turns} {prefix}csub=1")
         for item, expression in expressions(size.pcell, fit):
             body.append(f".param {prefix}{item}={{{_prefixed(expression, names, prefix)}}}")
         parts, couplings = elements(size.pcell)
