@@ -266,4 +266,5 @@ limiting at 125 C hold.
      - A study adds the route's return inductance, bracketed from half to double, and shows the
        common-mode resonance above 40 GHz for both centre-tapped tanks. The inductor model's k
        is checked against a Neumann sum.
-     - open: return inductance study (pending ``study:return_inductance``)
+     - k: ``tests/test_inductor_model.py`` against the Neumann sum; the return inductance
+       study is open (pending ``study:return_inductance``)

@@ -98,7 +98,10 @@ Each attempt was run with the command given, and its output is kept in ``tests/c
      - ``transformer_side_lvs.txt``, ``transformer_side_coupling.txt``
    * - (c) coupling in the extracted view
      - ``make && python3 scripts/coupled_extraction_attempt.py``
-     - COUPLED_RESULT
+     - On ``transformer_side_m`` the cell's own extraction passes lvs and pex. The same netlist
+       with one K line between the two windings' coil inductors (k = -0.0106 from the Neumann
+       sum) passes lvs, and pex refuses it: "k_windings is no kit device, resistor or
+       capacitor".
      - ``transformer_coupled_pex.txt``
 
 What you can do with the primitive
