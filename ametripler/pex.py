@@ -165,18 +165,12 @@ def _db():
 
 
 def read_layout(path, cell_name):
-    db = _db()
-    if not os.path.isfile(path):
-        raise PexError(f"{path}: no such file")
-    layout = db.Layout()
+    from .fingerprint import FingerprintError, read
+
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise PexError(f"{path}: cannot be read as a layout: {error}") from error
-    top = layout.cell(cell_name)
-    if top is None:
-        raise PexError(f"{path}: no cell {cell_name}")
-    return layout, top
+        return read(path, cell_name)
+    except FingerprintError as error:
+        raise PexError(str(error)) from error
 
 
 def _layer(layout, kit, name, purpose):

@@ -55,13 +55,10 @@ class TransformerError(ValueError):
 
 
 def minimum_diameter(w, s):
-    """Least inner diameter of a single-turn inductor2, as the kit's inductor_minD computes it.
+    """Least inner diameter of a single-turn inductor2, as the kit's inductor_minD computes it."""
+    from ametripler.model.spiral import minimum_diameter as pcell_minimum
 
-    The kit floors each step to its 5 nm grid; a d below this value is raised by the PCell to
-    a value whose half lies off the grid.
-    """
-    grid_steps = math.floor(((s + 2 * w) * (1 + math.sqrt(2)) / 2 + 0.02) * 200 + 0.001)
-    return round(grid_steps * 0.005 * 2, 3)
+    return pcell_minimum(w, s, 1)
 
 
 def marker_size(winding):
