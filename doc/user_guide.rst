@@ -241,7 +241,9 @@ Every winding has s = 2.1 um and nr_r = 1. The nested cells fail LVS as expected
 deck takes all TopMetal1 and TopMetal2 inside the merged markers as one core and extracts one
 inductor2 on the primary's leads, and the secondary's ports are lost. That failure stands as a
 row in ``signoff/pending``. Every cell passes ``signoff``'s pex check with the project's own
-extraction (see `Cells with kit inductors`_).
+extraction (see `Cells with kit inductors`_). The coupling factor of each size, from a Neumann
+sum over the drawn centrelines, and the loss of its windings as coupled resonators are given in
+the transformer study (``doc/transformer_study.rst``).
 
 To draw a transformer, run the generator with a library size or your own windings::
 
