@@ -1,11 +1,16 @@
 # Balun amplitude and phase error
 import cmath
+import json
 import math
 import os
 import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field
+
+from .model import coupled, spiral
+from .model.inductor import ModelError
+from .model.spiral import GeometryError
 
 # reference tripler paper, section II.B: (A_err in V/V, phi_err in degrees)
 PAPER_ERRORS = {
@@ -157,10 +162,9 @@ class Network:
     name: str
     subcircuit: str
     frequencies: tuple
-    centre: float
     port_ohms: tuple = (50.0, 50.0, 50.0)
     header: tuple = ()
-    paper: str = None
+    papers: dict = field(default_factory=dict)
     elements: list = field(default_factory=list)
     notes: list = field(default_factory=list)
 
@@ -352,23 +356,9 @@ def size_coil(target, frequency, w, s, nr_r, d_min, d_max, header, folder, branc
     d = low + (target - first) / (second - first) * (high - low)
     return Coil(w, s, max(low, round(d, 2)), nr_r)
 
+
 def decibels(value):
     return 20 * math.log10(abs(value)) if abs(value) > 0 else -math.inf
-
-
-def snap(value, grid=0.005):
-    return math.floor(value / grid + 1e-9) * grid
-
-
-def minimum_diameter(w, s, nr_r):
-    # inductor PCell's own lower bound on d, in um; below it the PCell draws off grid
-    root = 1 + math.sqrt(2)
-    crossing = snap(w / math.sqrt(2) + s / 2) + snap(0.4143 * s)
-    if nr_r == 1:
-        return round(snap((s + 2 * w) * root / 2 + 0.02) * 2, 3)
-    if nr_r == 2:
-        return round(snap((crossing + 0.02 + w) * 2 * root + 0.01), 3)
-    return round(snap((2 * crossing + 2 * s + 4 * w) * root), 3)
 
 
 def model_header(kit, inductors):
@@ -397,15 +387,23 @@ INPUT_PLAN = LatticePlan("input lattice", 8e9, (7.5e9, 8e9, 8.5e9, 9e9), (8.0, 2
                          "input transformer")
 OUTPUT_PLAN = LatticePlan("output lattice", 24e9, (22.5e9, 24e9, 25.5e9, 27e9), (8.0, 2.1, 1), 20e-12,
                           "output transformer")
-TRANSFORMER_FREQUENCIES = (8e9, 16e9, 24e9)
 LARGEST_DIAMETER_UM = 300.0
+
+# The paper's transformers with one end of the driven coil grounded (its Fig. 4) are TR1 at
+# the input and TR3 at the output frequency, so the transformers are compared with those.
+TRANSFORMER_FREQUENCIES = (8e9, 24e9)
+TRANSFORMER_PAPERS = {8e9: "input transformer", 24e9: "output transformer"}
+TRANSFORMER_SIZES = ("nested_s", "nested_m", "nested_l")
+
+# nets of the coupled model's p_la p_lb s_la s_lb sub in the three-port wrapper
+DRIVES = {"la": "p1 0 p2 p3 0", "lb": "0 p1 p2 p3 0"}
 
 
 def planned_lattice(plan, header, folder):
     inductance, capacitance = lattice_values(plan.centre, plan.single_ohm, plan.balanced_ohm)
     w, s, nr_r = plan.coil
     sizing = os.path.join(folder, "sizing")
-    d_min = minimum_diameter(w, s, nr_r)
+    d_min = spiral.minimum_diameter(spiral.grid_fix(w / 2) * 2, spiral.grid_fix(s), nr_r)
     series_coil = size_coil(inductance, plan.centre, w, s, nr_r, d_min, LARGEST_DIAMETER_UM, header, sizing,
                             branch="series")
     shunt_coil = size_coil(inductance, plan.centre, w, s, nr_r, d_min, LARGEST_DIAMETER_UM, header, sizing,
@@ -431,28 +429,71 @@ def planned_lattice(plan, header, folder):
         notes.append(f"{branch} coil {branch_inductance(admittances, branch, plan.centre) * 1e12:.1f} pH, "
                      f"Q {quality:.1f} at {plan.centre / 1e9:g} GHz")
     cell = plan.name.replace(" ", "_")
-    return Network(plan.name, lattice.subcircuit(cell), plan.frequencies, plan.centre,
-                   (plan.single_ohm, plan.balanced_ohm / 2, plan.balanced_ohm / 2), header, plan.paper,
+    papers = {plan.centre: plan.paper} if plan.paper else {}
+    return Network(plan.name, lattice.subcircuit(cell), plan.frequencies,
+                   (plan.single_ohm, plan.balanced_ohm / 2, plan.balanced_ohm / 2), header, papers,
                    lattice.elements(), notes)
 
 
-def input_lattice(header, folder):
+def input_lattice(header, folder, records=None):
     return planned_lattice(INPUT_PLAN, header, folder)
 
 
-def output_lattice(header, folder):
+def output_lattice(header, folder, records=None):
     return planned_lattice(OUTPUT_PLAN, header, folder)
 
 
-def transformer_network(text, cell, terminals, header):
+def transformer_network(text, cell, terminals, header, name="transformer", frequencies=TRANSFORMER_FREQUENCIES,
+                        papers=None, notes=()):
     # terminals name the cell's nets in the wrapper, such as "p1 0 p2 p3 0" for a primary
     # driven at la with lb grounded, the secondary on ports 2 and 3 and sub grounded
-    return Network("nested transformer", three_port(text, cell, terminals), TRANSFORMER_FREQUENCIES,
-                   TRANSFORMER_FREQUENCIES[-1], header=header, paper="inter-stage transformer")
+    return Network(name, three_port(text, cell, terminals), tuple(frequencies), header=header,
+                   papers=dict(papers or {}), notes=list(notes))
 
 
-def nested_transformer(header, folder):
-    raise BalunError("the transformer primitive and its coupled two-winding model are not in this tree")
+def transformer_record(path):
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+    except FileNotFoundError as error:
+        raise BalunError(f"transformer record {path} is not there; run make to draw the library") from error
+    except (OSError, ValueError) as error:
+        raise BalunError(f"cannot read the transformer record {path}: {error}") from error
+    if not isinstance(record, dict) or not isinstance(record.get("windings"), list):
+        raise BalunError(f"transformer record {path} holds no list of windings")
+    return record
 
 
-CASES = {"input": input_lattice, "output": output_lattice, "transformer": nested_transformer}
+def transformer_case(record, drive="la", frequencies=TRANSFORMER_FREQUENCIES):
+    """Transformer of a sidecar record as a balun: primary driven at one terminal, secondary on ports 2 and 3."""
+    if drive not in DRIVES:
+        raise BalunError(f"the primary is driven at la or lb, not {drive!r}")
+    cell = str(record.get("cell", "transformer"))
+    try:
+        model = coupled.coupled_model(record["windings"], f"{cell}_windings")
+    except (GeometryError, ModelError, KeyError, TypeError) as error:
+        raise BalunError(f"{cell}: {error}") from error
+    if len(model.ports) != len(DRIVES[drive].split()):
+        raise BalunError(f"{cell}: the balun takes two inductor2 windings, the model has ports "
+                         f"{' '.join(model.ports)}")
+
+    # note the coupling and the capacitance between the windings
+    total = sum(model.capacitance.values())
+    notes = [f"k {model.k:+.4f} from the Neumann sum, primary driven at {drive}",
+             f"{total * 1e15:.3f} fF between the windings: " +
+             ", ".join(f"p_{first}-s_{second} {farad * 1e15:.3f}"
+                       for (first, second), farad in model.capacitance.items())]
+    name = cell if drive == "la" else f"{cell} at lb"
+    return transformer_network(model.text, f"{cell}_windings", DRIVES[drive], (), name, frequencies,
+                               TRANSFORMER_PAPERS, notes)
+
+
+def transformer_builder(size):
+    def build(header, folder, records):
+        # The coupled model carries its own copy of the inductor expressions, so no header is needed.
+        return transformer_case(transformer_record(os.path.join(records, f"transformer_{size}.json")))
+    return build
+
+
+CASES = {"input": input_lattice, "output": output_lattice,
+         **{size: transformer_builder(size) for size in TRANSFORMER_SIZES}}

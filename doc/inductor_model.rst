@@ -407,16 +407,84 @@ evaluate, but they were not compared.
 Two-winding model for studies
 -----------------------------
 
-``ametripler.model.inductor.coupled_model(windings, name)`` writes an ngspice subcircuit of two
-placed windings and returns it with their coupling factor. ``windings`` is the list that the
-transformer generator records, one ``primary`` and one ``secondary``, each with ``pcell``,
-``w_um``, ``s_um``, ``d_um``, ``nr_r``, ``origin_um``, ``rotation_deg`` (0, 90, 180 or 270) and
-``mirror``. The geometry is in the PCell's own frame and is mirrored at the x axis, rotated and
-then moved, as KLayout places an instance. Each winding keeps its own model with every name
-prefixed (``p_`` or ``s_``), and a K line joins every branch of one to every branch of the other
-with k from the Neumann sum between the drawn branches. The ports are the primary's terminals,
-the secondary's and sub. This model is for studies outside sign-off and is never included in a
-signoff configuration, because sign-off sees one kit device at a time.
+``ametripler.model.coupled.coupled_model(windings, name)`` writes an ngspice subcircuit of two
+placed windings and returns it with their coupling factor and the capacitance between them.
+``windings`` is the list that the transformer generator records, one ``primary`` and one
+``secondary``, each with ``pcell``, ``w_um``, ``s_um``, ``d_um``, ``nr_r``, ``origin_um``,
+``rotation_deg`` (0, 90, 180 or 270) and ``mirror``. The geometry is in the PCell's own frame and
+is mirrored at the x axis, rotated and then moved, as KLayout places an instance. Each winding
+keeps its own model with every name prefixed (``p_`` or ``s_``), and a K line joins every branch
+of one to every branch of the other with k from the Neumann sum between the drawn branches. The
+ports are the primary's terminals, the secondary's and sub, and the parameter ``cwind`` (default
+1) scales the capacitors between the windings. Each winding's parameters and their defaults are
+taken from the ``.subckt`` line of its own subcircuit, so a parameter such as ``csub`` keeps its
+default, and an expression that uses a name that no parameter or expression defines is refused.
+This model is for studies outside sign-off and is never included in a signoff configuration,
+because sign-off sees one kit device at a time.
+
+The capacitance between the windings comes from their TopMetal2 centrelines. Every pair of
+straight pieces, one from each winding, that run parallel, overlap along their length and face
+each other (no other piece crosses the line between the middles of the overlap) adds the overlap
+length times the capacitance per length of two parallel lines. That is computed for two thin
+lines on top of a grounded dielectric slab with air above. The slab reaches from the substrate
+plane to the top of TopMetal2 (14.23 um) with the mean permittivity of the ITF layers in it
+(4.10), and its images form the series (1 + K)(-K)^(n-1) at the depths 2 n h, with
+K = (er - 1)/(er + 1). Each line takes the equivalent radius 0.295 (w + t), which is that of a
+square (0.59 times its side), and the pair's capacitance follows from the two-by-two matrix of
+potential coefficients. A point at the fraction u of the way from la to lb weighs 1 - u on la and
+u on lb, and a pair of points takes the product of the two weights, so the capacitance lands on
+the terminal pairs nearest to it.
+
+A two-dimensional finite-difference solution of two TopMetal2 lines in the same stack, with the
+nitride and air above them, was run outside the repository for this comparison. On a 0.5 um grid
+it gave 2.11, 2.31 and 2.55 aF/um for lines 3, 5 and 8 um wide at a 35 um gap, where the formula
+gives 1.82, 2.04 and 2.30 aF/um. On a 0.25 um grid it gave 47.5, 19.8 and 7.43 aF/um for 3 um
+lines at 4, 10 and 20 um, where the formula gives 33.3, 14.9 and 5.73 aF/um, because thin lines
+miss the direct field between the side walls. Take the formula as 10 to 20 % low at the 35 um
+between the turns of every nested cell and as up to 30 % low at gaps of a few um.
+
+.. list-table:: Nested transformer cells, from ``make`` and ``python3 scripts/balun_error.py``
+   :header-rows: 1
+
+   * - cell
+     - k
+     - between the windings (fF)
+     - p_la to s_la, p_lb to s_lb (fF)
+     - p_la to s_lb, p_lb to s_la (fF)
+   * - ``transformer_nested_s``
+     - 0.097
+     - 0.247
+     - 0.055
+     - 0.068
+   * - ``transformer_nested_m``
+     - 0.139
+     - 0.412
+     - 0.091
+     - 0.116
+   * - ``transformer_nested_l``
+     - 0.189
+     - 0.703
+     - 0.152
+     - 0.200
+
+The turned secondary's la half lies beside the primary's lb half, so the unlike ends share more
+capacitance than the like ends. The user guide's section on the balun error gives the amplitude
+and phase error that this causes. These parts of the capacitance between the windings are left
+out:
+
+* TopMetal1 pieces, which lie under oxide rather than air. The single-turn windings of the
+  transformer cells have none.
+* The ends of the secondary's leads, which stop 4 um short of the primary's turn in every nested
+  cell, end on.
+* The crossing of the secondary's TopMetal1 leads under the primary's turn, which the generator
+  draws outside the PCells, near the middle of the primary. It is larger than the part that is
+  modelled. The user guide's section on the balun error gives its size and its effect.
+* The small drop of each winding's capacitance to sub caused by the other winding.
+
+Windings whose TopMetal2 lines cross or overlap are refused. ``tests/test_coupled.py`` holds the
+line formula to the textbook case of two wires over a plane in air, the image series to a
+numerical integral of the slab's spectral Green's function, and the pairs and their weights to
+hand calculations of straight lines.
 
 Regenerating
 ------------

@@ -342,10 +342,18 @@ and phi_err = arg(S21/S31) - 180 deg, wrapped to (-180, 180], so a positive A_er
 is the larger and a positive phi_err means port 2 leads its ideal opposite. Every port is
 terminated in its reference impedance, which is 50 ohm for all three ports of every network
 below (100 ohm across the balanced side). S21 and S31 come from one ngspice AC run for each
-network, with one thread, in its own folder under ``build/balun/``::
+network, with one thread, in its own folder under ``build/balun/``. Run ``make`` first, because
+the transformer cases read the windings from the sidecar records in ``build/sidecar/``::
 
     python3 scripts/balun_error.py
     python3 scripts/balun_error.py --cases output --inductors models/inductors.spice
+    python3 scripts/balun_error.py --cases nested_m --records build/sidecar
+
+A case that cannot be built or simulated, such as a transformer whose record is missing, is
+printed as not run, and the script then exits with an error.
+
+Planned lattices
+~~~~~~~~~~~~~~~~
 
 The networks are the planned lattice baluns, sized from the lumped-lattice relations
 L = Z/w0 and C = 1/(w0 Z) with the image impedance Z = sqrt(50 ohm x 100 ohm) = 70.7 ohm. Each
@@ -356,7 +364,7 @@ capacitance at port 2 loads only one arm, so it is taken off the shunt capacitor
 The capacitors are the kit's ``cap_cmim`` (typical corner), sized from its area and
 perimeter densities.
 
-.. list-table::
+.. list-table:: Lattice elements, from ``python3 scripts/balun_error.py`` with ``models/inductors.spice``
    :header-rows: 1
 
    * - element
@@ -376,12 +384,12 @@ perimeter densities.
      - 7.855 um square, 93.8 fF
    * - shunt coil at port 3
      - w=8u s=2.1u d=137.72u nr_r=2 (Q 22)
-     - w=8u s=2.1u d=139.54u nr_r=1 (Q 26)
+     - w=8u s=2.1u d=139.54u nr_r=1 (Q 25)
    * - cold-end return to ``vss``
      - 10 pF cmim
      - 20 pF cmim (the ``vcc`` decoupling)
 
-.. list-table::
+.. list-table:: Lattice balance, from the same run
    :header-rows: 1
 
    * - network
@@ -404,18 +412,91 @@ perimeter densities.
      - output transformer 0.107, 5.615 deg
 
 At the centre both lattices are well inside the output balun's limits (amplitude error at most
-0.1, phase error at most 6 degrees). The phase error there comes mostly from the coil loss, and
-the cold-end return takes off about 0.3 deg at 8 GHz and 0.1 deg at 24 GHz. Away from the
+0.1, phase error at most 6 degrees). The phase error there comes mostly from the coil loss. A scratch
+run of the same lattices with the cold end tied straight to ground in place of the cmim return
+read +2.17 deg at 8 GHz and +1.69 deg at 24 GHz, so the return takes off 0.69 and 0.24 deg. Away from the
 centre the amplitude error reaches 0.1 to 0.15 at 6 % off, which is the narrow band that led to
 the active input balun. The figures depend on the inductor model, so run the script again after
 the model changes.
 
-The nested transformer is not run yet. ``balun.transformer_network`` takes any subcircuit text
-and the nets of its terminals (for example ``"p1 0 p2 p3 0"``: primary driven at la with lb
-grounded, secondary on ports 2 and 3, sub grounded), so the case needs only the primitive's
-coupled model. Note that a model whose windings couple only through K lines, with equal
-capacitance from each secondary terminal to ground, gives S21 = -S31 exactly for a floating
-secondary, so eq. (5) reads zero until the capacitance between the windings is modelled.
+Nested transformers
+~~~~~~~~~~~~~~~~~~~
+
+The cases ``nested_s``, ``nested_m`` and ``nested_l`` take the two windings of each nested
+transformer cell from its sidecar record and simulate the coupled two-winding model of
+``ametripler.model.coupled`` (see the inductor model document). The primary is driven at la
+(pin ``p1``) with lb grounded, as in Fig. 4 of the reference paper, and the secondary's la and lb
+(``s1`` and ``s2``) are ports 2 and 3. No matching network is added, so S11 stays near 0 dB and
+|S21| is only 0.016 to 0.055 at 8 GHz and 0.038 to 0.11 at 24 GHz. The model carries its own copy
+of the inductor expressions, so ``--inductors`` does not apply to these cases.
+
+The transformers are run at 24 GHz, the output band's centre, and at 8 GHz. The plan has no
+transformer at 8 GHz, because its input balun is active, so that row is there only to set the
+cells beside the paper's input transformer (TR1). TR1 and the output transformer (TR3) are the
+paper's two transformers with one end of the driven coil grounded.
+
+.. list-table:: Nested transformer balance, from ``make`` and ``python3 scripts/balun_error.py``
+   :header-rows: 1
+
+   * - cell
+     - A_err at 8 / 24 GHz
+     - phi_err at 8 / 24 GHz
+     - S11 at 8 / 24 GHz
+   * - ``transformer_nested_s``
+     - +0.0010 / -0.0008
+     - +0.68 / +2.02 deg
+     - -0.6 / -0.5 dB
+   * - ``transformer_nested_m``
+     - +0.0004 / -0.0027
+     - +0.71 / +2.09 deg
+     - -0.5 / -0.4 dB
+   * - ``transformer_nested_l``
+     - -0.00003 / -0.0054
+     - +0.81 / +2.35 deg
+     - -0.4 / -0.4 dB
+   * - reference paper, for comparison only
+     - TR1 0.052 at 8 GHz, TR3 0.107 at 24 GHz
+     - TR1 1.308 deg, TR3 5.615 deg
+     -
+
+Every error in the table comes from the capacitance between the windings. The primary's driven
+half lies beside the secondary's lb half, so port 3 shares more capacitance with the driven end
+than port 2 does, and port 2 comes out leading. Driving the primary at lb instead, or swapping
+ports 2 and 3, changes the sign of phi_err and turns 1 + A_err into its inverse. With the capacitors switched
+off (``cwind=0``), the errors of all three cells fall below 1e-6.
+
+Read the table as a lower bound. The model leaves out the crossing of the secondary's TopMetal1
+leads under the primary's turn, which the generator draws outside the PCells. Scratch runs of
+the same cases with a capacitor from the primary's middle to each secondary terminal added gave
+these phase errors at 24 GHz:
+
+.. list-table:: Nested transformer phi_err at 24 GHz with the lead crossing added (scratch runs)
+   :header-rows: 1
+
+   * - crossing capacitance for each lead
+     - ``nested_s``
+     - ``nested_m``
+     - ``nested_l``
+   * - none (the table above)
+     - +2.02 deg
+     - +2.09 deg
+     - +2.35 deg
+   * - plate only, w x w at 12.96 aF/um2 (0.12, 0.32, 0.83 fF)
+     - +3.93 deg
+     - +5.36 deg
+     - +7.85 deg
+   * - half of what Magic finds between the windings (0.50, 0.96, 1.85 fF)
+     - +10.16 deg
+     - +11.77 deg
+     - +14.54 deg
+
+Magic, extracting the coil metal with the cell, finds 1.00, 1.92 and 3.70 fF between the
+windings of the s, m and l cells. It sees no coupling between the side-by-side windings, 65 um
+apart, so most of its figure is the crossing.
+
+The side-by-side cells are not run. Their windings couple with k of -0.005 to -0.018, and
+|S21| of ``transformer_side_s`` falls to 0.0007 at 8 GHz, below the 0.001 that the script
+takes as a port with no response.
 
 The tests in ``tests/test_balun_error.py`` hold the figures to hand calculations. An ideal
 lattice has no error at its centre and follows the arm dividers off it. A lattice with one
@@ -423,7 +504,10 @@ arm's L and C scaled by k reads S21/S31 = -1/(k + j x (k^2 - 1)) when the arm to
 scaled and -(1/k + j x (k^2 - 1)/k^2) when the arm to port 3 is, with x = 50/70.7. With k of
 1.2 and 0.8 the phase error changes sign with the arm and with k, and the amplitude error with
 k. Swapping ports 2 and 3 inverts the ratio. A missing or garbled ngspice output, a NaN and a
-port with |S| below 0.001 fail.
+port with |S| below 0.001 fail. For ``nested_m`` the figures at both frequencies agree with a
+nodal solution in numpy of the same elements (the two windings' models, their mutual inductance,
+the capacitors between them and the ports) within 2e-5 in A_err and 0.002 deg in phi_err. A
+missing or garbled transformer record and a winding without a key fail.
 
 Layout regression tests
 -----------------------

@@ -14,18 +14,21 @@ from ametripler.kit import Kit, KitError
 
 def format_row(network, point):
     paper = ""
-    if network.paper and point.frequency == network.centre:
-        amplitude, phase = balun.PAPER_ERRORS[network.paper]
-        paper = f"{network.paper}: {amplitude:.3f}, {phase:.3f} deg"
+    if point.frequency in network.papers:
+        amplitude, phase = balun.PAPER_ERRORS[network.papers[point.frequency]]
+        paper = f"{network.papers[point.frequency]}: {amplitude:.3f}, {phase:.3f} deg"
     return (f"{network.name:<20} {point.frequency / 1e9:>6.2f} GHz {point.amplitude:>+9.4f} "
             f"{point.phase:>+9.3f} {balun.decibels(point.s11):>8.1f}   {paper}")
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="amplitude and phase error of the planned baluns, eq. (5)")
+    parser = argparse.ArgumentParser(
+        description="amplitude and phase error of the planned baluns and the nested transformers, eq. (5)")
     parser.add_argument("--build", default=os.path.join(ROOT, "build", "balun"))
     parser.add_argument("--inductors", default=os.path.join(ROOT, "models", "inductors.spice"),
-                        help="file that defines the inductor2 subcircuit")
+                        help="file that defines the inductor2 subcircuit of the lattices")
+    parser.add_argument("--records", default=os.path.join(ROOT, "build", "sidecar"),
+                        help="folder of the transformer sidecar records that make writes")
     parser.add_argument("--cases", nargs="+", choices=list(balun.CASES), default=list(balun.CASES))
     options = parser.parse_args(arguments)
     started = time.monotonic()
@@ -43,7 +46,7 @@ def main(arguments=None):
         folder = os.path.join(options.build, case)
         print(f"balun_error: building {case} in {folder}", flush=True)
         try:
-            network = balun.CASES[case](header, folder)
+            network = balun.CASES[case](header, folder, options.records)
             print(f"balun_error:   ports terminated in "
                   f"{', '.join(f'{ohm:g}' for ohm in network.port_ohms)} ohm", flush=True)
             for note in network.notes:

@@ -1,14 +1,18 @@
 # Balun error of eq. (5)
 import cmath
+import json
 import math
 import os
 import subprocess
 import sys
 
+import numpy as np
+
 import pytest
 
 from ametripler import balun
 from ametripler.balun import BalunError, Ideal, Lattice, Network
+from ametripler.model import coupled, inductor, spiral
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STUB = os.path.join(ROOT, "tests", "cases", "inductor2_stub.spice")
@@ -36,7 +40,7 @@ def ideal_lattice(low_pass=1.0, high_pass=1.0, swapped=False):
 
 
 def network(text, frequencies=(CENTRE,)):
-    return Network("test", text, frequencies, CENTRE, (SOURCE_OHM, LOAD_OHM, LOAD_OHM))
+    return Network("test", text, frequencies, (SOURCE_OHM, LOAD_OHM, LOAD_OHM))
 
 
 def hand_ratio(frequency, low_pass=1.0, high_pass=1.0):
@@ -235,7 +239,7 @@ def test_coil_sizing_finds_the_stub_diameter(tmp_path):
     # is sized on its la-lb path alone, so L = 4 * 3 pH * d. A shunt coil is sized on 1/Y11,
     # which holds the la capacitance: L_eff = L / (1 - w^2 L C), so L = L_eff / (1 + w^2 L_eff C).
     header = (f".include {STUB}",)
-    d_min = balun.minimum_diameter(8.0, 2.1, 2)
+    d_min = spiral.minimum_diameter(8.0, 2.1, 2)
     omega = 2 * math.pi * CENTRE
     for branch, inductance in (("series", INDUCTANCE),
                                ("shunt", INDUCTANCE / (1 + omega ** 2 * INDUCTANCE * 20e-15))):
@@ -266,7 +270,7 @@ def test_planned_lattice_absorbs_the_coil_capacitance(kit, tmp_path):
     coils = dict(built.elements)
     lattice = Lattice(coils["series L to port 2"], balun.Mim.for_capacitance(CAPACITANCE),
                       balun.Mim.for_capacitance(CAPACITANCE), coils["shunt L at port 3"])
-    loaded = Network("loaded", lattice.subcircuit("loaded"), (CENTRE,), CENTRE, header=header)
+    loaded = Network("loaded", lattice.subcircuit("loaded"), (CENTRE,), header=header)
     point, = balun.simulate(loaded, str(tmp_path / "loaded"))
     ratio = -1 / (1 + 1j * (LOAD_OHM / IMAGE_OHM) * 20e-15 / CAPACITANCE)
     print(f"left in: A_err {point.amplitude:+.5f}, phi_err {point.phase:+.4f} deg against "
@@ -278,7 +282,129 @@ def test_planned_lattice_absorbs_the_coil_capacitance(kit, tmp_path):
 
 @pytest.mark.parametrize("w, s, nr_r, expected", [(2, 2.1, 1, 14.76), (2, 2.1, 2, 25.84)])
 def test_minimum_diameter_of_the_default_coils(w, s, nr_r, expected):
-    assert balun.minimum_diameter(w, s, nr_r) == pytest.approx(expected)
+    assert spiral.minimum_diameter(w, s, nr_r) == pytest.approx(expected)
+
+
+# transformer as a balun
+def nested(primary, secondary):
+    # The generator turns the secondary by 180 degrees about a point that puts both coil
+    # centres 30 um + w + d/2 above their origins, so the two are concentric.
+    (primary_w, primary_d), (secondary_w, secondary_d) = primary, secondary
+    height = (30 + primary_w + primary_d / 2) + (30 + secondary_w + secondary_d / 2)
+    windings = []
+    for name, w, d, origin, rotation in (("primary", primary_w, primary_d, 0.0, 0),
+                                         ("secondary", secondary_w, secondary_d, height, 180)):
+        windings.append({"name": name, "pcell": "inductor2", "w_um": w, "s_um": 2.1, "d_um": d, "nr_r": 1,
+                         "origin_um": [0.0, origin], "rotation_deg": rotation, "mirror": False})
+    return {"cell": "nested_test", "windings": windings}
+
+
+NESTED_M = nested((5.0, 140.0), (5.0, 60.0))
+
+
+def nodal_balance(record, frequency, ohm=50.0):
+    # Nodal analysis in numpy of both windings' elements, their mutual inductance, the
+    # capacitors between them and the ports: 1 V behind 50 ohm at p_la, p_lb grounded,
+    # 50 ohm from s_la and from s_lb to ground.
+    model = coupled.coupled_model(record["windings"])
+    parts, amounts, inductance = [], {}, {}
+    for winding in sorted(record["windings"], key=lambda item: item["name"]):
+        prefix = winding["name"][0] + "_"
+        arguments = (winding["pcell"], winding["w_um"], winding["s_um"], winding["d_um"], winding["nr_r"])
+        found, values, _ = inductor.element_values(*arguments)
+        inductance[prefix] = inductor.evaluate(*arguments)["ltotal"]
+        for kind, name, first, second, _ in found:
+            nodes = (node if node == "sub" else prefix + node for node in (first, second))
+            parts.append((kind, prefix + name, *nodes))
+            amounts[prefix + name] = values[name]
+    for (first, second), farad in model.capacitance.items():
+        parts.append(("C", f"cw_{first}_{second}", "p_" + first, "s_" + second))
+        amounts[f"cw_{first}_{second}"] = farad
+
+    ground = {"sub", "p_lb"}
+    nodes = sorted({node for part in parts for node in part[2:]} - ground)
+    index = {node: position for position, node in enumerate(nodes)}
+    coils = [part[1] for part in parts if part[0] == "L"]
+    branch = {name: len(nodes) + position for position, name in enumerate(coils)}
+    matrix = np.zeros((len(nodes) + len(coils),) * 2, dtype=complex)
+    omega = 2 * math.pi * frequency
+    for kind, name, first, second in parts:
+        ends = [(index[node], sign) for node, sign in ((first, 1), (second, -1)) if node in index]
+        if kind == "L":
+            for row, sign in ends:
+                matrix[row, branch[name]] += sign
+                matrix[branch[name], row] += sign
+            matrix[branch[name], branch[name]] -= 1j * omega * amounts[name]
+            continue
+        admittance = 1 / amounts[name] if kind == "R" else 1j * omega * amounts[name]
+        for row, sign in ends:
+            for column, other in ends:
+                matrix[row, column] += sign * other * admittance
+    mutual = model.k * math.sqrt(inductance["p_"] * inductance["s_"])
+    matrix[branch["p_lcoil"], branch["s_lcoil"]] -= 1j * omega * mutual
+    matrix[branch["s_lcoil"], branch["p_lcoil"]] -= 1j * omega * mutual
+    for node in ("p_la", "s_la", "s_lb"):
+        matrix[index[node], index[node]] += 1 / ohm
+    current = np.zeros(len(matrix), dtype=complex)
+    current[index["p_la"]] = 1 / ohm
+    voltage = np.linalg.solve(matrix, current)
+    return balun.balance(2 * voltage[index["s_la"]], 2 * voltage[index["s_lb"]])
+
+
+def test_nested_transformer_against_a_nodal_solution(tmp_path):
+    points = balun.simulate(balun.transformer_case(NESTED_M), str(tmp_path))
+    for point in points:
+        expected = nodal_balance(NESTED_M, point.frequency)
+        print(f"{point.frequency / 1e9:g} GHz: ngspice A_err {point.amplitude:+.6f}, phi_err {point.phase:+.5f} deg; "
+              f"numpy {expected[0]:+.6f}, {expected[1]:+.5f} deg")
+        assert point.amplitude == pytest.approx(expected[0], abs=2e-5)
+        assert point.phase == pytest.approx(expected[1], abs=2e-3)
+    assert points[-1].frequency == 24e9 and points[-1].phase > 0.5
+
+
+def test_nested_transformer_error_follows_the_drive_and_the_capacitance(tmp_path):
+    straight = balun.simulate(balun.transformer_case(NESTED_M), str(tmp_path / "la"))
+    reverse = balun.simulate(balun.transformer_case(NESTED_M, drive="lb"), str(tmp_path / "lb"))
+    model = coupled.coupled_model(NESTED_M["windings"], "nested_test_windings")
+    swapped = balun.simulate(balun.transformer_network(model.text, "nested_test_windings", "p1 0 p3 p2 0", ()),
+                             str(tmp_path / "swapped"))
+    for point, other, crossed in zip(straight, reverse, swapped):
+        print(f"{point.frequency / 1e9:g} GHz: at la {point.amplitude:+.5f}, {point.phase:+.4f} deg; "
+              f"at lb {other.amplitude:+.5f}, {other.phase:+.4f} deg; ports swapped "
+              f"{crossed.amplitude:+.5f}, {crossed.phase:+.4f} deg")
+        assert abs(point.phase) > 0.3
+        assert other.amplitude == pytest.approx(1 / (1 + point.amplitude) - 1, abs=1e-6)
+        assert other.phase == pytest.approx(-point.phase, abs=1e-4)
+        assert (crossed.amplitude, crossed.phase) == pytest.approx((other.amplitude, other.phase), abs=1e-6)
+
+    # without the capacitance between the windings the secondary is balanced
+    plain = balun.transformer_case(NESTED_M)
+    plain.subcircuit = plain.subcircuit.replace(" cwind=1", " cwind=0")
+    for point in balun.simulate(plain, str(tmp_path / "plain")):
+        assert (point.amplitude, point.phase) == pytest.approx((0.0, 0.0), abs=1e-6)
+
+
+def test_bad_transformer_records_fail(tmp_path):
+    with pytest.raises(BalunError, match="is not there"):
+        balun.transformer_record(str(tmp_path / "transformer_nested_s.json"))
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{ not json")
+    with pytest.raises(BalunError, match="cannot read"):
+        balun.transformer_record(str(garbled))
+    garbled.write_text(json.dumps({"cell": "transformer_nested_s"}))
+    with pytest.raises(BalunError, match="no list of windings"):
+        balun.transformer_record(str(garbled))
+    broken = json.loads(json.dumps(NESTED_M))
+    del broken["windings"][1]["mirror"]
+    with pytest.raises(BalunError, match="mirror"):
+        balun.transformer_case(broken)
+    with pytest.raises(BalunError, match="la or lb"):
+        balun.transformer_case(NESTED_M, drive="lc")
+    tapped = json.loads(json.dumps(NESTED_M))
+    tapped["windings"][0].update(pcell="inductor3", w_um=4.0, d_um=120.0, nr_r=2)
+    tapped["windings"][1].update(w_um=2.0, d_um=40.0, origin_um=[0.0, 152.1])
+    with pytest.raises(BalunError, match="two inductor2 windings"):
+        balun.transformer_case(tapped)
 
 
 # command line
@@ -291,6 +417,32 @@ def test_script_runs_both_lattices(tmp_path):
     assert len(rows) == 8
     assert "input transformer: 0.052, 1.308 deg" in result.stdout
     assert "output transformer: 0.107, 5.615 deg" in result.stdout
+
+
+def test_script_runs_the_drawn_nested_transformers(library, tmp_path):
+    records = os.path.join(str(library), "sidecar")
+    result = subprocess.run([sys.executable, SCRIPT, "--build", str(tmp_path), "--records", records,
+                             "--cases", "nested_s", "nested_m", "nested_l"], capture_output=True, text=True)
+    print(result.stdout[-2500:])
+    assert result.returncode == 0, result.stdout[-1500:] + result.stderr
+    rows = [line.split() for line in result.stdout.splitlines() if line.startswith("transformer_nested_")]
+    assert [(row[0], row[1]) for row in rows] == [(f"transformer_nested_{size}", frequency)
+                                                  for size in "sml" for frequency in ("8.00", "24.00")]
+    assert all(abs(float(row[4])) > 0.3 for row in rows)
+    assert result.stdout.count("input transformer: 0.052, 1.308 deg") == 3
+    assert result.stdout.count("output transformer: 0.107, 5.615 deg") == 3
+
+    # the k printed is the coupled model's for the drawn windings
+    with open(os.path.join(records, "transformer_nested_m.json")) as handle:
+        k = coupled.coupled_model(json.load(handle)["windings"]).k
+    assert f"k {k:+.4f} from the Neumann sum" in result.stdout
+
+
+def test_script_fails_without_the_transformer_records(tmp_path):
+    result = subprocess.run([sys.executable, SCRIPT, "--build", str(tmp_path), "--records", str(tmp_path / "none"),
+                             "--cases", "nested_s"], capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode != 0 and "is not there; run make" in result.stdout
 
 
 def test_script_fails_without_the_inductor_model(tmp_path):

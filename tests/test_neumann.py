@@ -1,4 +1,4 @@
-# Neumann sums, drawn centrelines and the coupled two-winding model
+# Neumann sums and drawn centrelines
 import json
 import math
 import os
@@ -9,7 +9,6 @@ import pytest
 from ametripler.model import inductor, neumann, spiral
 from ametripler.model.neumann import Path
 from ametripler.model.spiral import GeometryError, Size
-from conftest import run_ngspice
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 POLYGONS = os.path.join(CASES, "inductor_polygons.json")
@@ -249,65 +248,3 @@ def test_winding_without_a_key_fails():
         neumann.coupling([broken, winding("secondary", origin=(80.0, 0.0))])
     with pytest.raises(GeometryError, match="two windings"):
         neumann.coupling([winding("primary")])
-
-
-# coupled two-winding model
-def concentric():
-    # the inductor3 coil centre is 70.1 um above its origin, the inductor2 one 42 um above its own
-    return [winding("primary", pcell="inductor3", w=4.0, d=60.0, turns=2),
-            winding("secondary", pcell="inductor2", w=2.0, d=20.0, turns=1, origin=(0.0, 28.1))]
-
-
-COUPLED_DECK = """* coupled windings check
-.include coupled.spice
-.include {model}
-x_pair pa pc 0 sa sb 0 coupled_test
-i_pair 0 pa dc 0 ac 1
-r_sa sa 0 1e9
-x_alone qa qc 0 0 inductor3 w=4u s=2.1u d=60u nr_r=2
-i_alone 0 qa dc 0 ac 1
-.control
-set num_threads=1
-ac lin 1 1g 1g
-print v(pa) v(qa) v(sa,sb)
-.endc
-.end
-"""
-
-
-def test_coupled_model_in_ngspice(root, tmp_path):
-    windings = concentric()
-    text, k = inductor.coupled_model(windings, "coupled_test")
-    summed = neumann.coupling(windings)
-    print(f"concentric windings: k {k:.4f}, M {summed['mutual_ph']:.2f} pH")
-    assert k == pytest.approx(summed["k"], rel=1e-12)
-    assert 0.05 < k < 0.5
-    (tmp_path / "coupled.spice").write_text(text)
-    (tmp_path / "coupled.sp").write_text(COUPLED_DECK.format(model=os.path.join(root, "models", "inductors.spice")))
-    result = run_ngspice("coupled.sp", tmp_path)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    printed = {}
-    for line in result.stdout.splitlines():
-        if line.startswith("v(") and "=" in line:
-            name, value = line.split("=")
-            real, imaginary = (float(part) for part in value.split(","))
-            printed[name.strip()] = complex(real, imaginary)
-
-    # the primary alone, with the secondary open, is the lone model
-    assert printed["v(pa)"].imag == pytest.approx(printed["v(qa)"].imag, rel=2e-3)
-
-    # open-circuit secondary voltage against the model inductances and the Neumann k
-    omega = 2 * math.pi * 1e9
-    primary = inductor.evaluate("inductor3", 4.0, 2.1, 60.0, 2)
-    secondary = inductor.evaluate("inductor2", 2.0, 2.1, 20.0, 1)
-    expected = k * math.sqrt(primary["ltotal"] * secondary["ltotal"]) * 1e12
-    measured = printed["v(sa,sb)"].imag / omega * 1e12
-    print(f"mutual from ngspice {measured:.2f} pH, from k and the model inductances {expected:.2f} pH")
-    assert measured == pytest.approx(expected, rel=0.03)
-
-
-def test_coupled_model_refuses_unnamed_windings():
-    windings = concentric()
-    windings[1]["name"] = "tertiary"
-    with pytest.raises(GeometryError, match="one primary and one secondary"):
-        inductor.coupled_model(windings)
