@@ -109,6 +109,6 @@ What you can do with the primitive
 
 The transformer cells pass drc, and the side cells lvs and pex, so they can be placed like any
 other cell. Their coupling can only be studied outside sign-off, with the coupled model that
-``ametripler.model.inductor.coupled_model`` writes from a cell's record (each winding's own
+``ametripler.model.coupled.coupled_model`` writes from a cell's record (each winding's own
 lumped model and a K line with the Neumann k). ``scripts/balun_error.py`` uses that model to
 compute the amplitude and phase error of the nested cells used as a balun.
