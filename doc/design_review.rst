@@ -107,7 +107,8 @@ limiting at 125 C hold.
      - serious
      - Each base is fed from the replica through its own rppd. Returns are 10 pF or more, and
        the output lattice's cold end returns to ``vcc``.
-     - open: ``harmonics``, balun error script
+     - ``scripts/balun_error.py`` (10 pF and 20 pF cold-end returns of the lattices); open:
+       ``harmonics``
    * - R10
      - A self-biased delta-VBE reference needs 1.11 to 1.41 V, and a cascoded PMOS output into
        a replica keeps 0.14 V at the slow crossing, where a test mirror lost 31 % of its

@@ -112,3 +112,12 @@ other cell. Their coupling can only be studied outside sign-off, with the couple
 ``ametripler.model.coupled.coupled_model`` writes from a cell's record (each winding's own
 lumped model and a K line with the Neumann k). ``scripts/balun_error.py`` uses that model to
 compute the amplitude and phase error of the nested cells used as a balun.
+
+Used as a balun at 24 GHz, with the primary driven at one end and the other end grounded, the
+nested cells read an amplitude error of -0.001 to -0.005 and a phase error of 2.0 to 2.3 degrees
+in ``python3 scripts/balun_error.py`` (the user guide's balun section has the whole table). Those
+figures are a lower bound. The coupled model holds the capacitance between the facing turns of
+the two windings, 0.25 to 0.70 fF, but not that of the secondary's TopMetal1 leads where they
+cross under the primary's turn, which the generator draws outside the PCells. Magic finds 1.0 to
+3.7 fF between the windings of the same cells, and with that figure placed at the middle of the
+primary a scratch run outside the project, not kept, read 10 to 15 degrees of phase error.

@@ -525,7 +525,7 @@ perimeter densities.
 
 At the centre both lattices are well inside the output balun's limits (amplitude error at most
 0.1, phase error at most 6 degrees). The phase error there comes mostly from the coil loss. A scratch
-run of the same lattices with the cold end tied straight to ground in place of the cmim return
+run outside the project (not kept) of the same lattices with the cold end tied straight to ground in place of the cmim return
 read +2.17 deg at 8 GHz and +1.69 deg at 24 GHz, so the return takes off 0.69 and 0.24 deg. Away from the
 centre the amplitude error reaches 0.1 to 0.15 at 6 % off, which is the narrow band that led to
 the active input balun. The figures depend on the inductor model, so run the script again after
@@ -578,11 +578,11 @@ ports 2 and 3, changes the sign of phi_err and turns 1 + A_err into its inverse.
 off (``cwind=0``), the errors of all three cells fall below 1e-6.
 
 Read the table as a lower bound. The model leaves out the crossing of the secondary's TopMetal1
-leads under the primary's turn, which the generator draws outside the PCells. Scratch runs of
+leads under the primary's turn, which the generator draws outside the PCells. Scratch runs outside the project (not kept) of
 the same cases with a capacitor from the primary's middle to each secondary terminal added gave
 these phase errors at 24 GHz:
 
-.. list-table:: Nested transformer phi_err at 24 GHz with the lead crossing added (scratch runs)
+.. list-table:: Nested transformer phi_err at 24 GHz with the lead crossing added (scratch runs, not kept)
    :header-rows: 1
 
    * - crossing capacitance for each lead
