@@ -34,8 +34,11 @@ $(LIBRARY_GDS) &: $(SOURCES)
 	$(PYTHON) -m ametripler.draw --build $(BUILD) $(LIBRARY)
 
 # extract every cell that holds a kit inductor, which Magic cannot extract alone
-pex: $(LIBRARY_GDS)
+pex: $(BUILD)/pex/library.stamp
+
+$(BUILD)/pex/library.stamp: $(LIBRARY_GDS)
 	$(PYTHON) -m ametripler.pex --library --build $(BUILD)
+	@touch $@
 
 $(BUILD)/benches/%.sp: benches/%.sp.j2 ametripler/bench.py
 	$(PYTHON) -m ametripler.bench $* --out $@
