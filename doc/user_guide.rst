@@ -683,20 +683,20 @@ whole run must end within 60 minutes on two cores, and the target is 45.
      - pip, packages already present
      - 3
    * - ``make``
-     - 3 layouts in one KLayout run, 1 deck, own extraction of 0 cells
-     - 8
+     - 9 layouts in one KLayout run, 1 deck, own extraction of 6 cells
+     - 15
    * - pytest
-     - 128 tests
-     - 54
+     - 472 tests and 13 listed misses
+     - 53
    * - ``signoff run signoff/primitives.toml``
-     - drc, lvs and pex of 3 cells, 40 ``pair`` samples, 4 faults
-     - 65
+     - drc, lvs and pex of 9 cells, 40 ``pair`` samples, 4 faults
+     - 129
    * - ``make test``
      - pytest and every configuration
-     - 121
+     - 183
    * - whole ``.ci/run``
      -
-     - 129
+     - 201
 
-The own extraction takes about 1.2 s a cell on one core, of which the Magic run is about
-0.6 s, and its tests take 8 s, most of it in their one KLayout run.
+In that run the own extraction took 1.0 to 2.2 s a cell. Alone, ``python3 -m pytest -q
+tests/test_pex.py`` runs 68 tests in 16 s, most of it in their KLayout and Magic runs.
