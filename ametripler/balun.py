@@ -79,8 +79,7 @@ class Coil:
     nr_r: int
 
     def card(self, name, node_a, node_b):
-        return (f"x{name} {node_a} {node_b} 0 inductor2 "
-                f"w={self.w:g}u s={self.s:g}u d={self.d:.2f}u nr_r={self.nr_r}")
+        return f"x{name} {node_a} {node_b} 0 {self.describe()}"
 
     def describe(self):
         return f"inductor2 w={self.w:g}u s={self.s:g}u d={self.d:.2f}u nr_r={self.nr_r}"
