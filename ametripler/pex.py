@@ -27,11 +27,6 @@ LEAD_REACH = 10.0
 PCELL_LABEL = re.compile(r"width=([\d.]+)\s+space=([\d.]+)\s+diameter=([\d.]+)\s+turns=(\d+)")
 LABEL_ROUNDING = {"w": 0.05, "s": 0.05, "d": 0.005}
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-            "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$",
-                    re.IGNORECASE)
-
 # GDS record types
 ENDLIB, STRNAME, ENDSTR, SREF, ENDEL, SNAME, PROPVALUE = 0x04, 0x06, 0x07, 0x0A, 0x11, 0x12, 0x2C
 CONTEXT_CELL = "$$$CONTEXT_INFO$$$"
@@ -62,13 +57,12 @@ class Coil:
 
 
 def spice_number(text):
-    match = NUMBER.match(str(text).strip())
-    if not match:
-        raise PexError(f"{text!r} is not a SPICE number")
-    value = float(match.group(1))
-    if match.group(2):
-        value *= SUFFIXES[match.group(2).lower()]
-    return value
+    from ametripler.model.spiral import GeometryError, spice_number as parse
+
+    try:
+        return parse(text)
+    except GeometryError as error:
+        raise PexError(str(error)) from error
 
 
 # PCell parameters from the layout's context records

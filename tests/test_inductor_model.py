@@ -57,7 +57,7 @@ def test_inductance_within_tolerance_of_neumann(entry):
 
 @pytest.mark.parametrize("entry", [estimate_case(entry) for entry in SIZES])
 def test_inductance_within_tolerance_of_pcell_estimate(entry):
-    estimate = spiral.pcell_value(DRAWN[entry["name"]]["pcell_parameters"]["lEstim"], "H") * 1e12
+    estimate = spiral.spice_number(DRAWN[entry["name"]]["pcell_parameters"]["lEstim"]) * 1e12
     model = inductor.figures(*arguments(entry))["l_ph"]
     print(f"{entry['name']}: model {model:.1f} pH, lEstim {estimate:.1f} pH")
     assert inductor.agrees(model, estimate, inductor.ESTIMATE_TOLERANCE)
@@ -65,7 +65,7 @@ def test_inductance_within_tolerance_of_pcell_estimate(entry):
 
 def test_pcell_estimate_is_a_fixed_default():
     for name, drawn in DRAWN.items():
-        estimate = spiral.pcell_value(drawn["pcell_parameters"]["lEstim"], "H") * 1e12
+        estimate = spiral.spice_number(drawn["pcell_parameters"]["lEstim"]) * 1e12
         assert estimate == pytest.approx(DEFAULTS[drawn["pcell"]]["l_estimate_ph"], abs=1e-6), name
 
 

@@ -40,16 +40,21 @@ def minimum_diameter(w, s, turns):
     return grid_fix((cross * 2 + 2 * s + 4 * w) * OCTAGON_RATIO)
 
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$",
+                    re.IGNORECASE)
 
 
-def pcell_value(text, unit):
-    """A PCell string value such as 33.303pH or 2u, in SI units."""
-    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)" + unit + r"?\s*",
-                         str(text))
-    if match is None:
-        raise GeometryError(f"PCell value {text!r} is not a number of {unit or 'units'}")
-    return float(match.group(1)) * SUFFIXES[match.group(2)]
+def spice_number(text):
+    """A SPICE value such as 0.13f, 2u or 33.303pH, in SI units."""
+    match = NUMBER.match(str(text).strip())
+    if not match:
+        raise GeometryError(f"{text!r} is not a SPICE number")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SUFFIXES[match.group(2).lower()]
+    return value
 
 
 def _number(name, value):

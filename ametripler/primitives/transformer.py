@@ -31,9 +31,7 @@ PCELL = "inductor2"
 # rotations of primary and secondary, the primary outside when nested
 ROTATIONS = {"side": (0, 0), "nested": (0, 180)}
 
-# PCell limits and drawing facts, in um
-WIDTH_MIN = 2.0
-SPACE_MIN = 2.1
+# PCell drawing facts, in um
 STEP = 0.01
 MARKER_MARGIN = 30.0
 LEAD_BEYOND_MARKER = 1.0
@@ -92,6 +90,8 @@ def _winding(label, winding):
     if nr_r != 1:
         raise TransformerError(f"transformer: {label} nr_r={nr_r} is not mirror symmetric; "
                                "the generator draws single-turn windings (nr_r=1)")
+    from ametripler.model.spiral import SPACE_MIN, WIDTH_MIN
+
     w, s, d = (round(winding[key], 3) for key in ("w", "s", "d"))
     if w < WIDTH_MIN or s < SPACE_MIN:
         raise TransformerError(f"transformer: {label} w={w} and s={s} are below the PCell's "
