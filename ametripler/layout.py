@@ -87,6 +87,26 @@ class Drawing:
         self.cell.shapes(self.layer(metal, "pin")).insert(text)
         self.cell.shapes(self.layer(metal, "text")).insert(text)
 
+    def contact_row(self, x1, y1, x2, y2, horizontal):
+        """One row of contacts, centred along the box and across it on the grid."""
+        from .via import via_array
+
+        rules = self.via_rules
+        size = rules.dbu("Cnt_a")
+        low, high = (x1, x2) if horizontal else (y1, y2)
+        across = (y1 + y2) if horizontal else (x1 + x2)
+        count, offset = via_array(round((high - low) * 1000), size, rules.dbu("Cnt_b"), 0)
+        if count < 1:
+            raise LayoutError(f"the box {x1}, {y1}, {x2}, {y2} um holds no contact")
+        pitch = size + rules.dbu("Cnt_b")
+        start = round(low * 1000) + offset // rules.grid * rules.grid
+        middle = (round(across * 1000) // 2 - size // 2) // rules.grid * rules.grid
+        for index in range(count):
+            along = start + index * pitch
+            first, second = (along, middle) if horizontal else (middle, along)
+            self.box("Cont", first / 1000, second / 1000, (first + size) / 1000, (second + size) / 1000)
+        return count
+
     def place(self, pcell, x_um, y_um, rotation_deg=0, **values):
         return self.canvas.driver.place(self.cell, pcell, x_um, y_um, rotation_deg, **values)
 

@@ -105,27 +105,6 @@ def _unit_geometry(canvas, unit):
     return geometry
 
 
-def _nanometres(value_um):
-    return round(value_um * 1000)
-
-
-def _ring_contacts(drawing, x1, y1, x2, y2, horizontal):
-    from ametripler.via import via_array
-
-    rules = drawing.via_rules
-    size = rules.dbu("Cnt_a")
-    low, high = (x1, x2) if horizontal else (y1, y2)
-    across = (y1 + y2) if horizontal else (x1 + x2)
-    count, offset = via_array(_nanometres(high - low), size, rules.dbu("Cnt_b"), 0)
-    pitch = size + rules.dbu("Cnt_b")
-    start = _nanometres(low) + offset // rules.grid * rules.grid
-    middle = (_nanometres(across) // 2 - size // 2) // rules.grid * rules.grid
-    for index in range(count):
-        along = start + index * pitch
-        first, second = (along, middle) if horizontal else (middle, along)
-        drawing.box("Cont", first / 1000, second / 1000, (first + size) / 1000, (second + size) / 1000)
-
-
 def draw(canvas, values):
     from ametripler.record import cell_record, snap
 
@@ -151,12 +130,12 @@ def draw(canvas, values):
     half = ring_width / 2
     for y_low, y_high in ((ring.bottom, hole.bottom), (hole.top, ring.top)):
         drawing.box("Metal1", left, y_low, right, y_high)
-        _ring_contacts(drawing, left + half, y_low, right - half, y_high, True)
+        drawing.contact_row(left + half, y_low, right - half, y_high, True)
     for index in range(len(listed) + 1):
         x_low = left + index * pitch
         drawing.box("Metal1", x_low, ring.bottom, x_low + ring_width, ring.top)
-        _ring_contacts(drawing, x_low, hole.bottom + RING_CORNER_CLEARANCE, x_low + ring_width,
-                       hole.top - RING_CORNER_CLEARANCE, False)
+        drawing.contact_row(x_low, hole.bottom + RING_CORNER_CLEARANCE, x_low + ring_width,
+                            hole.top - RING_CORNER_CLEARANCE, False)
 
     # bus rows above, below and through the units
     near_top = ring.top + BUS_GAP

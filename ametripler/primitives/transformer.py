@@ -211,19 +211,8 @@ def _winding_geometry(canvas, cell, winding):
     return {"marker": marker, "leads": leads, "centre_y": centre_y}
 
 
-def _contact_centres(low, high, size, space, symmetric):
-    pitch = size + space
-    usable = high - low - 2 * CONTACT_END_CLEARANCE
-    count = int((usable - size + 1e-9) // pitch) + 1
-    if count < 1:
-        raise TransformerError(f"ring segment from {low} to {high} um holds no contact")
-    first = -(count - 1) * pitch / 2 if symmetric else low + CONTACT_END_CLEARANCE + size / 2
-    return [round(first + index * pitch, 3) for index in range(count)]
-
-
 def _substrate_ring(drawing, inner):
-    rules = drawing.kit
-    size, space = rules.rule("Cnt_a"), rules.rule("Cnt_b")
+    space = drawing.kit.rule("Cnt_b")
     x1, y1, x2, y2 = inner
     outer = (x1 - RING_WIDTH, y1 - RING_WIDTH, x2 + RING_WIDTH, y2 + RING_WIDTH)
     segments = [(outer[0], outer[1], outer[2], y1), (outer[0], y2, outer[2], outer[3]),
@@ -236,16 +225,13 @@ def _substrate_ring(drawing, inner):
         drawing.box("pSD", left - PSD_ENCLOSURE, bottom - PSD_ENCLOSURE, right + PSD_ENCLOSURE,
                     top + PSD_ENCLOSURE)
 
-    # contacts, placed about the mirror axis at x = 0
-    half = size / 2
+    # contacts, centred on each segment so that they mirror about x = 0
     for low_y, high_y in ((outer[1], y1), (y2, outer[3])):
-        middle = round((low_y + high_y) / 2, 3)
-        for x in _contact_centres(outer[0], outer[2], size, space, True):
-            drawing.box("Cont", x - half, middle - half, x + half, middle + half)
-    for y in _contact_centres(y1 + space, y2 - space, size, space, False):
-        for low_x, high_x in ((outer[0], x1), (x2, outer[2])):
-            middle = round((low_x + high_x) / 2, 3)
-            drawing.box("Cont", middle - half, y - half, middle + half, y + half)
+        drawing.contact_row(outer[0] + CONTACT_END_CLEARANCE, low_y, outer[2] - CONTACT_END_CLEARANCE,
+                            high_y, True)
+    for low_x, high_x in ((outer[0], x1), (x2, outer[2])):
+        drawing.contact_row(low_x, y1 + space + CONTACT_END_CLEARANCE, high_x,
+                            y2 - space - CONTACT_END_CLEARANCE, False)
     return outer
 
 
