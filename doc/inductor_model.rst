@@ -190,8 +190,8 @@ draws every size of ``tests/cases/inductor_sizes.json`` and writes its merged To
 TopMetal1 and TopVia2 polygons to ``tests/cases/inductor_polygons.json``. For every size each
 centreline point lies in the drawn metal of its layer, and length times width plus half a w by w
 square at each via landing matches the drawn area of each metal within 1 %. The sums themselves
-are checked against a straight line, a square loop and parallel filaments by hand, and against a
-brute-force midpoint rule for filaments at angles.
+are checked against the closed-form inductance of a straight line, a square loop and parallel
+filaments, and against a brute-force midpoint rule for filaments at angles.
 
 To compute one size, for example::
 

@@ -118,6 +118,6 @@ nested cells read an amplitude error of -0.001 to -0.005 and a phase error of 2.
 in ``python3 scripts/balun_error.py`` (the user guide's balun section has the whole table). Those
 figures are a lower bound. The coupled model holds the capacitance between the facing turns of
 the two windings, 0.25 to 0.70 fF, but not that of the secondary's TopMetal1 leads where they
-cross under the primary's turn, which the generator draws outside the PCells. Magic finds 1.0 to
-3.7 fF between the windings of the same cells, and with that figure placed at the middle of the
-primary a scratch run outside the project, not kept, read 10 to 15 degrees of phase error.
+cross under the primary's turn, which the generator draws outside the PCells. The own
+extraction in ``make`` finds 1.0 to 3.7 fF between the windings of the same cells, most of it at
+that crossing.

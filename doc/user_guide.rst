@@ -524,11 +524,8 @@ perimeter densities.
      - output transformer 0.107, 5.615 deg
 
 At the centre both lattices are well inside the output balun's limits (amplitude error at most
-0.1, phase error at most 6 degrees). The phase error there comes mostly from the coil loss. A scratch
-run outside the project (not kept) of the same lattices with the cold end tied straight to ground in place of the cmim return
-read +2.17 deg at 8 GHz and +1.69 deg at 24 GHz, so the return takes off 0.69 and 0.24 deg. Away from the
-centre the amplitude error reaches 0.1 to 0.15 at 6 % off, which is the narrow band that led to
-the active input balun. The figures depend on the inductor model, so run the script again after
+0.1, phase error at most 6 degrees). Away from the centre the amplitude error reaches 0.1 to
+0.15 at 6 % off, which is the narrow band that led to the active input balun. The figures depend on the inductor model, so run the script again after
 the model changes.
 
 Nested transformers
@@ -578,33 +575,12 @@ ports 2 and 3, changes the sign of phi_err and turns 1 + A_err into its inverse.
 off (``cwind=0``), the errors of all three cells fall below 1e-6.
 
 Read the table as a lower bound. The model leaves out the crossing of the secondary's TopMetal1
-leads under the primary's turn, which the generator draws outside the PCells. Scratch runs outside the project (not kept) of
-the same cases with a capacitor from the primary's middle to each secondary terminal added gave
-these phase errors at 24 GHz:
-
-.. list-table:: Nested transformer phi_err at 24 GHz with the lead crossing added (scratch runs, not kept)
-   :header-rows: 1
-
-   * - crossing capacitance for each lead
-     - ``nested_s``
-     - ``nested_m``
-     - ``nested_l``
-   * - none (the table above)
-     - +2.02 deg
-     - +2.09 deg
-     - +2.35 deg
-   * - plate only, w x w at 12.96 aF/um2 (0.12, 0.32, 0.83 fF)
-     - +3.93 deg
-     - +5.36 deg
-     - +7.85 deg
-   * - half of what Magic finds between the windings (0.50, 0.96, 1.85 fF)
-     - +10.16 deg
-     - +11.77 deg
-     - +14.54 deg
-
-Magic, extracting the coil metal with the cell, finds 1.00, 1.92 and 3.70 fF between the
-windings of the s, m and l cells. It sees no coupling between the side-by-side windings, 65 um
-apart, so most of its figure is the crossing.
+leads under the primary's turn, which the generator draws outside the PCells. The own extraction
+in ``make`` prints each coil's capacitance by net, and for the nested cells it finds 1.00, 1.92
+and 3.70 fF from the primary's coil to the secondary's leads, where the coupled model holds
+0.25, 0.41 and 0.70 fF between the facing turns. Magic sees no coupling between the side-by-side
+windings, 65 um apart, so most of its figure is the crossing. No run of the project adds that
+capacitance to the balun cases yet.
 
 The side-by-side cells are not run. Their windings couple with k of -0.005 to -0.018, and
 |S21| of ``transformer_side_s`` falls to 0.0007 at 8 GHz, below the 0.001 that the script
