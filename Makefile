@@ -12,7 +12,7 @@ endif
 LIBRARY_GDS := $(LIBRARY:%=$(BUILD)/gds/%.gds)
 DECKS := $(BUILD)/benches/pair.sp
 
-.PHONY: all layouts benches models check-models pex test pytest clean
+.PHONY: all layouts benches models check-models pex geometry test pytest clean
 
 all: check-models layouts benches pex
 	@echo "make: built $(words $(LIBRARY_GDS)) layouts with schematics and sidecar records, $(words $(DECKS)) bench decks in $(BUILD)/"
@@ -43,9 +43,15 @@ $(BUILD)/pex/library.stamp: $(LIBRARY_GDS)
 $(BUILD)/benches/%.sp: benches/%.sp.j2 ametripler/bench.py
 	$(PYTHON) -m ametripler.bench $* --out $@
 
-# run every test, then every configuration, and fail if any failed
+# check the guard rings, shields and pairs that each cell's record lists
+geometry: $(LIBRARY_GDS)
+	$(PYTHON) -m ametripler.geometry --build $(BUILD) $(LIBRARY)
+
+# run the geometry check, every test, then every configuration, and fail if any failed
 test: all
 	@status=0; \
+	echo "make: running the geometry check"; \
+	$(PYTHON) -m ametripler.geometry --build $(BUILD) $(LIBRARY) || status=1; \
 	echo "make: running pytest"; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do \

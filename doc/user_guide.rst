@@ -597,6 +597,47 @@ nodal solution in numpy of the same elements (the two windings' models, their mu
 the capacitors between them and the ports) within 2e-5 in A_err and 0.002 deg in phi_err. A
 missing or garbled transformer record and a winding without a key fail.
 
+Geometry check
+--------------
+
+Extraction keeps only resistance and capacitance, so it cannot tell a cell whose guard ring was
+left open, whose shield stops short or whose matched pair is drawn off its axis. Each generator
+therefore writes, in the ``geometry`` section of the cell's record, what the cell must hold.
+These entries are computed from the generator's parameters, never read back from the drawn
+shapes, and ``make geometry`` compares them with the GDS::
+
+    make geometry
+
+It runs ``python3 -m ametripler.geometry --build build`` on every library cell and prints one
+line a cell, a ``FAIL`` line for each finding with the cell, the layer and the place in um, and
+a last line ``PASS``, ``FAIL`` (exit 1) or ``ERROR`` (exit 2, a layout or record that is
+missing or cannot be read). ``make test`` runs it before pytest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - holds
+     - fails when
+   * - ``guard_rings``
+     - layers, ``outer_um`` and ``inner_um`` of the band, ``region_um``
+     - any part of the band is missing on a listed layer, or the layer holds no polygon whose
+       hole contains the region
+   * - ``shields``
+     - direction, route layer and ``route_um``, and the ``lower``, ``upper`` and ``below``
+       boxes with their layers
+     - the route holds no wire, or any part of a recorded shield box is missing on its layer
+   * - ``pairs``
+     - axis (vertical or horizontal), ``axis_um``, ``box_um`` and the device layers
+     - the XOR of a layer clipped to the box with its mirror image exceeds 0.001 um2
+
+The pair tolerance lies below the smallest real asymmetry. A unit moved by one 5 nm grid step
+leaves four slivers of 5 nm along its height, 0.0032 um2 for a single 0.16 um contact. A
+recorded box must be symmetric about its axis, and a record whose boxes do not nest or do not
+span the route is an error rather than a finding. The HBT pairs record their row with the
+npn13G2 device layers, and the transformers record their substrate ring and the mirror image
+of their windings about x = 0 (TopMetal2, TopMetal1, TopVia2 and IND).
+
 Layout regression tests
 -----------------------
 

@@ -203,8 +203,9 @@ def draw(canvas, values):
                        "y_um": snap(device["instance"].dtrans.disp.y, grid),
                        "box_um": [snap(box.left, grid), snap(box.bottom, grid),
                                   snap(box.right, grid), snap(box.top, grid)]})
-    row_left = min(device["box_um"][0] for device in placed)
-    row_right = max(device["box_um"][2] for device in placed)
+    # axis and extent of the row as meant, from the pattern and the pitch
+    unit_box = unit.dbbox()
+    axis = snap((edge_left + edge_right) / 2, grid)
     record = {
         "cell": values["name"],
         "generator": "hbt_pair",
@@ -213,11 +214,19 @@ def draw(canvas, values):
         "pattern": "".join(device["side"] for device in placed).upper(),
         "pitch_um": snap(placed[1]["x_um"] - placed[0]["x_um"], grid),
         "unit_centre_um": snap(ring.center().x, grid),
-        "mirror_axis": {"direction": "vertical", "x_um": snap((row_left + row_right) / 2, grid)},
+        "mirror_axis": {"direction": "vertical", "x_um": axis},
         "device_layers": DEVICE_LAYERS,
         "devices": placed,
         "sides": {side: [device["name"] for device in placed if device["side"] == side]
                   for side in ("a", "b", "d")},
+        "geometry": {
+            "guard_rings": [],
+            "shields": [],
+            "pairs": [{"name": "pair", "axis": "vertical", "axis_um": axis,
+                       "box_um": [snap(edge_left, grid), snap(unit_box.bottom, grid),
+                                  snap(edge_right, grid), snap(unit_box.top, grid)],
+                       "layers": DEVICE_LAYERS}],
+        },
     }
     record.update(cell_record(drawing))
     return drawing.cell, record

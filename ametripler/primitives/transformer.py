@@ -46,6 +46,8 @@ PSD_ENCLOSURE = 0.2
 CONTACT_END_CLEARANCE = 0.12
 LEAD_OVERHANG = 2.0
 PIN_LENGTH = 2.0
+RING_LAYERS = ["Activ", "pSD", "Metal1"]
+WINDING_LAYERS = ["TopMetal2", "TopMetal1", "TopVia2", "IND"]
 
 
 class TransformerError(ValueError):
@@ -263,8 +265,9 @@ def draw(canvas, values):
 
     # substrate ring around the markers
     bounds = markers[0] + markers[1]
-    ring = _substrate_ring(drawing, (bounds.left - RING_CLEARANCE, bounds.bottom - RING_CLEARANCE,
-                                     bounds.right + RING_CLEARANCE, bounds.top + RING_CLEARANCE))
+    inner = (bounds.left - RING_CLEARANCE, bounds.bottom - RING_CLEARANCE,
+             bounds.right + RING_CLEARANCE, bounds.top + RING_CLEARANCE)
+    ring = _substrate_ring(drawing, inner)
     bottom_end = round(ring[1] - LEAD_OVERHANG, 3)
     top_end = round(ring[3] + LEAD_OVERHANG, 3)
 
@@ -320,6 +323,17 @@ def draw(canvas, values):
                                 (marker.left, marker.bottom, marker.right, marker.top)]}
                     for winding, marker in zip(listed, markers)],
         "ring_um": [snap(value, grid) for value in ring],
+        "geometry": {
+            "guard_rings": [{"name": "substrate", "layers": RING_LAYERS,
+                             "outer_um": [snap(value, grid) for value in ring],
+                             "inner_um": [snap(value, grid) for value in inner],
+                             "region_um": [snap(value, grid) for value in
+                                           (bounds.left, bounds.bottom, bounds.right, bounds.top)]}],
+            "shields": [],
+            "pairs": [{"name": "windings", "axis": "vertical", "axis_um": 0.0,
+                       "box_um": [snap(ring[0], grid), bottom_end, snap(ring[2], grid), top_end],
+                       "layers": WINDING_LAYERS}],
+        },
     }
     record.update(cell_record(drawing))
     return drawing.cell, record
