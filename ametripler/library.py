@@ -3,6 +3,7 @@ import importlib
 
 GENERATORS = {
     "hbt_pair": "ametripler.primitives.hbt_pair",
+    "guard_ring": "ametripler.primitives.guard_ring",
     "transformer": "ametripler.primitives.transformer",
 }
 

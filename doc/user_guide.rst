@@ -142,6 +142,110 @@ mirror axis is the centre of the row of placed units, taken from their drawn box
 All three pass the kit's DRC deck, LVS and extraction in that run. The configuration keeps the
 sign-off's default capacitance-only extraction, so no wire resistance is extracted.
 
+Guard ring
+----------
+
+``guard_ring`` draws a closed ptap or ntap ring around an empty rectangular region whose lower
+left corner is at the origin. The ring is an Activ band of the given width with a Metal1 band
+of the same outline over it and rows of contacts along every side. A ptap ring lies in pSD,
+which encloses the Activ by pSD.c1 (0.03 um). An ntap ring lies in an NWell ring, which encloses
+the Activ by NW.e (0.24 um) and carries no pSD, so its Activ is N+. No nBuLay is drawn, so the
+1 um ntap1 width that NBL.a asks of the kit's own tie does not apply. The implant or well layer
+ends exactly at the region's edge, and nothing of the ring lies inside the region. A device
+that you place in the region must keep the kit's spacing to the ring itself.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - ``vss``
+     - Metal1
+     - ptap ring, which is the substrate node, with pins half way up the left and right sides
+   * - ``vdd``
+     - Metal1
+     - ntap ring and the NWell under it, with pins half way up the left and right sides
+
+The parameters are the tap (``ptap`` or ``ntap``), the region's ``width`` and ``height`` and
+the ``ring_width`` of the Activ band, all in um on the 5 nm grid. Every limit comes from the
+kit's rule values. The ring must be at least 0.3 um wide, which is one contact (Cnt.a) with
+its Activ enclosure (Cnt.c) on both sides. A ptap region must be at least 0.31 um on a side
+(pSD.b) and 0.25 um2 in area (pSD.l). An ntap region must be at least 0.62 um on a side (NW.b).
+The band holds as many contact rows at the Cnt.b pitch as fit, up to four (Cnt.b1 applies to
+larger arrays), centred across the band. The rows of the top and bottom sides run the whole
+length of the band, and those of the left and right sides stop one Cnt.b short of them.
+
+To draw a ring, run the generator with a library size or your own values::
+
+    python3 -m ametripler.primitives.guard_ring m --build build
+    python3 -m ametripler.primitives.guard_ring --name ring_test --tap ntap --width 6 \
+        --height 3 --ring-width 1
+
+The schematic is a subcircuit with the one port and no device, because the sign-off's LVS
+takes ptap1 and ntap1 as wires.
+
+.. list-table:: Library sizes, from ``signoff run build/try.toml --only drc,lvs,pex``
+   :header-rows: 1
+
+   * - cell
+     - tap
+     - region (um)
+     - ring width (um)
+     - contact rows
+     - contacts
+     - area
+     - wiring capacitance
+   * - ``guard_ring_s``
+     - ptap
+     - 10 x 10
+     - 0.5
+     - 1
+     - 124
+     - 123.65 um2
+     - 0 fF
+   * - ``guard_ring_m``
+     - ntap
+     - 20 x 20
+     - 1.0
+     - 3
+     - 756
+     - 527.16 um2
+     - 6.02 fF
+   * - ``guard_ring_l``
+     - ptap
+     - 40 x 40
+     - 1.0
+     - 3
+     - 1440
+     - 1774.10 um2
+     - 0 fF
+
+``guard_ring_s`` is a light substrate ring with a single contact row, for one small device.
+``guard_ring_m`` is the ntap size, with three rows to keep the well's contact resistance low
+around a 20 um region. ``guard_ring_l`` surrounds the largest region. A device in its middle
+lies about 20 um from the ring, which is the LU.b limit from N+Activ to a substrate tie, so a
+larger region needs ties of its own inside.
+
+The sidecar record holds the parameters, the pins and a ``ring`` entry with the tap, the port,
+the ring width, the number of contact rows across the band and the number of contacts. Its
+``geometry`` section holds one guard ring named ``ring``. Its layers are Activ, pSD or NWell,
+and Metal1, each of which must be a closed ring. ``outer_um`` and ``inner_um`` are the edges of
+the Activ band, which the implant or well and the Metal1 cover, and ``region_um`` is the
+region. Unlike the rest of the record, these entries are computed from the parameters and not
+read from the drawing, so a side that the generator fails to draw is still listed.
+
+The scratch configuration ``build/try.toml`` includes ``signoff/primitives.limits.toml`` and
+lists the three cells. In that run all three pass drc and pex. Lvs fails all three in no
+measurable time with "the schematic holds no device", and its run folder holds no netgen log.
+A schematic that lists a ptap1 is refused the same way. Magic's netlist of a ptap ring is the bare subcircuit with its
+``vss`` port, because the ring is itself the substrate node. That of the ntap ring holds the
+``vdd`` port and one 6.02 fF capacitor to the substrate, which Magic leaves as a node of its
+own and ``signoff`` names ``untied_substrate`` and ties to ground. The lvs rows stay in
+``signoff/pending`` as a fault of the tool. Until it compares such cells,
+``tests/test_guard_ring.py`` checks that each ring is one Metal1 net under both pins, that every
+contact lies on Activ and Metal1, and that each recorded layer covers the whole band.
+
 Transformer
 -----------
 
