@@ -4,6 +4,7 @@ import importlib
 GENERATORS = {
     "hbt_pair": "ametripler.primitives.hbt_pair",
     "transformer": "ametripler.primitives.transformer",
+    "diff_route": "ametripler.primitives.diff_route",
 }
 
 

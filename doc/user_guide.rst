@@ -251,6 +251,167 @@ To draw a transformer, run the generator with a library size or your own winding
     python3 -m ametripler.primitives.transformer --name tx_test --arrangement nested \
         --primary 5,2.1,140 --secondary 5,2.1,60
 
+Shielded differential route
+---------------------------
+
+``diff_route`` draws two straight TopMetal1 wires, ``p`` and ``n``, between two TopMetal1 side
+shields and over a Metal5 plane that spans the whole cell. One row of TopVia1 cuts runs along
+the whole length of each side shield and stitches it to the plane, so the shields and the plane
+are one net, ``vss``. Every wire and shield runs from x = 0 to the route's length, and the cell
+holds no device. From the bottom up the route holds the lower shield, a space, ``p``, the gap,
+``n``, a space and the upper shield.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - ``p``, ``n``
+     - TopMetal1
+     - the signal wires, with a 2 um pin at the left and the right end of each
+   * - ``vss``
+     - TopMetal1
+     - both side shields, with a 2 um pin at both ends of each, and the Metal5 plane through
+       the TopVia1 rows
+
+The parameters are the route's length, the wire width, the gap between ``p`` and ``n``, the
+space from each wire to its shield and the shield width, all in um on the 5 nm grid. The
+generator reads its least values from the kit's rule values: 1.64 um for the width and the
+shield (TM1.a), 1.64 um for the gap and the space (TM1.b), and 4 um for the length (two pin
+boxes). A TopVia1 row needs only 1.26 um of shield (a 0.42 um cut with 0.42 um of TopMetal1 on
+each side), so TM1.a sets the shield's least width. Smaller, negative and off-grid values are
+refused.
+
+The routes of the tripler carry 8 GHz and 24 GHz differential signals, so the cell puts the
+wires on TopMetal1 over a Metal5 plane. TopMetal1 is 2 um thick with 0.018 ohm a square, so a
+2 um wire has 9 mohm/um, where a Metal5 wire of the same width has 44 mohm/um. The plane also lies
+farther from the wires, with 0.85 um of oxide between Metal5 and TopMetal1 against 0.54 um
+between Metal4 and Metal5. The kit's inductor leads are on TopMetal1 and TopMetal2, one via away.
+At 24 GHz the skin depth of TopMetal1 is 0.62 um, so the AC resistance is higher than the DC
+figure. Wires, gap, spaces and shields are all 2 um wide, which leaves 0.36 um of margin on
+TM1.a and TM1.b and gives a route 14 um across.
+
+.. list-table:: Library sizes, from ``signoff run --only drc,lvs,pex`` of a configuration that includes ``signoff/primitives.limits.toml`` and lists the three cells
+   :header-rows: 1
+
+   * - cell
+     - length (um)
+     - size (um)
+     - wiring capacitance (fF)
+     - drc
+     - lvs
+     - pex
+   * - ``diff_route_s``
+     - 50
+     - 50 x 14
+     - 40.52
+     - pass
+     - refused
+     - pass
+   * - ``diff_route_m``
+     - 100
+     - 100 x 14
+     - 79.68
+     - pass
+     - refused
+     - pass
+   * - ``diff_route_l``
+     - 200
+     - 200 x 14
+     - 157.99
+     - pass
+     - refused
+     - pass
+
+The kit's interconnect technology file for the typical corner gives TopMetal1 2.0 um thick and
+Metal5 0.49 um thick in a 1.34 um oxide layer of relative permittivity 4.1, which puts the plane
+h = 0.85 um below the wires. With w = t = s = 2 um and e = 4.1 e0 = 36.3 aF/um, the hand
+estimate takes the plate and fringe formulas of Sakurai and Tamaru ("Simple formulas for two-
+and three-dimensional capacitances", IEEE Transactions on Electron Devices, 1983) and plain
+plates for the sidewalls.
+
+.. list-table:: Hand estimate per um of route
+   :header-rows: 1
+
+   * - between
+     - formula
+     - aF/um
+   * - wire and plane, plate and fringe
+     - e (1.15 w/h + 2.80 (t/h)^0.222)
+     - 221 (the plate e w/h alone is 85)
+   * - wire and side shield
+     - e t/s
+     - 36
+   * - ``p`` and ``n``
+     - e t/s, plus the coplanar-strip fringe e K(k')/(2 K(k)) with k = s/(s + 2 w) through the
+       oxide above
+     - 36 + 28 = 65
+   * - plane and substrate
+     - the first formula for a 14 um plane with 5.09 um of oxide-equivalent height below Metal5
+     - 175
+
+.. list-table:: Capacitances of ``diff_route_s``, hand estimate against the extracted netlist
+   :header-rows: 1
+
+   * - between
+     - hand (fF)
+     - extracted (fF)
+   * - ``p`` and ``vss``, ``n`` and ``vss``
+     - 12.87 each
+     - 12.10 each
+   * - ``p`` and ``n``
+     - 3.23
+     - 3.47
+   * - ``vss`` and substrate
+     - 8.76
+     - 12.56
+   * - ``p`` and substrate, ``n`` and substrate
+     - 0
+     - 0.15 each
+   * - total
+     - 37.74
+     - 40.52
+
+The wire's capacitance to the plane and the shields is 6 % above the extraction. The plate
+term alone would give 4.27 fF, a factor of 2.8 low. The hand estimate of the plane leaves out
+the fringe of the TopMetal1 shields' outer edges to the substrate, which the extraction
+includes. Each further 50 um of route adds 39.15 fF, that is 0.783 fF/um against 0.751 fF/um by
+hand, and the two ends of the cell add 1.37 fF.
+
+The odd-mode capacitance of one wire is C(p, vss) + 2 C(p, n), 387 aF/um by hand and 381 aF/um
+from the extraction. In a uniform oxide the odd-mode impedance is the square root of 4.1
+divided by the speed of light and that capacitance, 17.5 ohm, so the pair's differential
+impedance is about 35 ohm. The wavelength in oxide at 24 GHz is 6.2 mm, so even the 200 um route
+acts as a lumped element, and each wire adds about 0.38 fF/um of odd-mode capacitance, 0.12
+pH/um of odd-mode inductance and 9 mohm/um of DC resistance to the circuit that it joins.
+
+``signoff``'s drc and pex pass on all three cells. Its lvs refuses each cell before any match
+with "the schematic holds no device", although the layout holds exactly the schematic's three
+nets, and the refusal is listed in ``signoff/pending`` as a tool row. Magic joins the two labels
+of ``p``, of ``n`` and the four of ``vss`` into one port each, warning that the ports are
+electrically shorted, so pex accepts a port labelled more than once. The cell has no substrate
+contact, and the extraction puts the substrate on a node of its own. A test stands in for lvs.
+It extracts the drawn TopMetal1, TopVia1 and Metal5 of each built cell with KLayout and requires
+exactly three nets, carrying ``p`` twice, ``n`` twice and ``vss`` four times. The plane is
+solid, and ``signoff`` runs the density rules only on cells marked ``density = true``, so the
+metal density is left to the block that places the route.
+
+The record holds the parameters, the layers, the wire width, gap, space and shield width, both
+wires and the ``geometry`` section with one shield entry (``route``), all computed from the
+parameters rather than read from the drawing. Its ``route_um`` spans both wires, ``lower`` and
+``upper`` are the side shields on TopMetal1 and ``below`` is the Metal5 plane, each over the
+whole length. The ``removed_shield`` fault (``tests/faults/removed_shield.patch``) leaves the
+upper shield undrawn apart from its two pin boxes. The drc and pex checks still pass on the
+faulted ``diff_route_s``, whose wiring capacitance reads 38.18 fF, so only the geometry check
+can see it.
+
+To draw a route, run the generator with a library size or your own values::
+
+    python3 -m ametripler.primitives.diff_route l --build build
+    python3 -m ametripler.primitives.diff_route --name diff_route_300 --length 300 --width 2 \
+        --gap 2 --space 2 --shield 2
+
 Pair bench
 ----------
 
