@@ -5,6 +5,7 @@ GENERATORS = {
     "hbt_pair": "ametripler.primitives.hbt_pair",
     "guard_ring": "ametripler.primitives.guard_ring",
     "transformer": "ametripler.primitives.transformer",
+    "diff_route": "ametripler.primitives.diff_route",
 }
 
 
