@@ -10,7 +10,7 @@ ifeq ($(strip $(LIBRARY)),)
 $(error the library list is empty; run '$(PYTHON) -m ametripler.draw --list' to see why)
 endif
 LIBRARY_GDS := $(LIBRARY:%=$(BUILD)/gds/%.gds)
-DECKS := $(BUILD)/benches/pair.sp
+DECKS := $(BUILD)/benches/pair.sp $(BUILD)/benches/mirror.sp
 
 .PHONY: all layouts benches models check-models pex test pytest clean
 
@@ -42,6 +42,9 @@ $(BUILD)/pex/library.stamp: $(LIBRARY_GDS)
 
 $(BUILD)/benches/%.sp: benches/%.sp.j2 ametripler/bench.py
 	$(PYTHON) -m ametripler.bench $* --out $@
+
+# the mirror deck takes its cells and ratios from the generator
+$(BUILD)/benches/mirror.sp: ametripler/primitives/mos_mirror.py
 
 # run every test, then every configuration, and fail if any failed
 test: all

@@ -2,10 +2,23 @@
 import argparse
 import os
 
+from ametripler.primitives import mos_mirror
+
 BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
+
+
+def _mirrors():
+    listed = []
+    for size in mos_mirror.SIZES:
+        values = mos_mirror.parameters(size)
+        listed.append({"name": values["name"], "key": size, "type": values["type"],
+                       "ratio": f"{mos_mirror.ratio(values):g}"})
+    return listed
+
 
 DEFAULTS = {
     "pair": {"cell": "hbt_pair_l", "current": "20u", "header": []},
+    "mirror": {"mirrors": _mirrors(), "current": "20u", "shift": "0", "header": []},
 }
 
 

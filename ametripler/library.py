@@ -3,6 +3,7 @@ import importlib
 
 GENERATORS = {
     "hbt_pair": "ametripler.primitives.hbt_pair",
+    "mos_mirror": "ametripler.primitives.mos_mirror",
     "transformer": "ametripler.primitives.transformer",
 }
 

@@ -142,6 +142,124 @@ mirror axis is the centre of the row of placed units, taken from their drawn box
 All three pass the kit's DRC deck, LVS and extraction in that run. The configuration keeps the
 sign-off's default capacitance-only extraction, so no wire resistance is extracted.
 
+MOS mirror
+----------
+
+``mos_mirror`` draws an sg13_lv current mirror as one row of identical unit transistors from
+the kit's ``nmos`` or ``pmos`` PCell (models ``sg13_lv_nmos`` and ``sg13_lv_pmos``). The
+reference units (A in the pattern) and the output units (B) are interleaved in the
+mirror-symmetric order that ``hbt_pair`` uses, with one dummy at each end, so both sides share
+one centroid. Every unit has two fingers with its drain in the middle and its sources at both
+ends. A poly bar above the fingers joins the two gates of a unit, and one Metal1 strip over the
+bars joins the gates of all active units. Each drain leaves on a Metal2 strap. Reference
+drains run up to the ``ref`` bus and are contacted to the gate strip on the way, and output
+drains run down to the ``out`` bus. The sources run down on Metal1 to a closed tap ring around
+the row, which is the rail. An nmos mirror has a ptap ring (Activ under a pSD ring), and a pmos
+mirror has an ntap ring inside one NWell that covers the ring and the row. The dummies have
+gate, drain and source tied to the ring.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - ``ref``
+     - Metal2
+     - reference drain and every active gate, the input of the mirror
+   * - ``out``
+     - Metal2
+     - output drains
+   * - ``vss`` (nmos) or ``vdd`` (pmos)
+     - Metal1
+     - tap ring, sources, dummies and the bulk terminal of every device
+
+The buses run the whole width of the cell with a pin at both ends, and the rail has a pin in
+both bottom corners of the ring. To draw a mirror, run the generator with a library size or
+your own values::
+
+    python3 -m ametripler.primitives.mos_mirror m --build build
+    python3 -m ametripler.primitives.mos_mirror --name mirror_test --type pmos \
+        --units-ref 2 --units-out 6 --w 4 --l 2
+
+The unit is 4 um wide in two fingers of 2 um and 2 um long. Each finger must be at least
+0.3 um wide in whole 10 nm, because the PCell draws no contacts on other narrow fingers, and
+the length must be at least 0.13 um on the 5 nm grid. The reference has two units, because one
+unit a side has no mirror-symmetric order for 1:1 (two odd counts are refused), and with two
+reference units every ratio 1:N has one. The long channel is the architecture's choice for the
+bias mirrors. At 10 uA a unit and 27 C the reference drain sits at 0.40 V (nmos) or 0.68 V
+below ``vdd`` (pmos), which leaves room on 1.08 V at the slow corner. Note that the sg13_lv nmos
+keeps a high output conductance even at this length. A unit at 10 uA and 0.40 V has gds of
+3.2 uS (0.32 per volt of its current), against 0.34 uS for a pmos unit. A circuit that uses an
+nmos mirror must therefore hold its output drain within about 10 mV of the reference drain for
+0.3 % of ratio error.
+
+.. list-table:: Library sizes, from ``signoff run signoff/primitives.toml``
+   :header-rows: 1
+
+   * - cell
+     - type
+     - ratio
+     - units (reference, output)
+     - W / L of a unit
+     - order
+     - area
+     - wiring capacitance
+   * - ``mos_mirror_s``
+     - nmos
+     - 1:1
+     - 2, 2
+     - 4 um / 2 um
+     - DABBAD
+     - 252 um2
+     - 16.9 fF
+   * - ``mos_mirror_m``
+     - pmos
+     - 1:4
+     - 2, 8
+     - 4 um / 2 um
+     - DBBABBBBABBD
+     - 511 um2
+     - 42.0 fF
+   * - ``mos_mirror_l``
+     - nmos
+     - 1:8
+     - 2, 16
+     - 4 um / 2 um
+     - DBBBBABBBBBBBBABBBBD
+     - 817 um2
+     - 69.5 fF
+
+All three pass the kit's DRC deck, LVS and extraction in that run.
+
+The sidecar record holds the parameters, the ratio, the unit order (``pattern``), the unit
+pitch (5.76 um), each device with its side, origin and drawn box, and the pins. Its
+``geometry`` section describes the row as meant, computed from the parameters and the pitch
+and never read back from the drawing, so a unit that is drawn out of place shows against it.
+
+.. list-table:: Geometry section of a mirror record
+   :header-rows: 1
+
+   * - entry
+     - content
+   * - ``pairs``
+     - one entry ``mirror``: a vertical axis at the centre of the row and the row's box, from
+       the left dummy's PCell box to the right dummy's and up to the top of the gate bars. The
+       layers compared are Activ, GatPoly and Cont, and for pmos also pSD and NWell.
+   * - ``guard_rings``
+     - one entry ``tap``: the ring's Activ band as outer and inner box, the row's box as the
+       guarded region, and the layers Activ and pSD (nmos) or Activ (pmos)
+   * - ``shields``
+     - empty
+
+The nmos PCell draws no nSD, because n+ is wherever pSD is absent, so nSD is not compared.
+Metal1 is not listed for the ring, because the source straps divide its hole. In the built
+cells the XOR of every compared layer with its mirror image about the recorded axis is zero
+(``tests/test_mos_mirror.py``). The kit PCells are not symmetric on every layer. The pmos
+PCell draws a 0.3 um square on Substrate under its right-hand source only (2.16 um2 of XOR in
+``mos_mirror_m``), and the nmos PCell draws its Metal1 and GatPoly pin shapes on the left-hand
+columns and the first finger only. Those layers are left out of the comparison.
+
 Transformer
 -----------
 
@@ -273,6 +391,49 @@ The figure is checked against a hand calculation in ``tests/test_pair_bench.py``
 and 4 units at equal collector currents must read VT ln 2, which is 17.93 mV at 27 C. The
 schematic simulation reads 18.41 mV (2.7 % high, within the 5 % allowed), and -18.41 mV with
 the sides swapped.
+
+Mirror bench
+------------
+
+The ``mirror`` bench feeds 20 uA into the reference of each library mirror, from ``vdd`` into an
+nmos reference and out of a pmos reference to ground. A unity-gain VCVS holds each output drain
+at the voltage of its own reference drain, so the drains are at equal voltage, and a 0 V source
+in each branch measures the current in the mirror's own sense. The deck is rendered from
+``benches/mirror.sp.j2`` into ``build/benches/mirror.sp`` and takes its cells and ratios from the
+generator. The post script (``benches/mirror_post.py``) divides each output current by its
+reference current and prints ``ratio_s``, ``ratio_m`` and ``ratio_l``, each error against the
+drawn ratio in percent (``error_pct_s`` and so on, signed), and ``ratio_error_pct``, the largest
+magnitude of the three. It fails the run when the output is missing or garbled, a column is
+missing, a current flows against the mirror's sense, or an output drain sits more than 1 mV
+from its reference drain.
+
+.. list-table:: ``ratio_error_pct`` on the extracted netlists, from ``signoff run build/try.toml --only drc,lvs,pex,spec``
+   :header-rows: 1
+
+   * - corner
+     - ratio_error_pct
+     - largest in
+   * - tt
+     - 0.0015 %
+     - ``mos_mirror_m``
+   * - slow
+     - 0.0008 %
+     - ``mos_mirror_m``
+   * - fast
+     - 0.0019 %
+     - ``mos_mirror_m``
+
+That run used a scratch configuration that lists the three mirror cells, includes
+``signoff/primitives.limits.toml`` and adds the ``mirror`` bench. Every corner meets the row
+``mirror_ratio`` (2 % at most). With identical units at equal drain voltage the only error
+left is current that leaks past the drains, so the figure is far below the limit. The row
+simulates no mismatch.
+
+The figure is checked against a hand calculation in ``tests/test_mirror_bench.py``. The
+schematic of the 1:4 pmos cell reads 3.99994 at tt. With every output drain raised by 0.1 V,
+its error moves by -0.381 %, where the gds of one output unit (0.335 uS at 10.0 uA) predicts
+-0.335 %. The test allows 25 % between the two, because gds rises as the source-drain voltage
+falls.
 
 Cells with kit inductors
 ------------------------
@@ -637,7 +798,15 @@ Each fault is a patch in ``tests/faults/`` that ``signoff`` plants in a copy of 
      - the faulted cells fail V1.b and V2.b, but ``signoff`` does not count the catch while the
        library lists cells with no layout. ``tests/test_faults.py`` stands in and is listed in
        ``signoff/pending``.
-   * - removed guard ring, removed shield, asymmetric pair
+   * - asymmetric pair
+     - the mirror generator places the right-hand dummy of every row 5 nm further out than the
+       unit pitch, while the record keeps the intended axis
+     - the geometry check (``make geometry``)
+     - DRC and LVS still pass on the faulted cells, and the XOR about the recorded axis reads
+       0.02 um2 on Activ and 0.10 um2 on GatPoly in ``mos_mirror_s``
+       (``tests/test_faults.py``). Open, listed in ``signoff/pending``, until the geometry
+       check exists.
+   * - removed guard ring, removed shield
      - not written yet
      - the geometry check
      - open, listed in ``signoff/pending``

@@ -46,3 +46,25 @@ def library(tmp_path_factory):
                              str(folder)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
+
+
+def mirror_xor(gds, pair, kit):
+    """Area in um2 of each listed layer, clipped to the pair's box, XOR its mirror image."""
+    import pya
+
+    layout = pya.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    dbu = layout.dbu
+    left, bottom, right, top_edge = (round(value / dbu) for value in pair["box_um"])
+    clip = pya.Region(pya.Box(left, bottom, right, top_edge))
+    assert pair["axis"] == "vertical"
+    mirror = pya.Trans(pya.Trans.M90, pya.Vector(round(2 * pair["axis_um"] / dbu), 0))
+    areas = {}
+    for name in pair["layers"]:
+        index = layout.find_layer(*kit.layer(name))
+        assert index is not None, f"{gds} holds no {name}"
+        region = pya.Region(top.begin_shapes_rec(index)) & clip
+        assert not region.is_empty(), f"{gds} holds no {name} inside {pair['box_um']}"
+        areas[name] = (region ^ region.transformed(mirror)).area() * dbu * dbu
+    return areas

@@ -1,4 +1,5 @@
 # Fault patches on a copy of the generators
+import json
 import os
 import shutil
 import subprocess
@@ -44,6 +45,22 @@ def test_cut_spacing_patch_breaks_the_via1_space(kit, tmp_path):
     print("drawing hbt_pair_s from a clean and a patched copy")
     assert via1_space_errors(clean, kit) == 0
     assert via1_space_errors(faulted, kit) > 0
+
+
+def test_asymmetric_pair_patch_breaks_the_mirror_symmetry(kit, tmp_path):
+    from conftest import mirror_xor
+
+    copy_project(tmp_path)
+    apply("asymmetric_pair.patch", tmp_path)
+    print("drawing mos_mirror_s from a patched copy")
+    result = subprocess.run([sys.executable, "-m", "ametripler.primitives.mos_mirror", "s",
+                             "--build", "build"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    with open(tmp_path / "build" / "sidecar" / "mos_mirror_s.json") as handle:
+        pair = json.load(handle)["geometry"]["pairs"][0]
+    areas = mirror_xor(tmp_path / "build" / "gds" / "mos_mirror_s.gds", pair, kit)
+    print(f"XOR about the recorded axis: {areas}")
+    assert areas["Activ"] > 0.01 and areas["GatPoly"] > 0.01
 
 
 @pytest.mark.parametrize("patch", sorted(name for name in os.listdir(FAULTS) if name.endswith(".patch")))
