@@ -3,6 +3,7 @@ import importlib
 
 GENERATORS = {
     "hbt_pair": "ametripler.primitives.hbt_pair",
+    "mos_mirror": "ametripler.primitives.mos_mirror",
     "guard_ring": "ametripler.primitives.guard_ring",
     "transformer": "ametripler.primitives.transformer",
     "diff_route": "ametripler.primitives.diff_route",
