@@ -71,10 +71,10 @@ def draw_layouts(jobs, build_dir, kit_name):
 
     # draw every cell in one KLayout run
     print(f"draw: drawing {len(jobs)} cells in one KLayout run", flush=True)
-    environment = dict(os.environ, KLAYOUT_PATH=kit.klayout_path)
     command = ["klayout", "-zz", "-r", os.path.abspath(__file__), "-rd", f"request={request}"]
     try:
-        result = subprocess.run(command, env=environment)
+        with kit.klayout_environment() as environment:
+            result = subprocess.run(command, env=environment)
     except OSError as error:
         raise DrawError(f"cannot start KLayout: {error}") from error
     missing = []

@@ -1,6 +1,8 @@
 # SG13G2 kit facts
+import contextlib
 import json
 import os
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from functools import cached_property
 
@@ -35,6 +37,13 @@ class Kit:
         self.magicrc = os.path.join(self.root, "libs.tech", "magic", f"{name}.magicrc")
         self.models = os.path.join(self.root, "libs.tech", "ngspice", "models")
         self.osdi = os.path.join(self.root, "libs.tech", "ngspice", "osdi")
+
+    @contextlib.contextmanager
+    def klayout_environment(self):
+        # The kit's PCell library writes preprocessed modules under fixed names in the temporary
+        # folder and removes them, so KLayout runs that start together race. Each run gets its own.
+        with tempfile.TemporaryDirectory(prefix="klayout-") as folder:
+            yield dict(os.environ, KLAYOUT_PATH=self.klayout_path, TMPDIR=folder)
 
     @cached_property
     def layers(self):

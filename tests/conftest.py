@@ -28,8 +28,8 @@ def run_klayout(script, variables, kit):
     command = ["klayout", "-zz", "-r", script]
     for name, value in variables.items():
         command += ["-rd", f"{name}={value}"]
-    environment = dict(os.environ, KLAYOUT_PATH=kit.klayout_path)
-    return subprocess.run(command, env=environment, capture_output=True, text=True)
+    with kit.klayout_environment() as environment:
+        return subprocess.run(command, env=environment, capture_output=True, text=True)
 
 
 def run_ngspice(deck, folder):
@@ -47,24 +47,3 @@ def library(tmp_path_factory):
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
 
-
-def mirror_xor(gds, pair, kit):
-    """Area in um2 of each listed layer, clipped to the pair's box, XOR its mirror image."""
-    import pya
-
-    layout = pya.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    dbu = layout.dbu
-    left, bottom, right, top_edge = (round(value / dbu) for value in pair["box_um"])
-    clip = pya.Region(pya.Box(left, bottom, right, top_edge))
-    assert pair["axis"] == "vertical"
-    mirror = pya.Trans(pya.Trans.M90, pya.Vector(round(2 * pair["axis_um"] / dbu), 0))
-    areas = {}
-    for name in pair["layers"]:
-        index = layout.find_layer(*kit.layer(name))
-        assert index is not None, f"{gds} holds no {name}"
-        region = pya.Region(top.begin_shapes_rec(index)) & clip
-        assert not region.is_empty(), f"{gds} holds no {name} inside {pair['box_um']}"
-        areas[name] = (region ^ region.transformed(mirror)).area() * dbu * dbu
-    return areas

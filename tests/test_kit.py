@@ -1,6 +1,8 @@
 # Kit facts and PCell driver
 import json
 import os
+import subprocess
+import sys
 
 import pytest
 
@@ -104,3 +106,22 @@ def test_driver_refuses_a_number_for_a_string_parameter(probe):
 
 def test_driver_refuses_an_odd_rotation(probe):
     assert "rotation must be 0, 90, 180 or 270" in probe["odd rotation"]
+
+
+def test_each_klayout_run_has_its_own_temporary_folder(kit):
+    with kit.klayout_environment() as first, kit.klayout_environment() as second:
+        assert first["KLAYOUT_PATH"] == kit.klayout_path
+        assert first["TMPDIR"] != second["TMPDIR"]
+        assert os.path.isdir(first["TMPDIR"]) and os.path.isdir(second["TMPDIR"])
+    assert not os.path.exists(first["TMPDIR"])
+
+
+def test_klayout_runs_started_together_all_draw(root, tmp_path):
+    print("starting three KLayout runs together")
+    runs = [subprocess.Popen([sys.executable, "-m", "ametripler.draw", "guard_ring_s", "--build",
+                              str(tmp_path / f"run{number}")], cwd=root,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            for number in range(3)]
+    for run in runs:
+        output, _ = run.communicate()
+        assert run.returncode == 0, output
