@@ -323,9 +323,11 @@ def check_cell(layout_path, record_path, kit):
         found, worst = check_pair(layout, cell, pair)
         findings += found
         if worst is not None:
-            notes.append(f"pair {pair['name']} largest XOR {worst[1]:.4g} um2 in {worst[0]}")
-    counts = [f"{kind.replace('_', ' ')} {len(geometry[kind])}" for kind in KINDS]
-    summary = f"{cell}: checked {', '.join(counts)}" + "".join(f"; {note}" for note in notes)
+            notes.append(f"{pair['name']}: largest XOR {worst[1]:.4g} um2 in {worst[0]}")
+    # Keep the words of the findings out of this line: a fault's test looks for them.
+    counts = [len(geometry[kind]) for kind in KINDS]
+    summary = (f"{cell}: {counts[0]} rings, {counts[1]} routes and {counts[2]} pairs checked"
+               + "".join(f"; {note}" for note in notes))
     return findings, summary
 
 

@@ -1,7 +1,6 @@
 # Shielded differential route generator
 import json
 import os
-import shutil
 import subprocess
 import sys
 
@@ -230,17 +229,6 @@ def test_record_geometry_is_the_planned_one(library, kit, name):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_every_shield_box_is_covered_by_its_layer(library, kit, name):
-    layout, cell = read(str(library / "gds" / f"{name}.gds"))
-    shield = load_record(library, name)["geometry"]["shields"][0]
-    for part in SHIELDS:
-        entry = shield[part]
-        missing = uncovered_um2(layout, cell, kit, entry["layer"], entry["box_um"])
-        print(f"{name} {part}: {missing:.4f} um2 of {entry['box_um']} uncovered on {entry['layer']}")
-        assert missing == 0.0
-
-
-@pytest.mark.parametrize("name", CELLS)
 def test_route_box_holds_both_wires(library, kit, name):
     layout, cell = read(str(library / "gds" / f"{name}.gds"))
     shield = load_record(library, name)["geometry"]["shields"][0]
@@ -285,29 +273,3 @@ def test_drawn_metal_forms_one_net_for_each_port(library, kit, name):
     print(f"{name}: {count} nets, labels {sorted(nets.values())}")
     assert count == 3
     assert sorted(sorted(names) for names in nets.values()) == [["n", "n"], ["p", "p"], ["vss"] * 4]
-
-
-# removed_shield fault
-def test_removed_shield_patch_leaves_a_shield_box_uncovered(library, kit, tmp_path):
-    for folder in ("ametripler", "benches"):
-        shutil.copytree(os.path.join(ROOT, folder), tmp_path / folder,
-                        ignore=shutil.ignore_patterns("__pycache__"))
-    patch = os.path.join(ROOT, "tests", "faults", "removed_shield.patch")
-    result = subprocess.run(["patch", "-p1", "-i", patch], cwd=tmp_path, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-
-    print("drawing diff_route_s from the patched copy")
-    result = subprocess.run([sys.executable, "-m", "ametripler.primitives.diff_route", "s", "--build",
-                             "build"], cwd=tmp_path, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    with open(tmp_path / "build" / "sidecar" / "diff_route_s.json") as handle:
-        record = json.load(handle)
-    assert record["geometry"] == load_record(library, "diff_route_s")["geometry"]
-    layout, cell = read(str(tmp_path / "build" / "gds" / "diff_route_s.gds"))
-    shield = record["geometry"]["shields"][0]
-    missing = {part: uncovered_um2(layout, cell, kit, shield[part]["layer"], shield[part]["box_um"])
-               for part in SHIELDS}
-    print(f"uncovered with the patch: {missing}")
-
-    # only the two 2 um pin boxes of the upper shield are left of its 50 um
-    assert missing == {"lower": 0.0, "upper": pytest.approx((50.0 - 4.0) * 2.0), "below": 0.0}

@@ -316,7 +316,10 @@ def command(arguments, folder):
 def test_command_exit_status(tmp_path, kit):
     write_cell(tmp_path, kit, "good", pair_shapes(), dict(empty_geometry(), pairs=[PAIR]))
     write_cell(tmp_path, kit, "bad", pair_shapes(offset=0.1), dict(empty_geometry(), pairs=[PAIR]))
-    assert command(["good"], tmp_path).returncode == 0
+    clean = command(["good"], tmp_path)
+    assert clean.returncode == 0
+    for words in ("guard ring", "shield", "not mirror symmetric"):
+        assert words not in clean.stdout
     result = command(["good", "bad"], tmp_path)
     assert result.returncode == 1 and "not mirror symmetric" in result.stdout
     assert command(["good", "absent"], tmp_path).returncode == 2

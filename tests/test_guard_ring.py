@@ -166,25 +166,6 @@ def test_built_record_is_the_ring_as_meant(library, kit, name):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_every_recorded_layer_covers_the_band(library, kit, name):
-    layout, cell, record = built(library, name)
-    entry = record["geometry"]["guard_rings"][0]
-    band = box_region(layout, entry["outer_um"]) - box_region(layout, entry["inner_um"])
-    for layer in entry["layers"]:
-        drawn = region_of(layout, cell, kit, layer)
-        uncovered = band - drawn
-        print(f"{name}: {layer} leaves {uncovered.area() * layout.dbu ** 2:.4f} um2 of the band")
-        assert uncovered.is_empty()
-
-        # one closed ring whose hole holds the region
-        assert drawn.count() == 1
-        polygon = next(iter(drawn.each()))
-        assert polygon.holes() == 1
-        hole = pya.Region(pya.Polygon(list(polygon.each_point_hole(0))))
-        assert (box_region(layout, entry["region_um"]) - hole).is_empty()
-
-
-@pytest.mark.parametrize("name", CELLS)
 def test_region_holds_no_ring_shape(library, kit, name):
     layout, cell, record = built(library, name)
     region = box_region(layout, record["geometry"]["guard_rings"][0]["region_um"])

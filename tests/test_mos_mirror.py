@@ -9,10 +9,8 @@ from ametripler.primitives import mos_mirror
 from ametripler.primitives.mos_mirror import MirrorError
 from ametripler.record import off_grid, snap
 from ametripler.schematic import SchematicError, render
-from conftest import mirror_xor
 
 CELLS = [f"mos_mirror_{size}" for size in mos_mirror.SIZES]
-XOR_LIMIT_UM2 = 0.001
 
 
 def centroid(order, side):
@@ -187,13 +185,3 @@ def test_record_holds_the_intended_row(library, kit, name):
         assert sorted(pin["side"] for pin in pins if pin["name"] == port) == ["left", "right"]
         assert {pin["layer"] for pin in pins if pin["name"] == port} == {layer}
     assert {pin["name"] for pin in pins} == {"ref", "out", rail}
-
-
-@pytest.mark.parametrize("name", CELLS)
-def test_drawn_row_is_mirror_symmetric_about_the_recorded_axis(library, kit, name):
-    pair = load_record(library, name)["geometry"]["pairs"][0]
-    areas = mirror_xor(library / "gds" / f"{name}.gds", pair, kit)
-    print(f"{name}: XOR about x = {pair['axis_um']} um: {areas}")
-    assert set(areas) == set(pair["layers"])
-    assert all(area <= XOR_LIMIT_UM2 for area in areas.values())
-    assert all(area == 0 for area in areas.values())
