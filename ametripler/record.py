@@ -93,23 +93,29 @@ def cell_record(drawing):
 
 
 def off_grid(record, grid_um, path="record"):
-    """Every coordinate under a key ending in _um that is not a multiple of the grid."""
+    """Every coordinate under a key ending in _um that is not a multiple of the grid.
+
+    A mirror axis (axis_um) lies half way between two grid coordinates, so half a grid step
+    is allowed there.
+    """
     grid_nm = _grid_nm(grid_um)
     found = []
 
-    def check(value, where):
+    def check(value, where, step_half_nm):
         if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
             raise RecordError(f"{where} is not a coordinate: {value!r}")
-        nanometres = value * 1000
-        if abs(nanometres - round(nanometres)) > 1e-6 or round(nanometres) % grid_nm:
+        half_nanometres = value * 2000
+        if abs(half_nanometres - round(half_nanometres)) > 1e-6 or \
+                round(half_nanometres) % step_half_nm:
             found.append((where, value))
 
     if isinstance(record, dict):
         for key, value in record.items():
             where = f"{path}.{key}"
             if key.endswith("_um"):
+                step = grid_nm if key == "axis_um" else 2 * grid_nm
                 for number, item in enumerate(value if isinstance(value, list) else [value]):
-                    check(item, f"{where}[{number}]" if isinstance(value, list) else where)
+                    check(item, f"{where}[{number}]" if isinstance(value, list) else where, step)
             else:
                 found += off_grid(value, grid_um, where)
     elif isinstance(record, list):

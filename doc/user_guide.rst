@@ -53,7 +53,9 @@ Records
 A record is read from the drawn cell, not computed beside it. Its bounding box is the cell's
 ``dbbox()``, its pins are the labelled shapes on the pin layers, and device places come from
 the placed instances. Every coordinate is rounded to the kit's 5 nm grid, and every key that
-ends in ``_um`` holds a coordinate or a length in um.
+ends in ``_um`` holds a coordinate or a length in um. The ``geometry`` section is the one
+exception. It says what the cell must hold, so it is computed from the generator's parameters
+(see Geometry check).
 
 .. list-table:: Pin entries
    :header-rows: 1
@@ -303,7 +305,7 @@ To draw a ring, run the generator with a library size or your own values::
 The schematic is a subcircuit with the one port and no device, because the sign-off's LVS
 takes ptap1 and ntap1 as wires.
 
-.. list-table:: Library sizes, from ``signoff run build/try.toml --only drc,lvs,pex``
+.. list-table:: Library sizes, from ``signoff run signoff/primitives.toml``
    :header-rows: 1
 
    * - cell
@@ -353,8 +355,7 @@ the Activ band, which the implant or well and the Metal1 cover, and ``region_um`
 region. Unlike the rest of the record, these entries are computed from the parameters and not
 read from the drawing, so a side that the generator fails to draw is still listed.
 
-The scratch configuration ``build/try.toml`` includes ``signoff/primitives.limits.toml`` and
-lists the three cells. In that run all three pass drc and pex. Lvs fails all three in no
+In that run all three pass drc and pex. Lvs fails all three in no
 measurable time with "the schematic holds no device", and its run folder holds no netgen log.
 A schematic that lists a ptap1 is refused the same way. Magic's netlist of a ptap ring is the bare subcircuit with its
 ``vss`` port, because the ring is itself the substrate node. That of the ntap ring holds the
@@ -362,7 +363,7 @@ A schematic that lists a ptap1 is refused the same way. Magic's netlist of a pta
 own and ``signoff`` names ``untied_substrate`` and ties to ground. The lvs rows stay in
 ``signoff/pending`` as a fault of the tool. Until it compares such cells,
 ``tests/test_guard_ring.py`` checks that each ring is one Metal1 net under both pins, that every
-contact lies on Activ and Metal1, and that each recorded layer covers the whole band.
+contact lies on Activ and Metal1, and ``make geometry`` that each recorded layer covers the whole band.
 
 Transformer
 -----------
@@ -514,7 +515,7 @@ At 24 GHz the skin depth of TopMetal1 is 0.62 um, so the AC resistance is higher
 figure. Wires, gap, spaces and shields are all 2 um wide, which leaves 0.36 um of margin on
 TM1.a and TM1.b and gives a route 14 um across.
 
-.. list-table:: Library sizes, from ``signoff run --only drc,lvs,pex`` of a configuration that includes ``signoff/primitives.limits.toml`` and lists the three cells
+.. list-table:: Library sizes, from ``signoff run signoff/primitives.toml``
    :header-rows: 1
 
    * - cell
@@ -620,7 +621,8 @@ solid, and ``signoff`` runs the density rules only on cells marked ``density = t
 metal density is left to the block that places the route.
 
 The record holds the parameters, the layers, the wire width, gap, space and shield width, both
-wires and the ``geometry`` section with one shield entry (``route``), all computed from the
+wires and the ``geometry`` section with one shield entry (``route``) and one pair entry
+(``wires``, mirrored about the route's centre line on TopMetal1, TopVia1 and Metal5), all computed from the
 parameters rather than read from the drawing. Its ``route_um`` spans both wires, ``lower`` and
 ``upper`` are the side shields on TopMetal1 and ``below`` is the Metal5 plane, each over the
 whole length. The ``removed_shield`` fault (``tests/faults/removed_shield.patch``) leaves the
@@ -672,7 +674,7 @@ magnitude of the three. It fails the run when the output is missing or garbled, 
 missing, a current flows against the mirror's sense, or an output drain sits more than 1 mV
 from its reference drain.
 
-.. list-table:: ``ratio_error_pct`` on the extracted netlists, from ``signoff run build/try.toml --only drc,lvs,pex,spec``
+.. list-table:: ``ratio_error_pct`` on the extracted netlists, from ``signoff run signoff/primitives.toml``
    :header-rows: 1
 
    * - corner
@@ -688,8 +690,7 @@ from its reference drain.
      - 0.0019 %
      - ``mos_mirror_m``
 
-That run used a scratch configuration that lists the three mirror cells, includes
-``signoff/primitives.limits.toml`` and adds the ``mirror`` bench. Every corner meets the row
+Every corner meets the row
 ``mirror_ratio`` (2 % at most). With identical units at equal drain voltage the only error
 left is current that leaks past the drains, so the figure is far below the limit. The row
 simulates no mismatch.

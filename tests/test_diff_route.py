@@ -162,7 +162,10 @@ def test_planned_record_is_on_the_grid_and_holds_the_shield(kit):
     assert (record["width_um"], record["gap_um"], record["space_um"], record["shield_width_um"]) == \
         (1.645, 1.715, 2.005, 1.905)
     geometry = record["geometry"]
-    assert geometry["guard_rings"] == [] and geometry["pairs"] == []
+    assert geometry["guard_rings"] == []
+    assert geometry["pairs"] == [{"name": "wires", "axis": "horizontal", "axis_um": 6.4125,
+                                  "box_um": [0.0, 0.0, 100.0, 12.825],
+                                  "layers": ["TopMetal1", "TopVia1", "Metal5"]}]
     assert len(geometry["shields"]) == 1
     shield = geometry["shields"][0]
     assert shield["direction"] == "horizontal" and shield["route_layer"] == "TopMetal1"

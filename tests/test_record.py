@@ -111,6 +111,12 @@ def test_off_grid_finds_a_coordinate_moved_by_one_nanometre():
     assert len(off_grid(record, GRID)) == 2
 
 
+def test_off_grid_allows_an_axis_on_half_a_grid_step_only():
+    assert off_grid({"axis_um": 6.4125, "x_um": 6.41}, GRID) == []
+    assert off_grid({"axis_um": 6.4135}, GRID) == [("record.axis_um", 6.4135)]
+    assert off_grid({"x_um": 6.4125}, GRID) == [("record.x_um", 6.4125)]
+
+
 def test_off_grid_refuses_a_garbled_coordinate():
     with pytest.raises(RecordError, match="not a coordinate"):
         off_grid({"bbox_um": [0.0, "1.0", 2.0, 3.0]}, GRID)

@@ -155,7 +155,13 @@ def planned_record(values, kit):
                 "upper": {"layer": SIGNAL, "box_um": snapped(meant["upper"])},
                 "below": {"layer": PLANE, "box_um": snapped(meant["plane"])},
             }],
-            "pairs": [],
+            "pairs": [{
+                "name": "wires",
+                "axis": "horizontal",
+                "axis_um": round(meant["plane"][3] / 2, 4),
+                "box_um": snapped(meant["plane"]),
+                "layers": [SIGNAL, STITCH, PLANE],
+            }],
         },
     }
 

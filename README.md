@@ -5,14 +5,18 @@ them, a 24 GHz LO tripler with its temperature and process bias sensor. The gene
 the kit's SG13_dev PCells through KLayout, write each cell's schematic from the same parameters,
 and are signed off with `signoff`.
 
-The primitive library is being built first. The `hbt_pair` generator (an npn13G2 pair in common
-centroid with dummies) is drawn in three sizes and passes DRC, LVS and extraction. The
-`transformer` generator draws two kit inductors side by side or nested, in three sizes each.
-The side-by-side cells pass DRC, LVS and extraction, and the nested ones pass DRC and
-extraction, while the kit's LVS deck merges their windings into one device. The kit has no
-inductor model, so the project supplies one (`models/inductors.spice`), and cells that hold kit
-inductors are extracted by the project's own flow, because Magic cannot extract them. The other
-generators, the tripler, the sensor and the top are not built yet, and every open item is listed
+The primitive library is drawn first: five generators in three sizes each. The `hbt_pair`
+(npn13G2 pair in common centroid with dummies) and `mos_mirror` (sg13_lv mirrors of ratios 1:1,
+1:4 and 1:8, interdigitated with dummies) cells pass DRC, LVS and extraction. The `guard_ring`
+(ptap or ntap ring) and `diff_route` (differential pair with grounded shields on both sides and
+below) cells pass DRC and extraction, while `signoff`'s LVS refuses a cell that holds no device.
+The `transformer` generator draws two kit inductors side by side or nested. The side-by-side
+cells pass DRC, LVS and extraction, and the nested ones pass DRC and extraction, while the kit's
+LVS deck merges their windings into one device. The kit has no inductor model, so the project
+supplies one (`models/inductors.spice`), and cells that hold kit inductors are extracted by the
+project's own flow, because Magic cannot extract them. A geometry check (`make geometry`) finds
+what extraction cannot: an open guard ring, a short shield and a pair that is not mirror
+symmetric. The tripler, the sensor and the top are not built yet, and every open item is listed
 in `signoff/pending`.
 
 ## Set-up
@@ -50,7 +54,7 @@ make test
 ```
 
 `make` builds every layout, schematic, sidecar record and bench deck from source into `build/`
-and reports each step. `make test` runs the tests, then `signoff run` on every configuration in
+and reports each step. `make test` runs the geometry check and the tests, then `signoff run` on every configuration in
 `signoff/`, and fails if a test failed or a run ended in FAIL or ERROR.
 
 ## Sign-off
