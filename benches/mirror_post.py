@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 # MOS mirror ratio figure
-import math
 import os
 import sys
 
@@ -8,12 +7,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from ametripler.primitives import mos_mirror  # noqa: E402
+from ametripler.wrdata import BenchError, read_operating_point  # noqa: E402
 
 DRAIN_TOLERANCE_V = 1e-3
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def columns(key):
@@ -22,31 +18,6 @@ def columns(key):
 
 def drawn_ratios():
     return {size: mos_mirror.ratio(mos_mirror.parameters(size)) for size in mos_mirror.SIZES}
-
-
-def read_table(path, names):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from error
-    if len(lines) != 2:
-        raise BenchError(f"{path}: expected a header and one operating point, found {len(lines)} lines")
-    header, row = lines
-    if len(header) != len(row):
-        raise BenchError(f"{path}: {len(header)} names but {len(row)} values")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise BenchError(f"{path}: missing {', '.join(missing)}")
-    values = {}
-    for name, text in zip(header, row):
-        try:
-            values[name] = float(text)
-        except ValueError as error:
-            raise BenchError(f"{path}: {name} is not a number: {text!r}") from error
-        if not math.isfinite(values[name]):
-            raise BenchError(f"{path}: {name} is {text}")
-    return values
 
 
 def cell_error(values, key, drawn, shift=0.0):
@@ -76,7 +47,7 @@ def main(arguments):
     ratios = drawn_ratios()
     names = [name for key in ratios for name in columns(key)]
     try:
-        values = read_table(os.path.join(folder, "mirror.dat"), names)
+        values = read_operating_point(os.path.join(folder, "mirror.dat"), names)
         measured = {key: cell_error(values, key, drawn) for key, drawn in ratios.items()}
     except BenchError as error:
         print(f"mirror_post: {error}", file=sys.stderr)

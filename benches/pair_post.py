@@ -1,41 +1,16 @@
 #!/usr/bin/env python3
 # HBT pair offset figure
-import math
 import os
 import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from ametripler.wrdata import BenchError, read_operating_point  # noqa: E402
 
 COLUMNS = ("v(b_a)", "v(b_b)", "i(vsense_a)", "i(vsense_b)", "v(c_a)", "v(c_b)", "v(reference)")
 CURRENT_TOLERANCE = 1e-3
 SERVO_TOLERANCE_V = 0.01
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def read_table(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from error
-    if len(lines) != 2:
-        raise BenchError(f"{path}: expected a header and one operating point, found {len(lines)} lines")
-    header, row = lines
-    if len(header) != len(row):
-        raise BenchError(f"{path}: {len(header)} names but {len(row)} values")
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise BenchError(f"{path}: missing {', '.join(missing)}")
-    values = {}
-    for name, text in zip(header, row):
-        try:
-            values[name] = float(text)
-        except ValueError as error:
-            raise BenchError(f"{path}: {name} is not a number: {text!r}") from error
-        if not math.isfinite(values[name]):
-            raise BenchError(f"{path}: {name} is {text}")
-    return values
 
 
 def offset_mv(values):
@@ -54,7 +29,7 @@ def offset_mv(values):
 def main(arguments):
     folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        values = read_table(os.path.join(folder, "pair.dat"))
+        values = read_operating_point(os.path.join(folder, "pair.dat"), COLUMNS)
         offset = offset_mv(values)
     except BenchError as error:
         print(f"pair_post: {error}", file=sys.stderr)

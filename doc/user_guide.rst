@@ -626,9 +626,9 @@ wires and the ``geometry`` section with one shield entry (``route``) and one pai
 parameters rather than read from the drawing. Its ``route_um`` spans both wires, ``lower`` and
 ``upper`` are the side shields on TopMetal1 and ``below`` is the Metal5 plane, each over the
 whole length. The ``removed_shield`` fault (``tests/faults/removed_shield.patch``) leaves the
-upper shield undrawn apart from its two pin boxes. The drc and pex checks still pass on the
-faulted ``diff_route_s``, whose wiring capacitance reads 38.18 fF, so only the geometry check
-can see it.
+upper shield undrawn apart from its two pin boxes. DRC and extraction still pass on the
+faulted cells, and LVS, which would see the ``vss`` net split, does not run on a cell with no
+device, so the geometry check is the one that catches it.
 
 To draw a route, run the generator with a library size or your own values::
 
@@ -1090,7 +1090,11 @@ because the kit's DRC deck that ``signoff`` runs on every library cell holds the
 Faults
 ------
 
-Each fault is a patch in ``tests/faults/`` that ``signoff`` plants in a copy of the project.
+Each fault is a patch in ``tests/faults/`` that ``signoff`` plants in a copy of the project
+and its build. The geometry faults run ``make geometry`` in that copy, which redraws the whole
+library from the patched generator, and must print the words given. All four were caught in
+``signoff run signoff/primitives.toml``. The tests only hold each patch to its first line and
+to applying cleanly to the sources.
 
 .. list-table::
    :header-rows: 1
@@ -1098,28 +1102,26 @@ Each fault is a patch in ``tests/faults/`` that ``signoff`` plants in a copy of 
    * - fault
      - patch
      - must fail
-     - state
+     - the faulted cells
    * - cut spacing
      - the via-stack generator spaces small cut arrays 10 nm below the kit's rule
      - ``drc``
-     - the faulted cells fail V1.b and V2.b, but ``signoff`` does not count the catch while the
-       library lists cells with no layout. ``tests/test_faults.py`` stands in and is listed in
-       ``signoff/pending``.
+     - fail V1.b and V2.b
    * - asymmetric pair
      - the mirror generator places the right-hand dummy of every row 5 nm further out than the
        unit pitch, while the record keeps the intended axis
-     - the geometry check (``make geometry``)
-     - DRC and LVS still pass on the faulted cells
+     - ``make geometry``, "not mirror symmetric"
+     - still pass DRC and LVS
    * - removed guard ring
      - a copied line draws the right side of every guard ring over its left side, while the
        record keeps the closed ring
-     - the geometry check (``make geometry``)
-     - DRC and extraction still pass on the faulted cells
+     - ``make geometry``, "guard ring"
+     - still pass DRC and extraction
    * - removed shield
      - the shield loop names the lower shield twice, so the upper shield is not drawn, while
        the record keeps it over the whole route
-     - the geometry check (``make geometry``)
-     - DRC and extraction still pass on the faulted cells
+     - ``make geometry``, "shield"
+     - still pass DRC and extraction
 
 CI time table
 -------------

@@ -38,6 +38,17 @@ def run_ngspice(deck, folder):
     return subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
 
 
+def run_post(script, folder):
+    return subprocess.run([sys.executable, script, str(folder)], capture_output=True, text=True)
+
+
+def printed_figure(output, name):
+    for line in output.splitlines():
+        if line.startswith(f"{name} = "):
+            return float(line.split("=")[1])
+    raise AssertionError(f"{name} not printed in {output!r}")
+
+
 @pytest.fixture(scope="session")
 def library(tmp_path_factory):
     folder = tmp_path_factory.mktemp("library")

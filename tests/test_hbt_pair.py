@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from ametripler.primitives import hbt_pair
+from ametripler.primitives import build, hbt_pair
 from ametripler.primitives.hbt_pair import PairError
 from ametripler.schematic import SchematicError, render
 
@@ -84,7 +84,7 @@ def test_command_line_writes_schematic_and_refuses_bad_sizes(root, tmp_path):
 def test_layout_and_sidecar_agree(root, tmp_path):
     print("drawing a 2 and 4 unit pair in KLayout")
     values = {"name": "pair_sidecar", "units_a": 2, "units_b": 4, "nx": 2}
-    hbt_pair.build(values, str(tmp_path))
+    build("hbt_pair", values, str(tmp_path))
     record = json.loads((tmp_path / "sidecar" / "pair_sidecar.json").read_text())
     assert record["pattern"] == "".join(hbt_pair.pattern(2, 4)).upper()
     listed = record["devices"]

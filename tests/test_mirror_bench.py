@@ -2,15 +2,14 @@
 import importlib.util
 import os
 import re
-import subprocess
-import sys
 import tomllib
 
 import pytest
 
 from ametripler.bench import render
 from ametripler.primitives import mos_mirror
-from conftest import run_ngspice
+from ametripler.wrdata import read_operating_point
+from conftest import printed_figure, run_ngspice, run_post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POST = os.path.join(ROOT, "benches", "mirror_post.py")
@@ -28,14 +27,7 @@ mirror_post = load_post()
 
 
 def post(folder):
-    return subprocess.run([sys.executable, POST, str(folder)], capture_output=True, text=True)
-
-
-def figure(output, name):
-    for line in output.splitlines():
-        if line.startswith(f"{name} = "):
-            return float(line.split("=")[1])
-    raise AssertionError(f"{name} not printed in {output!r}")
+    return run_post(POST, folder)
 
 
 def limit():
@@ -73,9 +65,9 @@ def test_post_reads_a_clean_table(tmp_path):
     result = post(tmp_path)
     assert result.returncode == 0, result.stderr
     print(result.stdout)
-    assert figure(result.stdout, "ratio_m") == pytest.approx(4)
-    assert figure(result.stdout, "ratio_l") == pytest.approx(8)
-    assert figure(result.stdout, "ratio_error_pct") == 0
+    assert printed_figure(result.stdout, "ratio_m") == pytest.approx(4)
+    assert printed_figure(result.stdout, "ratio_l") == pytest.approx(8)
+    assert printed_figure(result.stdout, "ratio_error_pct") == 0
 
 
 @pytest.mark.parametrize("error_pct, above", [(2.01, True), (1.99, False), (-2.01, True), (-1.99, False)])
@@ -83,10 +75,10 @@ def test_post_figure_against_the_limit(tmp_path, error_pct, above):
     write_table(tmp_path, table(**{"i(vsense_out_m)": output_with_error("m", error_pct)}))
     result = post(tmp_path)
     assert result.returncode == 0, result.stderr
-    measured = figure(result.stdout, "ratio_error_pct")
+    measured = printed_figure(result.stdout, "ratio_error_pct")
     print(f"{error_pct} % in the 1:4 cell reads {measured} against {limit()}")
     assert measured == pytest.approx(abs(error_pct), abs=1e-4)
-    assert figure(result.stdout, "error_pct_m") == pytest.approx(error_pct, abs=1e-4)
+    assert printed_figure(result.stdout, "error_pct_m") == pytest.approx(error_pct, abs=1e-4)
     assert (measured > limit()) == above
 
 
@@ -96,7 +88,7 @@ def test_post_takes_the_largest_magnitude(tmp_path, first, second):
                                    "i(vsense_out_l)": output_with_error("l", second)}))
     result = post(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "ratio_error_pct") == pytest.approx(1.5, abs=1e-4)
+    assert printed_figure(result.stdout, "ratio_error_pct") == pytest.approx(1.5, abs=1e-4)
 
 
 @pytest.mark.parametrize("errors, expected", [
@@ -181,7 +173,7 @@ def simulate(kit, folder, shift):
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     printed = dict(re.findall(r"^@\S+\[(gds|ids)\] = (\S+)$", result.stdout, re.MULTILINE))
     assert set(printed) == {"gds", "ids"}, result.stdout[-2000:]
-    values = mirror_post.read_table(folder / "mirror.dat",
+    values = read_operating_point(folder / "mirror.dat",
                                     [name for key in mos_mirror.SIZES for name in mirror_post.columns(key)])
     return values, float(printed["gds"]), abs(float(printed["ids"]))
 
@@ -195,7 +187,7 @@ def test_pmos_mirror_reads_four_and_follows_its_output_conductance(kit, tmp_path
     print(f"1:4 pmos: ratio {ratio:.6f}, error {error:.4f} %, one unit at {1e6 * ids:.3f} uA "
           f"with gds {1e6 * gds:.4f} uS")
     assert ratio == pytest.approx(4, rel=0.01)
-    assert figure(checked.stdout, "ratio_m") == pytest.approx(ratio, abs=1e-6)
+    assert printed_figure(checked.stdout, "ratio_m") == pytest.approx(ratio, abs=1e-6)
 
     # A raised drain takes STEP_V off the output's source-drain voltage, so the output current
     # falls by about gds * STEP_V a unit.

@@ -1,14 +1,12 @@
 # Pair bench and its post script
 import math
 import os
-import subprocess
-import sys
 
 import pytest
 
 from ametripler.bench import render
 from ametripler.primitives import hbt_pair
-from conftest import run_ngspice
+from conftest import printed_figure, run_ngspice, run_post
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 POST = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "pair_post.py")
@@ -16,14 +14,7 @@ HEADER_NAMES = "v(b_a) v(b_b) i(vsense_a) i(vsense_b) v(c_a) v(c_b) v(reference)
 
 
 def post(folder):
-    return subprocess.run([sys.executable, POST, str(folder)], capture_output=True, text=True)
-
-
-def figure(output, name):
-    for line in output.splitlines():
-        if line.startswith(f"{name} = "):
-            return float(line.split("=")[1])
-    raise AssertionError(f"{name} not printed in {output!r}")
+    return run_post(POST, folder)
 
 
 @pytest.mark.parametrize("units_a, units_b, sign", [(2, 4, 1), (4, 2, -1)])
@@ -39,7 +30,7 @@ def test_ratio_pair_reads_vt_ln2(kit, tmp_path, units_a, units_b, sign):
     checked = post(tmp_path)
     assert checked.returncode == 0, checked.stderr
     expected = sign * 1000 * BOLTZMANN_OVER_CHARGE * 300.15 * math.log(2)
-    measured = figure(checked.stdout, "offset_mv")
+    measured = printed_figure(checked.stdout, "offset_mv")
     print(f"offset {measured:.3f} mV against VT ln 2 = {expected:.3f} mV")
     assert measured == pytest.approx(expected, rel=0.05)
 
@@ -55,7 +46,7 @@ def test_post_reads_a_good_table(tmp_path):
     write_table(tmp_path, {})
     result = post(tmp_path)
     assert result.returncode == 0
-    assert figure(result.stdout, "offset_mv") == pytest.approx(2.0)
+    assert printed_figure(result.stdout, "offset_mv") == pytest.approx(2.0)
 
 
 def test_post_fails_on_missing_output(tmp_path):

@@ -1,7 +1,7 @@
 # Shielded differential route generator
-import argparse
 import math
 import numbers
+from ametripler.primitives import command_line, seed
 
 SIZES = {
     "s": {"length": 50.0, "width": 2.0, "gap": 2.0, "space": 2.0, "shield": 2.0},
@@ -56,20 +56,7 @@ def _on_grid(value, grid):
 def parameters(size=None, **overrides):
     from ametripler.kit import Kit
 
-    if size is not None and size not in SIZES:
-        raise RouteError(f"diff_route: no size {size!r}; known: {', '.join(SIZES)}")
-    values = dict(SIZES[size]) if size else {}
-    if size:
-        values["name"] = f"diff_route_{size}"
-    values.update(overrides)
-    missing = [key for key in REQUIRED if key not in values]
-    if missing:
-        raise RouteError(f"diff_route: missing parameter {', '.join(missing)}")
-    unknown = sorted(set(values) - set(REQUIRED))
-    if unknown:
-        raise RouteError(f"diff_route: unknown parameter {', '.join(unknown)}")
-    if not isinstance(values["name"], str) or not values["name"].isidentifier():
-        raise RouteError(f"diff_route: name must be an identifier, got {values['name']!r}")
+    values = seed("diff_route", SIZES, REQUIRED, size, overrides, RouteError)
 
     # hold the lengths to the grid and the rules
     kit = Kit()
@@ -198,29 +185,10 @@ def draw(canvas, values):
     return drawing.cell, record
 
 
-def build(values, build_dir, layout=True):
-    from ametripler.draw import build as build_cells
-
-    build_cells([("diff_route", values)], build_dir, layout)
-
-
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=f"differential pair on {SIGNAL} with side shields "
-                                                 f"and a {PLANE} plane")
-    parser.add_argument("size", nargs="?", choices=sorted(SIZES))
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--name")
-    for key in LENGTHS:
-        parser.add_argument(f"--{key}", type=float, help="um")
-    parser.add_argument("--schematic-only", action="store_true")
-    options = parser.parse_args(arguments)
-    overrides = {key: getattr(options, key) for key in ("name",) + LENGTHS
-                 if getattr(options, key) is not None}
-    try:
-        build(parameters(options.size, **overrides), options.build, not options.schematic_only)
-    except (ValueError, RuntimeError) as error:
-        parser.exit(1, f"{error}\n")
-
+    command_line("diff_route", f"differential pair on {SIGNAL} with side shields and a {PLANE} plane",
+                 SIZES, parameters, {key: {"type": float, "help": "um"} for key in LENGTHS},
+                 arguments)
 
 if __name__ == "__main__":
     main()

@@ -1,7 +1,7 @@
 # Guard ring generator
-import argparse
 import math
 import numbers
+from ametripler.primitives import command_line, seed
 
 SIZES = {
     "s": {"tap": "ptap", "width": 10.0, "height": 10.0, "ring_width": 0.5},
@@ -49,20 +49,7 @@ def limits(tap, kit=None):
 
 
 def parameters(size=None, kit=None, **overrides):
-    if size is not None and size not in SIZES:
-        raise RingError(f"guard_ring: no size {size!r}; known: {', '.join(SIZES)}")
-    values = dict(SIZES[size]) if size else {}
-    if size:
-        values["name"] = f"guard_ring_{size}"
-    values.update(overrides)
-    missing = [key for key in REQUIRED if key not in values]
-    if missing:
-        raise RingError(f"guard_ring: missing parameter {', '.join(missing)}")
-    unknown = sorted(set(values) - set(REQUIRED))
-    if unknown:
-        raise RingError(f"guard_ring: unknown parameter {', '.join(unknown)}")
-    if not isinstance(values["name"], str) or not values["name"].isidentifier():
-        raise RingError(f"guard_ring: name must be an identifier, got {values['name']!r}")
+    values = seed("guard_ring", SIZES, REQUIRED, size, overrides, RingError)
     if not isinstance(values["tap"], str) or values["tap"] not in TAPS:
         raise RingError(f"guard_ring: unknown tap {values['tap']!r}; known: {', '.join(TAPS)}")
 
@@ -232,32 +219,13 @@ def draw(canvas, values):
     return drawing.cell, record
 
 
-def build(values, build_dir, layout=True):
-    from ametripler.draw import build as build_cells
-
-    build_cells([("guard_ring", values)], build_dir, layout)
-
-
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="ptap or ntap guard ring around an empty region")
-    parser.add_argument("size", nargs="?", choices=sorted(SIZES))
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--name")
-    parser.add_argument("--tap", choices=sorted(TAPS))
-    parser.add_argument("--width", type=float, help="region width in um")
-    parser.add_argument("--height", type=float, help="region height in um")
-    parser.add_argument("--ring-width", type=float, help="Activ and Metal1 band width in um")
-    parser.add_argument("--schematic-only", action="store_true")
-    options = parser.parse_args(arguments)
-    overrides = {key: value for key, value in
-                 (("name", options.name), ("tap", options.tap), ("width", options.width),
-                  ("height", options.height), ("ring_width", options.ring_width))
-                 if value is not None}
-    try:
-        build(parameters(options.size, **overrides), options.build, not options.schematic_only)
-    except (ValueError, RuntimeError) as error:
-        parser.exit(1, f"{error}\n")
-
+    command_line("guard_ring", "ptap or ntap guard ring around an empty region", SIZES, parameters,
+                 {"tap": {"choices": sorted(TAPS)},
+                  "width": {"type": float, "help": "region width in um"},
+                  "height": {"type": float, "help": "region height in um"},
+                  "ring_width": {"type": float, "help": "Activ and Metal1 band width in um"}},
+                 arguments)
 
 if __name__ == "__main__":
     main()

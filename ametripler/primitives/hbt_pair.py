@@ -1,5 +1,5 @@
 # HBT pair generator
-import argparse
+from ametripler.primitives import command_line, seed
 
 SIZES = {
     "s": {"units_a": 2, "units_b": 2, "nx": 2},
@@ -31,13 +31,7 @@ class PairError(ValueError):
 
 
 def parameters(size=None, **overrides):
-    values = dict(SIZES[size]) if size else {}
-    if size:
-        values["name"] = f"hbt_pair_{size}"
-    values.update(overrides)
-    missing = [key for key in REQUIRED if key not in values]
-    if missing:
-        raise PairError(f"hbt_pair: missing parameter {', '.join(missing)}")
+    values = seed("hbt_pair", SIZES, REQUIRED, size, overrides, PairError)
     for key in ("units_a", "units_b", "nx"):
         if not isinstance(values[key], int) or values[key] < 1:
             raise PairError(f"hbt_pair: {key} must be a positive integer, got {values[key]!r}")
@@ -232,30 +226,10 @@ def draw(canvas, values):
     return drawing.cell, record
 
 
-def build(values, build_dir, layout=True):
-    from ametripler.draw import build as build_cells
-
-    build_cells([("hbt_pair", values)], build_dir, layout)
-
-
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="npn13G2 pair in common centroid")
-    parser.add_argument("size", nargs="?", choices=sorted(SIZES))
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--name")
-    parser.add_argument("--units-a", type=int)
-    parser.add_argument("--units-b", type=int)
-    parser.add_argument("--nx", type=int)
-    parser.add_argument("--schematic-only", action="store_true")
-    options = parser.parse_args(arguments)
-    overrides = {key: value for key, value in
-                 (("name", options.name), ("units_a", options.units_a),
-                  ("units_b", options.units_b), ("nx", options.nx)) if value is not None}
-    try:
-        build(parameters(options.size, **overrides), options.build, not options.schematic_only)
-    except (ValueError, RuntimeError) as error:
-        parser.exit(1, f"{error}\n")
-
+    command_line("hbt_pair", "npn13G2 pair in common centroid", SIZES, parameters,
+                 {"units_a": {"type": int}, "units_b": {"type": int}, "nx": {"type": int}},
+                 arguments)
 
 if __name__ == "__main__":
     main()

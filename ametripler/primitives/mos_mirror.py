@@ -1,8 +1,8 @@
 # MOS current mirror generator
-import argparse
 import math
 import numbers
 
+from ametripler.primitives import command_line, seed
 from ametripler.primitives.hbt_pair import PairError, pattern
 
 SIZES = {
@@ -62,20 +62,7 @@ def _length(values, key):
 
 
 def parameters(size=None, **overrides):
-    if size is not None and size not in SIZES:
-        raise MirrorError(f"mos_mirror: no size {size!r}; known: {', '.join(SIZES)}")
-    values = dict(SIZES[size]) if size else {}
-    if size:
-        values["name"] = f"mos_mirror_{size}"
-    values.update(overrides)
-    missing = [key for key in REQUIRED if key not in values]
-    if missing:
-        raise MirrorError(f"mos_mirror: missing parameter {', '.join(missing)}")
-    unknown = sorted(set(values) - set(REQUIRED))
-    if unknown:
-        raise MirrorError(f"mos_mirror: unknown parameter {', '.join(unknown)}")
-    if not isinstance(values["name"], str) or not values["name"].isidentifier():
-        raise MirrorError(f"mos_mirror: name must be an identifier, got {values['name']!r}")
+    values = seed("mos_mirror", SIZES, REQUIRED, size, overrides, MirrorError)
     if values["type"] not in MODELS:
         raise MirrorError(f"mos_mirror: type must be nmos or pmos, got {values['type']!r}")
     for key in ("units_ref", "units_out"):
@@ -315,33 +302,13 @@ def draw(canvas, values):
     return drawing.cell, record
 
 
-def build(values, build_dir, layout=True):
-    from ametripler.draw import build as build_cells
-
-    build_cells([("mos_mirror", values)], build_dir, layout)
-
-
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="sg13_lv current mirror, interdigitated with dummies")
-    parser.add_argument("size", nargs="?", choices=sorted(SIZES))
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--name")
-    parser.add_argument("--type", choices=sorted(MODELS))
-    parser.add_argument("--units-ref", type=int)
-    parser.add_argument("--units-out", type=int)
-    parser.add_argument("--w", type=float, help="unit width in um")
-    parser.add_argument("--l", type=float, help="unit length in um")
-    parser.add_argument("--schematic-only", action="store_true")
-    options = parser.parse_args(arguments)
-    overrides = {key: value for key, value in
-                 (("name", options.name), ("type", options.type), ("units_ref", options.units_ref),
-                  ("units_out", options.units_out), ("w", options.w), ("l", options.l))
-                 if value is not None}
-    try:
-        build(parameters(options.size, **overrides), options.build, not options.schematic_only)
-    except (ValueError, RuntimeError) as error:
-        parser.exit(1, f"{error}\n")
-
+    command_line("mos_mirror", "sg13_lv current mirror, interdigitated with dummies", SIZES,
+                 parameters,
+                 {"type": {"choices": sorted(MODELS)}, "units_ref": {"type": int},
+                  "units_out": {"type": int}, "w": {"type": float, "help": "unit width in um"},
+                  "l": {"type": float, "help": "unit length in um"}},
+                 arguments)
 
 if __name__ == "__main__":
     main()

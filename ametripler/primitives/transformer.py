@@ -2,6 +2,7 @@
 import argparse
 import math
 import numbers
+from ametripler.primitives import command_line, seed
 
 SIZES = {
     "side_s": {"arrangement": "side",
@@ -115,21 +116,7 @@ def lead_clearance(outer, inner):
 
 
 def parameters(size=None, **overrides):
-    if size is not None and size not in SIZES:
-        raise TransformerError(f"transformer: no size {size!r}; known: {', '.join(SIZES)}")
-    values = {key: (dict(value) if isinstance(value, dict) else value)
-              for key, value in SIZES[size].items()} if size else {}
-    if size:
-        values["name"] = f"transformer_{size}"
-    values.update(overrides)
-    missing = [key for key in REQUIRED if key not in values]
-    if missing:
-        raise TransformerError(f"transformer: missing parameter {', '.join(missing)}")
-    unknown = sorted(set(values) - set(REQUIRED))
-    if unknown:
-        raise TransformerError(f"transformer: unknown parameter {', '.join(unknown)}")
-    if not isinstance(values["name"], str) or not values["name"].isidentifier():
-        raise TransformerError(f"transformer: name must be an identifier, got {values['name']!r}")
+    values = seed("transformer", SIZES, REQUIRED, size, overrides, TransformerError)
     if values["arrangement"] not in ROTATIONS:
         raise TransformerError(f"transformer: unknown arrangement {values['arrangement']!r}; "
                                f"known: {', '.join(ROTATIONS)}")
@@ -345,12 +332,6 @@ def _micrometres(text):
     return round(float(text[:-1]), 3)
 
 
-def build(values, build_dir, layout=True):
-    from ametripler.draw import build as build_cells
-
-    build_cells([("transformer", values)], build_dir, layout)
-
-
 def _winding_option(text):
     try:
         w, s, d = (float(part) for part in text.split(","))
@@ -360,24 +341,11 @@ def _winding_option(text):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="two inductor2 windings side by side or nested")
-    parser.add_argument("size", nargs="?", choices=sorted(SIZES))
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--name")
-    parser.add_argument("--arrangement", choices=sorted(ROTATIONS))
-    parser.add_argument("--primary", type=_winding_option, help="W,S,D in um")
-    parser.add_argument("--secondary", type=_winding_option, help="W,S,D in um")
-    parser.add_argument("--schematic-only", action="store_true")
-    options = parser.parse_args(arguments)
-    overrides = {key: value for key, value in
-                 (("name", options.name), ("arrangement", options.arrangement),
-                  ("primary", options.primary), ("secondary", options.secondary))
-                 if value is not None}
-    try:
-        build(parameters(options.size, **overrides), options.build, not options.schematic_only)
-    except (ValueError, RuntimeError) as error:
-        parser.exit(1, f"{error}\n")
-
+    command_line("transformer", "two inductor2 windings side by side or nested", SIZES, parameters,
+                 {"arrangement": {"choices": sorted(ROTATIONS)},
+                  "primary": {"type": _winding_option, "help": "W,S,D in um"},
+                  "secondary": {"type": _winding_option, "help": "W,S,D in um"}},
+                 arguments)
 
 if __name__ == "__main__":
     main()
