@@ -44,8 +44,17 @@ For each cell it writes ``build/gds/NAME.gds`` (the cell and its subcells),
 ``build/spice/NAME.spice`` and ``build/sidecar/NAME.json``. Schematics are written outside
 KLayout, because KLayout's own Python has no jinja2. The library is listed once, in
 ``ametripler/library.py``, and the Makefile takes its cell list from ``--list``. The
-configuration ``signoff/primitives.toml`` lists the same cells and the generators still to
-come, and a test holds the two lists together.
+configuration ``signoff/primitives.toml`` lists the same cells, and a test holds the two lists
+together. Each KLayout run gets its own temporary folder, because the kit's PCell library
+writes its preprocessed modules under fixed names there and removes them, so two runs that
+start together would otherwise race.
+
+Each generator also runs alone from the command line, with a library size or its own values,
+for example::
+
+    python3 -m ametripler.primitives.mos_mirror m --build build
+    python3 -m ametripler.primitives.guard_ring --name ring_test --tap ntap --width 6 \
+        --height 3 --ring-width 1
 
 Records
 -------
