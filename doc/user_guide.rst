@@ -1149,20 +1149,24 @@ whole run must end within 60 minutes on two cores, and the target is 45.
      - pip, packages already present
      - 3
    * - ``make``
-     - 9 layouts in one KLayout run, 1 deck, own extraction of 6 cells
-     - 15
+     - 18 layouts in one KLayout run, 2 decks, own extraction of 6 cells
+     - 17
+   * - geometry check
+     - 18 cells, not stamped in the run (0.8 s alone on two cores)
+     - under 1
    * - pytest
-     - 472 tests and 13 listed misses
-     - 53
+     - 694 tests and 13 listed misses
+     - 65
    * - ``signoff run signoff/primitives.toml``
-     - drc, lvs and pex of 9 cells, 40 ``pair`` samples, 4 faults
-     - 129
+     - drc, lvs and pex of 18 cells, the ``mirror`` bench at three corners, 40 ``pair``
+       samples, 4 faults that each redraw the library
+     - 141
    * - ``make test``
-     - pytest and every configuration
-     - 183
+     - geometry check, pytest and every configuration
+     - 209
    * - whole ``.ci/run``
      -
-     - 201
+     - 229
 
-In that run the own extraction took 1.0 to 2.2 s a cell. Alone, ``python3 -m pytest -q
+In that run the own extraction took 1.1 to 2.4 s a cell. Alone, ``python3 -m pytest -q
 tests/test_pex.py`` runs 68 tests in 16 s, most of it in their KLayout and Magic runs.
