@@ -11,6 +11,7 @@ $(error the library list is empty; run '$(PYTHON) -m ametripler.draw --list' to 
 endif
 LIBRARY_GDS := $(LIBRARY:%=$(BUILD)/gds/%.gds)
 DECKS := $(BUILD)/benches/pair.sp $(BUILD)/benches/mirror.sp
+GEOMETRY := $(PYTHON) -m ametripler.geometry --build $(BUILD) $(LIBRARY)
 
 .PHONY: all layouts benches models check-models pex geometry test pytest clean
 
@@ -48,13 +49,13 @@ $(BUILD)/benches/mirror.sp: ametripler/primitives/mos_mirror.py
 
 # check the guard rings, shields and pairs that each cell's record lists
 geometry: $(LIBRARY_GDS)
-	$(PYTHON) -m ametripler.geometry --build $(BUILD) $(LIBRARY)
+	$(GEOMETRY)
 
 # run the geometry check, every test, then every configuration, and fail if any failed
 test: all
 	@status=0; \
 	echo "make: running the geometry check"; \
-	$(PYTHON) -m ametripler.geometry --build $(BUILD) $(LIBRARY) || status=1; \
+	$(GEOMETRY) || status=1; \
 	echo "make: running pytest"; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do \

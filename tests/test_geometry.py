@@ -325,11 +325,3 @@ def test_command_exit_status(tmp_path, kit):
     assert command(["good", "absent"], tmp_path).returncode == 2
     assert command(["good", "--kit", "nokit"], tmp_path).returncode == 2
 
-
-# the library as drawn
-def test_every_library_cell_passes(library, kit):
-    from ametripler.library import cells
-
-    findings, errors = run(cells(), str(library), kit)
-    assert errors == []
-    assert findings == []

@@ -41,7 +41,7 @@ def test_library_sizes(size, kind, ratio):
     ({"w": "4u"}, "positive length"),
     ({"w": float("nan")}, "positive length"),
     ({"l": 0.12}, "at least 0.13 um"),
-    ({"l": 2.002}, "5 nm grid"),
+    ({"l": 2.002}, "on the 0.005 um grid"),
     ({"l": -2.0}, "positive length"),
     ({"name": "mirror-1"}, "identifier"),
     ({"ratio": 4}, "unknown parameter ratio"),

@@ -1,6 +1,8 @@
 # Primitive generators
 import argparse
 import copy
+import math
+import numbers
 
 
 def seed(generator, sizes, required, size, overrides, error):
@@ -20,6 +22,43 @@ def seed(generator, sizes, required, size, overrides, error):
     if not isinstance(values["name"], str) or not values["name"].isidentifier():
         raise error(f"{generator}: name must be an identifier, got {values['name']!r}")
     return values
+
+
+def length(generator, key, value, step_um, error):
+    """A positive length in um, in whole steps of step_um, rounded to the nanometre."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
+            or value <= 0:
+        raise error(f"{generator}: {key} must be a positive length in um, got {value!r}")
+    steps = value / step_um
+    if abs(steps - round(steps)) > 1e-6:
+        raise error(f"{generator}: {key} must be on the {step_um:g} um grid, got {value!r}")
+    return round(float(value), 3)
+
+
+def row_devices(order, names):
+    """Each unit of a row order ("dabbad") with its own name and position."""
+    count = {}
+    listed = []
+    for position, side in enumerate(order):
+        count[side] = count.get(side, 0) + 1
+        listed.append({"name": f"{names[side]}{count[side]}", "side": side, "position": position})
+    return listed
+
+
+def placed_devices(listed, grid):
+    """Record entries of the placed units: origin and bounding box on the grid."""
+    from ametripler.record import snap
+
+    placed = []
+    for device in listed:
+        instance = device["instance"]
+        box = instance.dbbox()
+        placed.append({"name": device["name"], "side": device["side"],
+                       "x_um": snap(instance.dtrans.disp.x, grid),
+                       "y_um": snap(instance.dtrans.disp.y, grid),
+                       "box_um": [snap(value, grid) for value in
+                                  (box.left, box.bottom, box.right, box.top)]})
+    return placed
 
 
 def build(generator, values, build_dir, layout=True):

@@ -1,7 +1,5 @@
 # Shielded differential route generator
-import math
-import numbers
-from ametripler.primitives import command_line, seed
+from ametripler.primitives import command_line, length, seed
 
 SIZES = {
     "s": {"length": 50.0, "width": 2.0, "gap": 2.0, "space": 2.0, "shield": 2.0},
@@ -48,11 +46,6 @@ def minimums(kit=None):
     }
 
 
-def _on_grid(value, grid):
-    steps = value / grid
-    return abs(steps - round(steps)) < 1e-6
-
-
 def parameters(size=None, **overrides):
     from ametripler.kit import Kit
 
@@ -63,12 +56,7 @@ def parameters(size=None, **overrides):
     grid = kit.grid
     least = minimums(kit)
     for key in LENGTHS:
-        value = values[key]
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
-                or value <= 0 or not _on_grid(value, grid):
-            raise RouteError(f"diff_route: {key} must be a positive length on the {grid} um grid, "
-                             f"got {value!r}")
-        values[key] = round(float(value), 3)
+        values[key] = length("diff_route", key, values[key], grid, RouteError)
         if values[key] < round(least[key], 3):
             raise RouteError(f"diff_route: {key} {values[key]} um is below the {round(least[key], 3)} um "
                              f"of {LIMITED_BY[key]}")

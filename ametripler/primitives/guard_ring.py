@@ -1,7 +1,5 @@
 # Guard ring generator
-import math
-import numbers
-from ametripler.primitives import command_line, seed
+from ametripler.primitives import command_line, length, seed
 
 SIZES = {
     "s": {"tap": "ptap", "width": 10.0, "height": 10.0, "ring_width": 0.5},
@@ -55,16 +53,8 @@ def parameters(size=None, kit=None, **overrides):
 
     # check lengths against the kit grid
     kit = _kit(kit)
-    grid = round(kit.grid * 1000)
     for key in LENGTHS:
-        value = values[key]
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or \
-                not math.isfinite(value) or value <= 0:
-            raise RingError(f"guard_ring: {key} must be a positive length in um, got {value!r}")
-        nanometres = value * 1000
-        if abs(nanometres - round(nanometres)) > 1e-6 or round(nanometres) % grid:
-            raise RingError(f"guard_ring: {key} {value} um is not on the {kit.grid} um grid")
-        values[key] = round(nanometres) / 1000
+        values[key] = length("guard_ring", key, values[key], kit.grid, RingError)
 
     # refuse sizes below the kit's rules
     ring, side, area = limits(values["tap"], kit)

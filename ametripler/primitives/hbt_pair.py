@@ -1,5 +1,5 @@
 # HBT pair generator
-from ametripler.primitives import command_line, seed
+from ametripler.primitives import command_line, placed_devices, row_devices, seed
 
 SIZES = {
     "s": {"units_a": 2, "units_b": 2, "nx": 2},
@@ -7,6 +7,7 @@ SIZES = {
     "l": {"units_a": 8, "units_b": 8, "nx": 2},
 }
 REQUIRED = ("name", "units_a", "units_b", "nx")
+DEVICE_NAMES = {"a": "xqa", "b": "xqb", "d": "xqd"}
 DEVICE_LAYERS = ["Activ", "EmWind", "Cont", "pSD", "nSD.block", "TRANS", "HeatTrans"]
 
 # routing sizes in um
@@ -59,13 +60,7 @@ def pattern(units_a, units_b):
 
 
 def devices(values):
-    order = pattern(values["units_a"], values["units_b"])
-    count = {"a": 0, "b": 0, "d": 0}
-    listed = []
-    for position, side in enumerate(order):
-        count[side] += 1
-        listed.append({"name": f"xq{side}{count[side]}", "side": side, "position": position})
-    return listed
+    return row_devices(pattern(values["units_a"], values["units_b"]), DEVICE_NAMES)
 
 
 def schematic(values):
@@ -189,14 +184,7 @@ def draw(canvas, values):
 
     # record what was drawn
     grid = canvas.kit.grid
-    placed = []
-    for device in listed:
-        box = device["instance"].dbbox()
-        placed.append({"name": device["name"], "side": device["side"],
-                       "x_um": snap(device["instance"].dtrans.disp.x, grid),
-                       "y_um": snap(device["instance"].dtrans.disp.y, grid),
-                       "box_um": [snap(box.left, grid), snap(box.bottom, grid),
-                                  snap(box.right, grid), snap(box.top, grid)]})
+    placed = placed_devices(listed, grid)
     # axis and extent of the row as meant, from the pattern and the pitch
     unit_box = unit.dbbox()
     axis = snap((edge_left + edge_right) / 2, grid)

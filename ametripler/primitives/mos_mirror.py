@@ -1,8 +1,5 @@
 # MOS current mirror generator
-import math
-import numbers
-
-from ametripler.primitives import command_line, seed
+from ametripler.primitives import command_line, length, placed_devices, row_devices, seed
 from ametripler.primitives.hbt_pair import PairError, pattern
 
 SIZES = {
@@ -49,18 +46,6 @@ class MirrorError(ValueError):
     pass
 
 
-def _steps(value, step):
-    return abs(value / step - round(value / step)) < 1e-6
-
-
-def _length(values, key):
-    value = values[key]
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
-            or value <= 0:
-        raise MirrorError(f"mos_mirror: {key} must be a positive length in um, got {value!r}")
-    return round(float(value), 3)
-
-
 def parameters(size=None, **overrides):
     values = seed("mos_mirror", SIZES, REQUIRED, size, overrides, MirrorError)
     if values["type"] not in MODELS:
@@ -76,13 +61,14 @@ def parameters(size=None, **overrides):
 
     # The PCell draws no contacts on a finger under 0.3 um that is not a whole number of
     # 10 nm, so the unit width is held to whole 10 nm fingers of 0.3 um or more.
-    w, l = _length(values, "w"), _length(values, "l")
+    w = length("mos_mirror", "w", values["w"], GRID, MirrorError)
+    l = length("mos_mirror", "l", values["l"], GRID, MirrorError)
     finger = w / FINGERS
-    if finger < FINGER_WIDTH_MIN or not _steps(finger, FINGER_STEP):
+    if finger < FINGER_WIDTH_MIN or abs(finger / FINGER_STEP - round(finger / FINGER_STEP)) > 1e-6:
         raise MirrorError(f"mos_mirror: w={w} um gives fingers of {finger:g} um; each of the "
                           f"{FINGERS} fingers must be at least {FINGER_WIDTH_MIN} um in whole 10 nm")
-    if l < LENGTH_MIN or not _steps(l, GRID):
-        raise MirrorError(f"mos_mirror: l={l} um must be at least {LENGTH_MIN} um on the 5 nm grid")
+    if l < LENGTH_MIN:
+        raise MirrorError(f"mos_mirror: l={l} um must be at least {LENGTH_MIN} um")
     values["w"], values["l"] = w, l
     return values
 
@@ -92,14 +78,7 @@ def ratio(values):
 
 
 def devices(values):
-    order = pattern(values["units_ref"], values["units_out"])
-    count = {"a": 0, "b": 0, "d": 0}
-    listed = []
-    for position, side in enumerate(order):
-        count[side] += 1
-        listed.append({"name": f"{DEVICE_NAMES[side]}{count[side]}", "side": side,
-                       "position": position})
-    return listed
+    return row_devices(pattern(values["units_ref"], values["units_out"]), DEVICE_NAMES)
 
 
 def _size(value):
@@ -270,14 +249,7 @@ def draw(canvas, values):
     drawing.pin(rail, "Metal1", inner[2], outer[1], outer[2], inner[1], "right")
 
     # record the row as placed and as meant
-    placed = []
-    for device in listed:
-        placed_box = device["instance"].dbbox()
-        placed.append({"name": device["name"], "side": device["side"],
-                       "x_um": snap(device["instance"].dtrans.disp.x, grid),
-                       "y_um": snap(device["instance"].dtrans.disp.y, grid),
-                       "box_um": [snap(placed_box.left, grid), snap(placed_box.bottom, grid),
-                                  snap(placed_box.right, grid), snap(placed_box.top, grid)]})
+    placed = placed_devices(listed, grid)
     record = {
         "cell": values["name"],
         "generator": "mos_mirror",

@@ -1,8 +1,7 @@
 # Two-winding transformer generator
 import argparse
-import math
-import numbers
-from ametripler.primitives import command_line, seed
+
+from ametripler.primitives import command_line, length, seed
 
 SIZES = {
     "side_s": {"arrangement": "side",
@@ -66,10 +65,6 @@ def marker_size(winding):
     return winding["d"] + 2 * winding["w"] + 2 * MARKER_MARGIN
 
 
-def _whole_steps(value):
-    return abs(value / STEP - round(value / STEP)) < 1e-6
-
-
 def _winding(label, winding):
     if not isinstance(winding, dict):
         raise TransformerError(f"transformer: {label} must be a table of {', '.join(WINDING_KEYS)}, "
@@ -79,11 +74,7 @@ def _winding(label, winding):
     if unknown or missing:
         raise TransformerError(f"transformer: {label} has unknown keys {unknown} or misses {missing}")
     for key in ("w", "s", "d"):
-        value = winding[key]
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
-                or value <= 0 or not _whole_steps(value):
-            raise TransformerError(f"transformer: {label} {key} must be a positive length in whole "
-                                   f"10 nm steps (um), got {value!r}")
+        length("transformer", f"{label} {key}", winding[key], STEP, TransformerError)
     nr_r = winding["nr_r"]
     if isinstance(nr_r, bool) or not isinstance(nr_r, int) or nr_r < 1:
         raise TransformerError(f"transformer: {label} nr_r must be a positive integer, got {nr_r!r}")
