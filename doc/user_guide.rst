@@ -266,10 +266,12 @@ and never read back from the drawing, so a unit that is drawn out of place shows
 The nmos PCell draws no nSD, because n+ is wherever pSD is absent, so nSD is not compared.
 Metal1 is not listed for the ring, because the source straps divide its hole. In the built
 cells the XOR of every compared layer with its mirror image about the recorded axis is zero
-(``tests/test_mos_mirror.py``). The kit PCells are not symmetric on every layer. The pmos
-PCell draws a 0.3 um square on Substrate under its right-hand source only (2.16 um2 of XOR in
-``mos_mirror_m``), and the nmos PCell draws its Metal1 and GatPoly pin shapes on the left-hand
-columns and the first finger only. Those layers are left out of the comparison.
+(``make geometry``). The kit PCells are not symmetric on every layer. The pmos PCell draws a
+0.3 um square on Substrate under its right-hand source only, and the nmos PCell draws its
+Metal1 and GatPoly pin shapes on the left-hand columns and the first finger only. Measured with
+``ametripler.geometry.pair_xor`` about the recorded axis of the built cells, that leaves
+2.16 um2 of Substrate in ``mos_mirror_m`` and 56.64 um2 of GatPoly pin shapes in
+``mos_mirror_s``. Those layers are left out of the comparison.
 
 Guard ring
 ----------
