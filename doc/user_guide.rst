@@ -1138,7 +1138,7 @@ CI time table
 -------------
 
 CI runs ``.ci/run`` on a fresh clone with an empty HOME. The table gives the wall time of each
-step from the script's progress lines, in one run held to two cores (``taskset -c 0,1``). The
+step from the script's progress lines, in one run of commit 8f1585c held to two cores (``taskset -c 0,1``). The
 whole run must end within 60 minutes on two cores, and the target is 45.
 
 .. list-table::
@@ -1149,26 +1149,26 @@ whole run must end within 60 minutes on two cores, and the target is 45.
      - seconds
    * - package install
      - pip, packages already present
-     - 3
+     - 2
    * - ``make``
      - 18 layouts in one KLayout run, 2 decks, own extraction of 6 cells
-     - 17
+     - 15
    * - geometry check
      - 18 cells, not stamped in the run (0.8 s alone on two cores)
      - under 1
    * - pytest
-     - 694 tests and 13 listed misses
-     - 65
+     - 693 tests and 13 listed misses
+     - 59
    * - ``signoff run signoff/primitives.toml``
      - drc, lvs and pex of 18 cells, the ``mirror`` bench at three corners, 40 ``pair``
        samples, 4 faults that each redraw the library
-     - 141
+     - 140
    * - ``make test``
      - geometry check, pytest and every configuration
-     - 209
+     - 201
    * - whole ``.ci/run``
      -
-     - 229
+     - 218
 
-In that run the own extraction took 1.1 to 2.4 s a cell. Alone, ``python3 -m pytest -q
+In that run the own extraction took 0.8 to 1.6 s a cell. Alone, ``python3 -m pytest -q
 tests/test_pex.py`` runs 68 tests in 16 s, most of it in their KLayout and Magic runs.
