@@ -11,14 +11,17 @@ $(error the library list is empty; run '$(PYTHON) -m ametripler.draw --list' to 
 endif
 LIBRARY_GDS := $(LIBRARY:%=$(BUILD)/gds/%.gds)
 DECKS := $(BUILD)/benches/pair.sp $(BUILD)/benches/mirror.sp
+BLOCKS := $(BUILD)/spice/tripler.spice
 GEOMETRY := $(PYTHON) -m ametripler.geometry --build $(BUILD) $(LIBRARY)
 
-.PHONY: all layouts benches models check-models pex geometry test pytest clean
+.PHONY: all layouts blocks benches models check-models pex geometry test pytest clean
 
-all: check-models layouts benches pex
-	@echo "make: built $(words $(LIBRARY_GDS)) layouts with schematics and sidecar records, $(words $(DECKS)) bench decks in $(BUILD)/"
+all: check-models layouts blocks benches pex
+	@echo "make: built $(words $(LIBRARY_GDS)) layouts with schematics and sidecar records, $(words $(BLOCKS)) block schematics, $(words $(DECKS)) bench decks in $(BUILD)/"
 
 layouts: $(LIBRARY_GDS)
+
+blocks: $(BLOCKS)
 
 benches: $(DECKS)
 
@@ -33,6 +36,10 @@ check-models:
 $(LIBRARY_GDS) &: $(SOURCES)
 	@echo "make: drawing $(LIBRARY)"
 	$(PYTHON) -m ametripler.draw --build $(BUILD) $(LIBRARY)
+
+# tripler schematic and record, from its parameter file
+$(BUILD)/spice/tripler.spice: ametripler/blocks/tripler.toml $(SOURCES)
+	$(PYTHON) -m ametripler.blocks.tripler --build $(BUILD)
 
 # extract every cell that holds a kit inductor, which Magic cannot extract alone
 pex: $(BUILD)/pex/library.stamp

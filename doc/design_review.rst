@@ -28,6 +28,16 @@ the review showed with small ngspice runs on the kit's models. It found that the
 the balun's input impedance, its collector-emitter voltage with resistive loads and its
 limiting at 125 C hold.
 
+A study then found that the active balun could not drive the class-C bases hard enough within
+its current, so the plan went back to the lattice balun and added a series-resonant common-mode
+trap across the class-C bases. That change was reviewed the same way, and rows T1 to T5 are the
+faults that review showed with a linear model of the input network and transient runs of the
+class-C stage on the kit's models. It found that the trap draws no current and works at its
+nominal tuning, that its common-mode antiresonance near 16 GHz is held to about 38 ohm by the
+base feeds, that the fourth harmonic was unchanged, and that the collector-emitter voltage
+stayed at or below 1.23 V at 0.5 dBm at every corner it ran. Row B1 belongs to the active balun,
+which is no longer built.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 38 9 30 18
@@ -45,7 +55,9 @@ limiting at 125 C hold.
      - HBT stacks run from their own ``vcc`` of 1.5 V. Cascode bases sit at ``vcc`` behind a
        filter that drops at most 15 mV. Stacked devices run at low current density, and
        ``harmonics`` prints ``vce_min_ce_v``.
-     - open: ``harmonics`` at slow and at the crossings
+     - ``harmonics`` prints ``vce_min_ce_v`` (the smallest collector-emitter voltage of the
+       class-C and amplifier pairs), run at every corner on the schematic by ``signoff run
+       signoff/tripler.toml``; the corner crossings are open (``study:crossings``)
    * - R2
      - The cascode VCE is swing plus filter drop plus VBE, whatever the supply. At fast and
        -40 C with the tank capacitance 10 % low it reaches 1.48 V, and 1.72 V with 4.4 dB more
@@ -53,14 +65,19 @@ limiting at 125 C hold.
      - blocking
      - The swing is limited by design: quiescent current times load is at most 0.45 V a side
        at the largest bias code. An overdrive case at fast joins the crossings.
-     - open: ``harmonics`` at fast, crossing with 3 dB overdrive
+     - ``harmonics`` and ``band`` print ``vce_max_v`` at every corner; the ``overdrive`` bench
+       (3.5 dBm at 8 and 9 GHz) holds the locked row ``vce_max_overdrive``, which the schematic
+       misses at fast until the class-C servo and the bounded amplifier (``tripler:spec`` rows
+       in ``signoff/pending``)
    * - R3
      - One bias code for every corner cannot meet both the gain and the power rows, because the
        class-C current at one code varies fivefold between slow and fast.
      - blocking
      - Benches apply the bias map's code for each corner, and print the nominal-code result
        beside it. The closed loop is tested in the top.
-     - open: ``harmonics`` at every corner, ``drift`` in the top
+     - ``harmonics`` applies the bias map's code for the corner (``ametripler/biasmap.py``) and
+       prints the nominal code's figures beside it at the slow and fast corners; the closed
+       loop in the top is open
    * - R4
      - Halving one generator device's Nx leaves the second-harmonic rejection at 20.8 dBc or
        more in every tank that meets the fundamental rejection, so the fault would not fail
@@ -84,7 +101,8 @@ limiting at 125 C hold.
      - serious
      - 128 points a period with trapezoidal integration and the maximum step equal to the
        sample step. One 256-point run is kept as a test that bounds the error.
-     - open: bench accuracy test
+     - ``tests/test_spectrum.py``: an ideal Q 8 tank read at 128 and at 256 points a period
+       agrees within 0.05 dB, and 32 points reads farther off
    * - R7
      - At the planned run budgets the sign-off runs need 71 CPU-minutes, and 175 at 128 points,
        against 60 minutes on two cores.
@@ -99,7 +117,10 @@ limiting at 125 C hold.
      - serious
      - A run fails when ``settle_db`` exceeds 0.01 dB. ``spur_dbc`` is taken from the tone-on
        minus the tone-off spectrum, and the tone-off sidebands must lie 20 dB below the limit.
-     - open: ``supply`` with the tone off as a test case
+     - the ``harmonics``, ``band``, ``edge`` and ``overdrive`` runs fail above 0.01 dB of
+       settle (``tests/test_tripler_bench.py``, a drifting stand-in), and ``supply`` fails when
+       the tone-off sidebands lie above -60 dBc (the same test file, with a stand-in of known
+       sidebands)
    * - R9
      - A four-element lattice has no centre point, so bias fed at one point reaches one base
        only. A 2 pF return adds a 14 % arm error, and the output lattice's cold inductor ties a
@@ -107,8 +128,10 @@ limiting at 125 C hold.
      - serious
      - Each base is fed from the replica through its own rppd. Returns are 10 pF or more, and
        the output lattice's cold end returns to ``vcc``.
-     - ``scripts/balun_error.py`` (10 pF and 20 pF cold-end returns of the lattices); open:
-       ``harmonics``
+     - the tripler schematic feeds each class-C base through its own rppd from
+       ``class_c_bias``, couples the input lattice through a cmim on each side and returns the
+       output lattice's cold end to ``vcc``; ``harmonics`` and ``band`` read the base balance
+       (``balance_db``, ``balance_deg``)
    * - R10
      - A self-biased delta-VBE reference needs 1.11 to 1.41 V, and a cascoded PMOS output into
        a replica keeps 0.14 V at the slow crossing, where a test mirror lost 31 % of its
@@ -140,7 +163,7 @@ limiting at 125 C hold.
        refuses unless the bench lists it.
      - minor
      - The ``supply`` bench lists ``spur_dbc`` under ``as_printed``.
-     - open: ``signoff run`` of the tripler
+     - ``signoff/tripler.toml``: the ``supply`` bench lists ``spur_dbc`` under ``as_printed``
    * - S1
      - Even-order rejection rests on an ideal ``vcc`` source. With 0.2 nH in the real ``vcc``
        connection (20 ohm at 16 GHz), 5 mA of 16 GHz common-mode current moves ``vcc`` by
@@ -150,7 +173,9 @@ limiting at 125 C hold.
      - On-chip ``vcc`` to ``vss`` decoupling at the tank centre taps and at the output
        lattice's return. Every tripler bench, those behind the harmonic rows included, feeds
        ``vcc`` and ``vss`` through a stated package inductance.
-     - open: ``harmonics`` with package inductance (pending ``tripler:spec:package``)
+     - every tripler bench (``benches/tripler.sp.j2``) feeds ``vcc``, ``vdd`` and ``vss``
+       through 0.5 nH a pad, and the schematic holds 20 pF from ``vcc`` to ``vss`` at each
+       centre tap and at the output lattice's return; ``signoff run signoff/tripler.toml``
    * - S2
      - The rejection rows are judged at 8 GHz only, where the trap is tuned. A trap of Q 12 that
        just meets 25 dBc at 8 GHz has three times its impedance at 9 GHz, and the fundamental
@@ -159,7 +184,8 @@ limiting at 125 C hold.
      - The trap is designed for 7.5 to 9 GHz, and ``band`` reports the worst ``hrr1``,
        ``hrr2`` and ``hrr4`` over its four frequencies, held to the same limits as project
        rows.
-     - open: ``band`` (pending ``tripler:spec:band_rejection``)
+     - ``band`` reports the worst ``hrr1``, ``hrr2`` and ``hrr4`` over 7.5, 8, 8.5 and 9 GHz
+       under the locked rows ``hrr1_band``, ``hrr2_band`` and ``hrr4_band``
    * - S3
      - The ring oscillator runs from ``vdd`` and reads supply as process. In the probe, typical
        silicon at 1.08 V runs at 467 MHz against 478 MHz for slow silicon at 1.20 V, and fast
@@ -199,7 +225,8 @@ limiting at 125 C hold.
      - ``rf_in`` and ``rf_out`` return to the on-chip ``vss`` pads (probe ground), and the
        package inductance sits only in the supply feeds. The decoupling is at least 20 pF,
        which keeps its resonance with the package far below the band.
-     - open: ``harmonics`` with package inductance (pending ``tripler:spec:package``)
+     - ``benches/tripler.sp.j2`` returns the 50 ohm source and load to the on-chip ``vss``,
+       behind the package inductance of the supplies
    * - C2
      - Holding the second-harmonic row over the band to its 40-sample definition at four
        frequencies costs about 160 runs of 30 s, 80 minutes, against the CI hour. At nominal
@@ -208,7 +235,8 @@ limiting at 125 C hold.
      - serious
      - The 40 mismatch samples run at 8 GHz and at 9 GHz, the worst band frequency by that
        selectivity, and the other band frequencies run at nominal.
-     - open: ``band`` (pending ``tripler:spec:band_rejection``)
+     - ``edge`` runs the 40 samples at 9 GHz under the locked row ``hrr2_mc_edge``, beside the
+       40 samples of ``hrr2_mc`` at 8 GHz
    * - C3
      - From a 0.9 V supply the ring drifts about 0.17 counts per C in a 640 ns window, 26 % of
        the span from ss to ff over the temperature range, so every chip crosses process-map
@@ -248,7 +276,8 @@ limiting at 125 C hold.
        routing included, and the base drive is limited near 0.35 V peak. A balance bench runs
        at 7.5 and 9 GHz at every corner and with 3 dB more input. A second pair driven
        differentially follows if one pair cannot hold 3 degrees.
-     - open: balance bench (pending ``tripler:spec``)
+     - not built: the plan went back to the lattice balun (rows T1 to T5); ``band`` reads the
+       base balance at every corner
    * - B2
      - A 10 mV tone on ``vcc`` appears in full on the balun's resistive loads and reaches the
        class-C bases through the coupling cmim and the base feed. With 10 kohm feeds (the
@@ -257,7 +286,9 @@ limiting at 125 C hold.
      - Self-bias is dropped. Feed R times coupling C is at most 0.4 ns from a stiff replica
        node decoupled to ``vss``, and the ``vcc`` tone bench runs at fast on the schematic. The
        class-C range is covered by DAC steps that grow about 14 % a code (59 to 1 in 31 codes).
-     - open: ``supply`` at fast (pending ``tripler:spec``)
+     - the class-C feeds are 199 ohm into 1 pF couplings (0.2 ns) from the buffered
+       ``class_c_bias`` node with 30 pF to ``vss``; ``supply`` runs the ``vcc`` and ``vdd``
+       tones at every corner
    * - B3
      - The common-mode resonance of a centre-tapped tank depends on the return inductance from
        the tap through its decoupling to the emitters as well as on k. With 45 to 80 pH of
@@ -269,3 +300,54 @@ limiting at 125 C hold.
        is checked against a Neumann sum.
      - k: ``tests/test_inductor_model.py`` against the Neumann sum; the return inductance
        study is open (pending ``study:return_inductance``)
+   * - T1
+     - At slow, 9 GHz, with the trap coil's k at 0.40, its resistance at 125 C and 80 to 160 pH
+       of return inductance in the trap's loop, the base balance is -0.64 to -1.01 dB and 3.6
+       to 4.8 degrees, about 20 to 23 dBc of ``hrr2`` before mismatch. No single trap capacitor
+       holds both band edges across the corners, and sign-off cannot see the return inductance.
+     - serious
+     - The trap is tuned near 8.5 GHz with its nominal return inductance, its coil chosen for a
+       low common-mode inductance with k and Q from the model for that geometry, and its return
+       bracketed from half to double in the tanks' study.
+     - ``tests/test_trap.py`` (the trap's common-mode impedance against a hand calculation
+       from the model's L and k, and its resonance at 8.49 GHz without return inductance);
+       the return-inductance bracket is open (``study:return_inductance``, issue "Tripler
+       schematic meeting every binding row at every corner, across the band and over
+       mismatch")
+   * - T2
+     - 3 dB more input at the fast corner at a fixed code raises the class-C current from 4 mA
+       to 11 to 17 mA and the cascodes to 2.0 to 2.5 V, because the passive input passes every
+       change of drive on and the bases sit on a stiff replica.
+     - serious
+     - A servo on the class-C average current with its target set by the DAC, the amplifier's
+       current and swing bounded by design, the ``overdrive`` bench and the locked row
+       ``vce_max_overdrive``, and ``band`` printing ``pdc_max_mw`` and ``vce_max_v``.
+     - ``overdrive`` and ``band`` in ``signoff run signoff/tripler.toml``; the servo is open
+       (issue "Class-C current servo and a bounded amplifier")
+   * - T3
+     - The 100 ohm feeds take about 75 % of the drive power, so the rppd and cmim corners set
+       the drive and, at a fixed code, move the class-C current between 3.1 and 6.8 mA at the
+       fast crossing, which the bias map cannot see. Power reaches 25.6 to 30 mW.
+     - serious
+     - The same servo, and the crossings are run before the bias map is frozen.
+     - open: the servo and the passive crossings (issue "Class-C current servo and a bounded
+       amplifier"); ``harmonics`` prints ``class_c_ma`` from the sense resistor in the
+       generator tap
+   * - T4
+     - A two-turn 3 nH trap coil is 0.09 to 0.11 mm2, and the seven to eight coils need 0.37 to
+       0.44 mm2 with their keep-out, against the 0.192 mm2 stretch row.
+     - minor
+     - The trap coil's k and Q are characterised for its geometry, and the area stays a stretch
+       row that is reported.
+     - the trap coil is a four-turn inductor3 (w 5 um, d 90 um, 2.85 nH, k 0.69, Q 22 at
+       8.25 GHz from the inductor model, in ``ametripler/blocks/tripler.toml``); ``core_area``
+       is open until the layout
+   * - T5
+     - The plan understated the trap's cost at 8 GHz: the study's own figures give 2.3 dB at
+       tt, 0.3 dB at slow and 5.3 dB at fast at a fixed code.
+     - minor
+     - The budget is corrected for each corner. The servo restores the class-C current and the
+       retuned lattice restores the drive.
+     - the per-corner figures in the tripler design document, from ``signoff run
+       signoff/tripler.toml``; the budget by stage is open (issue "Tripler schematic meeting
+       every binding row at every corner, across the band and over mismatch")

@@ -1035,6 +1035,226 @@ nodal solution in numpy of the same elements (the two windings' models, their mu
 the capacitors between them and the ports) within 2e-5 in A_err and 0.002 deg in phi_err. A
 missing or garbled transformer record and a winding without a key fail.
 
+Tripler schematic
+-----------------
+
+``make blocks`` (part of ``make``) writes the tripler schematic from its parameter file::
+
+    python3 -m ametripler.blocks.tripler --build build
+
+It writes ``build/spice/tripler.spice`` and ``build/sidecar/tripler.json``. The parameter file
+``ametripler/blocks/tripler.toml`` gives every size in um, one table for each part of the
+block (input, generator, amplifier, output, decoupling and bias), with each element's typical
+value in a comment. The module checks the file before it renders anything: a missing section, a
+coil without an integer ``nr_r``, a pair without integer ``units`` and ``nx``, or a size that is
+not a positive number is refused. The templates ``tripler.spice.j2`` and
+``tripler_bias.spice.j2`` draw every cap_cmim, rppd, inductor and MOS device, and the four HBT
+pairs are ``hbt_pair`` subcircuits (units of even Nx in common centroid with dummies). A cmim
+with ``m`` above one is written as that many instances, because sign-off's LVS multiplies only
+by ``m`` on kit devices and the planned layout draws separate plates.
+
+The record lists the collector and emitter nets of every npn13G2 as a bench probes them
+(``xdut.tank_a`` for a net of the tripler, ``xdut.x_bias.core_a`` for a net inside the bias
+block, the port name for a port), and marks the class-C and amplifier pairs as common-emitter
+devices. The benches take the same list from the netlist they are given, so they also work on
+an extracted netlist.
+
+``signoff/tripler.toml`` names the cell with an empty layout. ``signoff`` then notes drc, lvs,
+pex and lef as not applicable and holds every row on the schematic (the items ``ROW/schematic``),
+while every row on the missing layout stays open in ``signoff/pending``.
+
+Tripler benches
+---------------
+
+Every tripler bench is a ``command`` bench of ``signoff``: ``python3 benches/tripler.py NAME``
+reads the corner that ``signoff`` sets (``SIGNOFF_TEMP``, ``SIGNOFF_PROCESS``, ``SIGNOFF_VDD``,
+``SIGNOFF_VCC`` and ``SIGNOFF_SEED``), renders its deck from ``benches/tripler.sp.j2`` or
+``benches/tripler_match.sp.j2``, includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs
+ngspice with one thread in its own folder under ``$SIGNOFF_DIR`` and prints its figures. It
+exits non-zero when a setting is missing or garbled, ngspice fails or writes a table that does
+not parse, or a run has not settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs at each corner or sample
+     - figures
+   * - ``harmonics``
+     - 8 GHz at 0.5 dBm; at the slow and fast corners also the nominal code, for information
+     - ``conv_gain_db``, ``hrr1_dbc``, ``hrr2_dbc``, ``hrr4_dbc``, ``pdc_mw``, ``vce_max_v``,
+       ``vce_min_ce_v``, ``goertzel_diff_db``, ``settle_db``, ``balance_db``, ``balance_deg``,
+       ``class_c_ma``, ``rl_in_db``, ``bias_code``, and ``nominal_*``
+   * - ``band``
+     - 7.5, 8, 8.5 and 9 GHz at 0.5 dBm
+     - ``ripple_db``, ``gain_min_db``, ``hrr1_min_dbc``, ``hrr2_min_dbc``, ``hrr4_min_dbc``,
+       ``balance_max_db``, ``balance_max_deg``, ``rl_in_min_db``, ``pdc_max_mw``,
+       ``vce_max_v``, and each frequency's own figures
+   * - ``edge``
+     - 9 GHz at 0.5 dBm (the 40 samples of ``hrr2_mc_edge``)
+     - as ``harmonics``
+   * - ``overdrive``
+     - 8 and 9 GHz at 3.5 dBm
+     - ``vce_max_v``, ``pdc_mw``, ``class_c_ma`` (the larger of the two)
+   * - ``supply``
+     - 8 GHz with no tone, with 10 mV at 50 MHz on ``vcc``, then on ``vdd``
+     - ``spur_dbc``, ``spur_vcc_dbc``, ``spur_vdd_dbc``, ``floor_dbc``
+   * - ``match``
+     - ngspice ``sp`` at the quiescent point, 46 points over 22.5 to 27 GHz
+     - ``rl_out_min_db``
+
+Every transient samples 128 points an input period with trapezoidal integration and a maximum
+step equal to the sample step, and analyses the last 8 input periods. ``vcc``, ``vdd`` and
+``vss`` come through 0.5 nH a pad, and the 50 ohm source and load return to the on-chip ``vss``
+(probe ground). The code bits follow the on-chip ``vdd``. The bias code comes from the bias map
+for the corner's temperature and process. The decks use ngspice's KLU solver, which cut a
+``harmonics`` run by a sixth and gave the same harmonics to 1e-5 dB at tt.
+
+The figures are computed by ``ametripler/analysis/spectrum.py``:
+
+* The harmonics are read by a numpy FFT of the analysed window, which must hold a whole number
+  of input periods on a uniform grid, and each one again by a Goertzel filter.
+  ``goertzel_diff_db`` is the largest difference between the two. ``conv_gain_db`` is the
+  24 GHz power into the 50 ohm load over the available input power, and ``hrrN_dbc`` is the
+  24 GHz power over the Nth harmonic's.
+* ``settle_db`` is the change of the 24 GHz amplitude at ``rf_out`` from the block of 8 input
+  periods before the window's block to the block just before the window. A run above 0.01 dB
+  is run once more with the longer settle time, and fails if it still moves.
+* ``balance_db`` and ``balance_deg`` compare the fundamentals of ``base_a`` and ``base_b``
+  (side A over side B, and the phase error from 180 degrees).
+* ``rl_in_db`` is the large-signal return loss at the fundamental, from the voltage at
+  ``rf_in`` and the current through the source resistor.
+* ``pdc_mw`` is the mean power delivered by the two supply sources over the window.
+* ``vce_max_v`` is the largest collector-emitter voltage of any npn13G2 over the window, and
+  ``vce_min_ce_v`` the smallest of the common-emitter pairs. The bench prints which nets gave
+  each.
+* ``class_c_ma`` is the mean drop across the sense resistor in the generator tap over its
+  resistance, which a copy of the same rppd in the bench deck measures at the corner.
+* ``spur_dbc`` is the larger sideband at 24 GHz plus or minus 50 MHz of the tone-on spectrum
+  minus the tone-off spectrum over a 20 ns window (one tone period, 160 input periods),
+  relative to the carrier. The tone-off run goes first, and its own sidebands (``floor_dbc``)
+  must lie at or below -60 dBc, 20 dB under the limit, or the bench fails before the tone-on
+  runs.
+
+The devices heat and the bias loops move for tens of ns after the drive starts, most at the
+fast corner, so every transient settles for 10 ns before its window, and a run that has not
+settled is run once more with 16 ns. In ``signoff run signoff/tripler.toml``, the ``harmonics``
+run at fast read 0.0093 dB after 10 ns. The overdrive run at slow and 9 GHz and the tone-off
+runs at tt and fast needed the second run and still failed.
+
+``tests/test_tripler_bench.py`` runs the benches on a stand-in (``tests/cases/tripler_standin.spice``)
+whose output current is a polynomial of the input voltage, scaled by the supplies, so that
+every figure has a hand calculation. The conversion gain and the three rejections agree within
+0.05 dB, the power within 0.01 mW, the return loss (100 ohm: 9.54 dB), the balance (1 dB, 0
+degrees) and the collector-emitter voltage within 1e-3, the supply spurs (-40.0 dBc on ``vcc``
+and -36.5 dBc on ``vdd``) within 0.5 dB, and the output match within 0.01 dB. A stand-in whose
+output grows by 1 % a nanosecond must fail the settle check. ``tests/test_spectrum.py`` holds
+the analysis to sines of known amplitude and phase, and reads an ideal Q 8 tank at 24 GHz at
+32, 128 and 256 points a period: 128 agrees with 256 within 0.05 dB, and 32 reads 0.6 dB low.
+
+To run one bench while designing::
+
+    signoff sim signoff/tripler.toml harmonics --schematic --corner slow --samples 0
+
+Bias map
+~~~~~~~~
+
+``python3 -m ametripler.biasmap`` prints the map that the benches apply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - slow bin
+     - typical bin
+     - fast bin
+   * - -40 C
+     - 28
+     - 23
+     - 21
+   * - 27 C
+     - 21
+     - 16
+     - 14
+   * - 125 C
+     - 10
+     - 5
+     - 3
+
+The module is the reference model for the sensor's Verilog. ``tests/test_biasmap.py`` holds
+the temperature code to hand values, requires the bias code never to rise with temperature in
+any bin, and refuses codes out of range and the made-up process name nokit.
+
+Common-mode trap
+~~~~~~~~~~~~~~~~
+
+``tests/test_trap.py`` drives both ends of the trap coil together in an AC run of the coil and
+its tap capacitor alone and compares the impedance at 7.5, 8.25 and 9 GHz with a hand
+calculation: each half of the coil carries half the current against its partner's mutual flux,
+so the common-mode inductance is L_half (1 - k) / 2 with the model's L_half and k, in series
+with the tap capacitance and in parallel with the two end capacitances. The two agree within
+0.25 ohm, and the hand calculation puts the series resonance at 8.49 GHz. The schematic holds
+no return inductance from the tap to the class-C emitters, so the trap is tuned without it.
+
+Even-order cancellation
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 scripts/cancellation.py`` (after ``make``) reproduces eq. (1) to (4) of the reference
+tripler paper (section II.A) with a polynomial of four coefficients, and checks every harmonic
+against the closed form. It then runs the tripler schematic at tt and 8 GHz and splits the
+class-C collector currents into their differential and common parts, and reads the common-mode
+drive at the class-C bases at 7.5, 8.25 and 9 GHz with the trap and with a copy of the netlist
+that lacks the trap's coil and capacitor (nothing else retuned). Its seven transients take
+about 90 s, four at a time. The run of the schematic at code 16 gave:
+
+.. list-table:: Class-C collector currents at tt, 8 GHz, 0.5 dBm, from ``python3 scripts/cancellation.py``
+   :header-rows: 1
+
+   * - harmonic
+     - side A (mA)
+     - side B (mA)
+     - differential (mA)
+     - common mode (mA)
+   * - 1
+     - 3.48
+     - 3.53
+     - 7.01
+     - 0.03
+   * - 2
+     - 2.70
+     - 2.74
+     - 0.09
+     - 2.72
+   * - 3
+     - 1.71
+     - 1.76
+     - 3.47
+     - 0.05
+   * - 4
+     - 0.82
+     - 0.85
+     - 0.08
+     - 0.83
+
+.. list-table:: Common-mode drive at the class-C bases, from the same run
+   :header-rows: 1
+
+   * - input
+     - with the trap
+     - without the trap
+   * - 7.5 GHz
+     - -50.8 dB, +0.02 dB, +0.3 degrees
+     - -17.5 dB, +1.38 dB, +12.2 degrees
+   * - 8.25 GHz
+     - -47.3 dB, -0.01 dB, +0.5 degrees
+     - -23.3 dB, -1.20 dB, +0.2 degrees
+   * - 9 GHz
+     - -54.7 dB, -0.03 dB, 0.0 degrees
+     - -12.5 dB, -4.03 dB, -7.4 degrees
+
+Each entry gives the common part over the differential part of the base drive at the
+fundamental, then the balance in amplitude and phase.
+
 Geometry check
 --------------
 

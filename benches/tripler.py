@@ -1,0 +1,340 @@
+#!/usr/bin/env python3
+# Tripler benches
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from ametripler import biasmap  # noqa: E402
+from ametripler.analysis import spectrum  # noqa: E402
+from ametripler.bench import render  # noqa: E402
+from ametripler.blocks import tripler  # noqa: E402
+from ametripler.blocks.hierarchy import HierarchyError  # noqa: E402
+from ametripler.ngspice import SimulationError, run  # noqa: E402
+from ametripler.wrdata import BenchError, read_waveforms  # noqa: E402
+
+# time grid: 128 points an input period, 8 periods analysed after the settle time
+# The devices heat and the bias loops move for tens of ns after the drive starts, most at the
+# fast corner. A run that has not settled after the first settle time runs once more with the
+# longer one before it fails.
+POINTS = 128
+PERIODS = 8
+SETTLE_S = (10e-9, 16e-9)
+
+# drive and supplies
+POWER_DBM = 0.5
+OVERDRIVE_DBM = 3.5
+PACKAGE_H = 0.5e-9
+BAND_HZ = (7.5e9, 8e9, 8.5e9, 9e9)
+OVERDRIVE_HZ = (8e9, 9e9)
+EDGE_HZ = 9e9
+
+# supply tone: the window holds one tone period and whole input periods
+TONE_V = 0.01
+TONE_HZ = 50e6
+TONE_WINDOW_S = 20e-9
+FLOOR_LIMIT_DBC = -60.0
+
+# output match
+MATCH_HZ = (22.5e9, 27e9)
+MATCH_POINTS = 46
+
+ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_PROCESS",
+               "SIGNOFF_VDD", "SIGNOFF_VCC")
+
+
+class Failure(RuntimeError):
+    pass
+
+
+class Corner:
+    def __init__(self, environment=None):
+        environment = os.environ if environment is None else environment
+        missing = [name for name in ENVIRONMENT if not environment.get(name)]
+        if missing:
+            raise Failure(f"the bench needs {', '.join(missing)} from signoff")
+        self.folder = environment["SIGNOFF_DIR"]
+        self.header = environment["SIGNOFF_HEADER"]
+        self.netlist = environment["SIGNOFF_NETLIST"]
+        self.process = environment["SIGNOFF_PROCESS"]
+        self.seed = environment.get("SIGNOFF_SEED", "")
+        try:
+            self.temperature = float(environment["SIGNOFF_TEMP"])
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.vcc = float(environment["SIGNOFF_VCC"])
+        except ValueError as error:
+            raise Failure(f"a corner value is not a number: {error}") from error
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                raise Failure(f"{path} is not there")
+        self.code = biasmap.corner_code(self.temperature, self.process)
+        with open(self.netlist) as handle:
+            text = handle.read()
+        try:
+            self.hbt = tripler.hbt_devices(text, nets={port: port for port in tripler.PORTS})
+        except (HierarchyError, tripler.TriplerError) as error:
+            raise Failure(f"{self.netlist}: {error}") from error
+
+
+def probe(net):
+    return f"v({net})"
+
+
+def deck(corner, frequency, power_dbm, code, tone, step, stop, vectors):
+    return render("tripler", header=corner.header, netlist=corner.netlist, frequency=frequency,
+                  power_dbm=power_dbm, package_h=PACKAGE_H, vcc=corner.vcc, vdd=corner.vdd,
+                  tone=tone, tone_v=TONE_V, tone_hz=TONE_HZ, code=code, bits=biasmap.bits(code),
+                  amplitude=f"{2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10)):.9g}",
+                  omega=f"{2 * math.pi * frequency:.12g}",
+                  sense=tripler.load()["generator"]["sense_resistor"], step=f"{step:.9e}",
+                  stop=f"{stop:.9e}", vectors=vectors, output="out.dat")
+
+
+def transient(corner, tag, frequency, power_dbm=POWER_DBM, code=None, tone=None, window_s=None, full=True,
+              settle_s=SETTLE_S[0]):
+    """Run one coherent transient and return its time grid, columns and analysis window."""
+    code = corner.code if code is None else code
+    step = 1.0 / (POINTS * frequency)
+    window = PERIODS / frequency if window_s is None else window_s
+    settle = math.ceil(settle_s * frequency) / frequency
+    samples = round((settle + window) / step)
+    vectors = ["v(rf_out)", "i(vvcc)", "i(vvdd)", "v(vcc_pad)", "v(vdd_pad)"]
+    if full:
+        nets = sorted({entry[key] for entry in corner.hbt for key in ("collector", "emitter")})
+        vectors += ["v(rf_in)", "v(source)", "v(xdut.base_a)", "v(xdut.base_b)", "v(vcc)",
+                    "v(xdut.generator_tap)", "v(sense_copy)"]
+        vectors += [probe(net) for net in nets if probe(net) not in vectors]
+    folder = os.path.join(corner.folder, tag)
+    print(f"tripler: {tag}, {frequency / 1e9:g} GHz, {power_dbm:g} dBm, code {code}, "
+          f"tone {tone or 'off'}, settle {settle * 1e9:.1f} ns", flush=True)
+    run(deck(corner, frequency, power_dbm, code, tone, step, samples * step, vectors), folder,
+        outputs=["out.dat"])
+    time, columns = read_waveforms(os.path.join(folder, "out.dat"), vectors)
+    return time, columns, window
+
+
+def harmonic_run(corner, tag, frequency, power_dbm=POWER_DBM, code=None, retry=True):
+    """Figures of one run, run again with the longer settle time while it still moves."""
+    for attempt, settle in enumerate(SETTLE_S if retry else SETTLE_S[:1]):
+        time, columns, _ = transient(corner, tag if attempt == 0 else f"{tag}_long", frequency, power_dbm, code,
+                                     settle_s=settle)
+        result = analyse(corner, time, columns, frequency, power_dbm)
+        if abs(result["settle_db"]) <= spectrum.SETTLE_LIMIT_DB:
+            break
+        print(f"tripler: {tag} still moves {result['settle_db']:+.4f} dB between blocks after "
+              f"{settle * 1e9:g} ns", flush=True)
+    return result
+
+
+def analyse(corner, time, columns, frequency, power_dbm):
+    def last(name):
+        return spectrum.window(time, columns[name], frequency, PERIODS)
+
+    output = last("v(rf_out)")
+    figures = spectrum.harmonic_figures(output, PERIODS, power_dbm)
+    count = len(output)
+    start = time[-count]
+    settle = spectrum.settle_db(time, columns["v(rf_out)"], frequency, PERIODS, start)
+    balance_db, balance_deg = spectrum.balance(last("v(xdut.base_a)"), last("v(xdut.base_b)"), PERIODS)
+    current_in = (last("v(source)") - last("v(rf_in)")) / 50.0
+    return_loss = spectrum.return_loss_db(last("v(rf_in)"), current_in, PERIODS)
+    power = -np.mean(last("v(vcc_pad)") * last("i(vvcc)") + last("v(vdd_pad)") * last("i(vvdd)"))
+    sense_ohm = np.mean(columns["v(sense_copy)"][-count:]) / 1e-3
+    class_c = np.mean(last("v(vcc)") - last("v(xdut.generator_tap)")) / sense_ohm
+    vce = {}
+    for entry in corner.hbt:
+        difference = last(probe(entry["collector"])) - last(probe(entry["emitter"]))
+        vce[(entry["collector"], entry["emitter"])] = (float(np.max(difference)), float(np.min(difference)),
+                                                        entry["common_emitter"])
+    highest = max(vce, key=lambda key: vce[key][0])
+    common_emitter = [key for key in vce if vce[key][2]]
+    if not common_emitter:
+        raise Failure("no common-emitter npn13G2 was found in the netlist")
+    lowest = min(common_emitter, key=lambda key: vce[key][1])
+    result = {
+        "conv_gain_db": figures["conv_gain_db"],
+        "hrr1_dbc": figures["hrr1_dbc"],
+        "hrr2_dbc": figures["hrr2_dbc"],
+        "hrr4_dbc": figures["hrr4_dbc"],
+        "output_dbm": figures["output_dbm"],
+        "goertzel_diff_db": figures["goertzel_diff_db"],
+        "pdc_mw": power * 1e3,
+        "vce_max_v": vce[highest][0],
+        "vce_min_ce_v": vce[lowest][1],
+        "settle_db": settle,
+        "balance_db": balance_db,
+        "balance_deg": balance_deg,
+        "rl_in_db": return_loss,
+        "class_c_ma": class_c * 1e3,
+    }
+    result["vce_max_at"] = f"{highest[0]} to {highest[1]}"
+    result["vce_min_ce_at"] = f"{lowest[0]} to {lowest[1]}"
+    return result
+
+
+def checked(result, tag):
+    try:
+        spectrum.check_settled(result["settle_db"])
+    except spectrum.SpectrumError as error:
+        raise Failure(f"{tag}: {error}") from error
+    return result
+
+
+def show(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def show_run(prefix, result):
+    for key in ("conv_gain_db", "hrr1_dbc", "hrr2_dbc", "hrr4_dbc", "pdc_mw", "vce_max_v", "vce_min_ce_v",
+                "goertzel_diff_db", "settle_db", "balance_db", "balance_deg", "class_c_ma"):
+        show(f"{prefix}{key}", result[key], 6 if key in ("goertzel_diff_db", "settle_db") else 4)
+    show(f"{prefix}rl_in_db", min(result["rl_in_db"], 99.0))
+    print(f"tripler: largest vce {result['vce_max_v']:.3f} V from {result['vce_max_at']}, "
+          f"smallest common-emitter vce {result['vce_min_ce_v']:.3f} V from {result['vce_min_ce_at']}",
+          flush=True)
+
+
+# benches
+def bench_harmonics(corner, frequency=8e9, power_dbm=POWER_DBM):
+    result = checked(harmonic_run(corner, "harmonics", frequency, power_dbm), "harmonics")
+    print(f"bias_code = {corner.code}")
+    show_run("", result)
+
+    # the nominal code's figures, for information only, so an unsettled run is printed, not failed
+    nominal = biasmap.nominal_code()
+    if corner.code != nominal and not corner.seed:
+        other = harmonic_run(corner, "harmonics_nominal", frequency, power_dbm, nominal, retry=False)
+        print(f"nominal_code = {nominal}")
+        for key in ("conv_gain_db", "hrr2_dbc", "pdc_mw", "vce_max_v", "class_c_ma", "settle_db"):
+            show(f"nominal_{key}", other[key])
+
+
+def bench_edge(corner):
+    result = checked(harmonic_run(corner, "edge", EDGE_HZ), "edge")
+    print(f"bias_code = {corner.code}")
+    show_run("", result)
+
+
+def band_figures(results):
+    """Band figures from the runs at each input frequency (a dict of frequency to run figures)."""
+    if len(results) < 2:
+        raise Failure("a band needs runs at two frequencies or more")
+    powers = [result["output_dbm"] for result in results.values()]
+    return {
+        "ripple_db": (max(powers) - min(powers)) / 2,
+        "gain_min_db": min(result["conv_gain_db"] for result in results.values()),
+        "hrr1_min_dbc": min(result["hrr1_dbc"] for result in results.values()),
+        "hrr2_min_dbc": min(result["hrr2_dbc"] for result in results.values()),
+        "hrr4_min_dbc": min(result["hrr4_dbc"] for result in results.values()),
+        "balance_max_db": max(abs(result["balance_db"]) for result in results.values()),
+        "balance_max_deg": max(abs(result["balance_deg"]) for result in results.values()),
+        "rl_in_min_db": min(min(result["rl_in_db"], 99.0) for result in results.values()),
+        "pdc_max_mw": max(result["pdc_mw"] for result in results.values()),
+        "vce_max_v": max(result["vce_max_v"] for result in results.values()),
+        "class_c_min_ma": min(result["class_c_ma"] for result in results.values()),
+        "class_c_max_ma": max(result["class_c_ma"] for result in results.values()),
+    }
+
+
+def bench_band(corner):
+    results = {}
+    for frequency in BAND_HZ:
+        tag = f"band_{frequency / 1e9:g}ghz"
+        results[frequency] = checked(harmonic_run(corner, tag, frequency), tag)
+        for key in ("conv_gain_db", "hrr1_dbc", "hrr2_dbc", "hrr4_dbc", "balance_db", "balance_deg",
+                    "rl_in_db", "class_c_ma"):
+            show(f"{key}_{frequency / 1e8:.0f}", min(results[frequency][key], 99.0))
+    print(f"bias_code = {corner.code}")
+    for key, value in band_figures(results).items():
+        show(key, value)
+
+
+def bench_overdrive(corner):
+    results = {}
+    for frequency in OVERDRIVE_HZ:
+        tag = f"overdrive_{frequency / 1e9:g}ghz"
+        results[frequency] = checked(harmonic_run(corner, tag, frequency, OVERDRIVE_DBM), tag)
+        for key in ("vce_max_v", "pdc_mw", "class_c_ma", "conv_gain_db"):
+            show(f"{key}_{frequency / 1e8:.0f}", results[frequency][key])
+    print(f"bias_code = {corner.code}")
+    show("vce_max_v", max(result["vce_max_v"] for result in results.values()))
+    show("pdc_mw", max(result["pdc_mw"] for result in results.values()))
+    show("class_c_ma", max(result["class_c_ma"] for result in results.values()))
+
+
+def spur_figures(on, off, frequency):
+    """Worst supply spur and tone-off floor at the third harmonic plus or minus the tone."""
+    carrier = spectrum.bins(3 * frequency, TONE_WINDOW_S)
+    offset = spectrum.bins(TONE_HZ, TONE_WINDOW_S)
+    return spectrum.sidebands(on, off, carrier, offset)
+
+
+def bench_supply(corner, frequency=8e9):
+    def record(tone, settle):
+        time, columns, window = transient(corner, f"supply_{tone or 'off'}" + ("_long" if settle > SETTLE_S[0] else ""),
+                                          frequency, tone=tone, window_s=TONE_WINDOW_S, full=False, settle_s=settle)
+        return spectrum.window(time, columns["v(rf_out)"], frequency, spectrum.bins(frequency, window))
+
+    # settle the tone-off run first, because every tone-on run shares its time grid
+    for settle in SETTLE_S:
+        off = record(None, settle)
+        floor = spectrum.floor(off, spectrum.bins(3 * frequency, TONE_WINDOW_S), spectrum.bins(TONE_HZ, TONE_WINDOW_S))
+        if floor <= FLOOR_LIMIT_DBC:
+            break
+        print(f"tripler: tone-off sidebands at {floor:.1f} dBc after {settle * 1e9:g} ns", flush=True)
+    show("floor_dbc", floor)
+    if floor > FLOOR_LIMIT_DBC:
+        raise Failure(f"the tone-off sidebands read {floor:.1f} dBc, above {FLOOR_LIMIT_DBC:g} dBc: "
+                      "the run has not settled")
+    spurs = {}
+    for tone in ("vcc", "vdd"):
+        spurs[tone], _ = spur_figures(record(tone, settle), off, frequency)
+        show(f"spur_{tone}_dbc", spurs[tone])
+    print(f"bias_code = {corner.code}")
+    show("spur_dbc", max(spurs.values()))
+
+
+def bench_match(corner):
+    start, stop = MATCH_HZ
+    deck = render("tripler_match", header=corner.header, netlist=corner.netlist, package_h=PACKAGE_H,
+                  vcc=corner.vcc, vdd=corner.vdd, code=corner.code, bits=biasmap.bits(corner.code),
+                  points=MATCH_POINTS, start=f"{start:.6e}", stop=f"{stop:.6e}", output="match.dat")
+    folder = os.path.join(corner.folder, "match")
+    print(f"tripler: match, {start / 1e9:g} to {stop / 1e9:g} GHz, code {corner.code}", flush=True)
+    run(deck, folder, outputs=["match.dat"])
+    frequency, columns = read_waveforms(os.path.join(folder, "match.dat"), ["real(s_1_1)", "imag(s_1_1)"],
+                                        scale="frequency")
+    reflection = np.abs(columns["real(s_1_1)"] + 1j * columns["imag(s_1_1)"])
+    if len(frequency) != MATCH_POINTS or np.any(reflection <= 0):
+        raise Failure(f"the match run gave {len(frequency)} points, expected {MATCH_POINTS}")
+    print(f"bias_code = {corner.code}")
+    show("rl_out_min_db", float(np.min(-20 * np.log10(reflection))))
+
+
+BENCHES = {"harmonics": bench_harmonics, "band": bench_band, "edge": bench_edge,
+           "overdrive": bench_overdrive, "supply": bench_supply, "match": bench_match}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="run a tripler bench at the corner that signoff sets")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    options = parser.parse_args(arguments)
+    try:
+        corner = Corner()
+        print(f"tripler: {options.bench} at {corner.process}, {corner.temperature:g} C, vdd {corner.vdd:g} V, "
+              f"vcc {corner.vcc:g} V, seed {corner.seed or 'none'}", flush=True)
+        BENCHES[options.bench](corner)
+    except (Failure, SimulationError, BenchError, spectrum.SpectrumError, biasmap.BiasMapError,
+            tripler.TriplerError) as error:
+        print(f"tripler: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,209 @@
+# Tripler benches on a stand-in with known harmonics
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+from conftest import printed_figure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import tripler as bench  # noqa: E402
+
+BENCH = os.path.join(ROOT, "benches", "tripler.py")
+STANDIN = os.path.join(ROOT, "tests", "cases", "tripler_standin.spice")
+
+# Hand calculation for the stand-in at tt. The source is 0.5 dBm available from 50 ohm, so its
+# open-circuit amplitude is 2 sqrt(2 * 50 * 1.122 mW) and the 100 ohm input takes two thirds of
+# it. The output current k2 v^2 + k3 v^3 + k4 v^4 flows into 50 ohm (bench) parallel 100 ohm
+# (stand-in). With v = A cos(wt): v^2 gives A^2/2 at 2w, v^3 gives 3A^3/4 at w and A^3/4 at 3w,
+# v^4 gives A^4/2 at 2w and A^4/8 at 4w.
+AVAILABLE_W = 1e-3 * 10 ** 0.05
+AMPLITUDE = 2 * math.sqrt(2 * 50 * AVAILABLE_W) * 100 / 150
+K2, K3, K4 = 0.002, 0.05, 0.004
+LOAD = 50 * 100 / 150
+CURRENTS = {
+    1: K3 * 3 * AMPLITUDE ** 3 / 4,
+    2: K2 * AMPLITUDE ** 2 / 2 + K4 * AMPLITUDE ** 4 / 2,
+    3: K3 * AMPLITUDE ** 3 / 4,
+    4: K4 * AMPLITUDE ** 4 / 8,
+}
+
+
+def dbm(current):
+    return 10 * math.log10((current * LOAD) ** 2 / (2 * 50) / 1e-3)
+
+
+def header(kit, folder):
+    path = folder / "header.spice"
+    path.write_text("\n".join([
+        "* tt",
+        f".lib {kit.models}/cornerMOSlv.lib mos_tt",
+        f".lib {kit.models}/cornerRES.lib res_typ",
+        f".lib {kit.models}/cornerCAP.lib cap_typ",
+        f".lib {kit.models}/cornerHBT.lib hbt_typ",
+        ".temp 27",
+        ".param vdd=1.2",
+        ".param vcc=1.5",
+    ]) + "\n")
+    return str(path)
+
+
+def environment(kit, folder, netlist=STANDIN, **changes):
+    values = dict(os.environ, SIGNOFF_DIR=str(folder / "run"), SIGNOFF_HEADER=header(kit, folder),
+                  SIGNOFF_NETLIST=netlist, SIGNOFF_TEMP="27", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.2",
+                  SIGNOFF_VCC="1.5", SIGNOFF_SEED="")
+    values.update(changes)
+    return {key: value for key, value in values.items() if value is not None}
+
+
+def run_bench(name, env):
+    print(f"running the {name} bench in {env.get('SIGNOFF_DIR')}")
+    return subprocess.run([sys.executable, BENCH, name], cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def harmonics(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("harmonics")
+    result = run_bench("harmonics", environment(kit, folder))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
+def test_harmonics_reads_the_standin_by_hand(harmonics):
+    expected = {
+        "conv_gain_db": dbm(CURRENTS[3]) - 0.5,
+        "hrr1_dbc": dbm(CURRENTS[3]) - dbm(CURRENTS[1]),
+        "hrr2_dbc": dbm(CURRENTS[3]) - dbm(CURRENTS[2]),
+        "hrr4_dbc": dbm(CURRENTS[3]) - dbm(CURRENTS[4]),
+    }
+    for name, value in expected.items():
+        measured = printed_figure(harmonics, name)
+        print(f"{name}: {measured:.4f} against {value:.4f} by hand")
+        assert measured == pytest.approx(value, abs=0.05)
+
+
+def test_harmonics_reads_power_balance_match_and_vce_by_hand(harmonics):
+    # vcc feeds 150 ohm and 10 ohm + 1 kohm, vdd feeds 1.2 kohm
+    power_mw = 1e3 * (1.5 * (1.5 / 150 + 1.5 / 1010) + 1.2 * 1.2 / 1200)
+    checks = {
+        "pdc_mw": (power_mw, 0.01),
+        "balance_db": (20 * math.log10(1 / 0.8912509381337456), 1e-3),
+        "balance_deg": (0.0, 1e-3),
+        "rl_in_db": (20 * math.log10(3), 1e-3),
+        "vce_max_v": (1.5, 1e-3),
+        "vce_min_ce_v": (1.5, 1e-3),
+    }
+    for name, (value, tolerance) in checks.items():
+        measured = printed_figure(harmonics, name)
+        print(f"{name}: {measured:.4f} against {value:.4f} by hand")
+        assert measured == pytest.approx(value, abs=tolerance)
+    assert abs(printed_figure(harmonics, "settle_db")) < 1e-3
+    assert printed_figure(harmonics, "goertzel_diff_db") < 1e-6
+
+
+def test_supply_reads_known_sidebands(kit, tmp_path):
+    # The stand-in scales its output by 1 + 2 (vcc - 1.5) + 3 (vdd - 1.2), so a 10 mV tone puts
+    # each sideband at m/2 of the carrier: 20 log(0.01) = -40 dBc on vcc and
+    # 20 log(0.015) = -36.48 dBc on vdd. The tone-off record has no sideband at all.
+    result = run_bench("supply", environment(kit, tmp_path))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    for name, value in (("spur_vcc_dbc", 20 * math.log10(0.01)), ("spur_vdd_dbc", 20 * math.log10(0.015)),
+                        ("spur_dbc", 20 * math.log10(0.015))):
+        measured = printed_figure(result.stdout, name)
+        print(f"{name}: {measured:.3f} against {value:.3f} by hand")
+        assert measured == pytest.approx(value, abs=0.5)
+    floor = printed_figure(result.stdout, "floor_dbc")
+    print(f"tone-off floor {floor:.1f} dBc")
+    assert floor < -60
+
+
+def test_match_reads_the_standin_by_hand(kit, tmp_path):
+    result = run_bench("match", environment(kit, tmp_path))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    measured = printed_figure(result.stdout, "rl_out_min_db")
+    print(f"100 ohm at rf_out reads {measured:.3f} dB against 9.542 dB by hand")
+    assert measured == pytest.approx(20 * math.log10(3), abs=0.01)
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP",
+                                     "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_VCC"])
+def test_a_missing_setting_fails(kit, tmp_path, missing):
+    result = run_bench("harmonics", environment(kit, tmp_path, **{missing: None}))
+    print(result.stderr.strip())
+    assert result.returncode != 0 and missing in result.stderr
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"SIGNOFF_TEMP": "warm"}, "not a number"),
+    ({"SIGNOFF_PROCESS": "nokit"}, "not one of"),
+    ({"SIGNOFF_NETLIST": os.path.join(ROOT, "tests", "cases", "missing.spice")}, "is not there"),
+])
+def test_a_garbled_setting_fails(kit, tmp_path, changes, message):
+    result = run_bench("harmonics", environment(kit, tmp_path, **changes))
+    print(result.stderr.strip())
+    assert result.returncode != 0 and message in result.stderr
+
+
+def test_a_netlist_without_the_tripler_fails(kit, tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other a b\nr1 a b 1k\n.ends other\n")
+    result = run_bench("harmonics", environment(kit, tmp_path, SIGNOFF_NETLIST=str(netlist)))
+    print(result.stderr.strip())
+    assert result.returncode != 0 and "no subcircuit tripler" in result.stderr
+
+
+def test_a_failed_simulation_fails(kit, tmp_path):
+    netlist = tmp_path / "broken.spice"
+    netlist.write_text(open(STANDIN).read().replace("rin rf_in vss 100", "rin rf_in vss nomodel"))
+    result = run_bench("harmonics", environment(kit, tmp_path, SIGNOFF_NETLIST=str(netlist)))
+    print(result.stderr.strip()[-300:])
+    assert result.returncode != 0 and "ngspice failed" in result.stderr
+
+
+# figures picked over the band and the settle check
+
+def run(gain, hrr1, rl_in, vce, output_dbm):
+    return {"conv_gain_db": gain, "hrr1_dbc": hrr1, "hrr2_dbc": 30.0, "hrr4_dbc": 30.0, "balance_db": 0.1,
+            "balance_deg": -1.0, "rl_in_db": rl_in, "pdc_mw": 20.0, "vce_max_v": vce,
+            "class_c_ma": 3.0, "output_dbm": output_dbm}
+
+
+@pytest.mark.parametrize("order", [(7.5e9, 9e9), (9e9, 7.5e9)])
+def test_band_picks_the_worst_in_either_order(order):
+    runs = {7.5e9: run(-2.0, 31.0, 12.0, 1.2, -1.5), 9e9: run(-1.0, 29.0, 9.0, 1.3, -0.5)}
+    figures = bench.band_figures({frequency: runs[frequency] for frequency in order})
+    print(figures)
+    assert figures["gain_min_db"] == -2.0
+    assert figures["hrr1_min_dbc"] == 29.0
+    assert figures["rl_in_min_db"] == 9.0
+    assert figures["vce_max_v"] == 1.3
+    assert figures["balance_max_deg"] == 1.0
+    assert figures["ripple_db"] == pytest.approx(0.5)
+
+
+def test_band_needs_two_frequencies():
+    with pytest.raises(bench.Failure):
+        bench.band_figures({8e9: run(-1.0, 30.0, 10.0, 1.2, -0.5)})
+
+
+@pytest.mark.parametrize("settle, passes", [(0.0099, True), (-0.0099, True), (0.0101, False), (-0.0101, False)])
+def test_a_drifting_run_fails(settle, passes):
+    print(f"settle {settle} dB")
+    if passes:
+        bench.checked({"settle_db": settle}, "case")
+    else:
+        with pytest.raises(bench.Failure):
+            bench.checked({"settle_db": settle}, "case")
+
+
+def test_a_drifting_standin_fails(kit, tmp_path):
+    # the output grows by 1 % a nanosecond, 0.086 dB between blocks
+    netlist = tmp_path / "drifting.spice"
+    netlist.write_text(open(STANDIN).read().replace("*(1 + 2*(v(vcc,vss) - 1.5)", "*(1 + 1e7*time + 2*(v(vcc,vss) - 1.5)"))
+    result = run_bench("harmonics", environment(kit, tmp_path, SIGNOFF_NETLIST=str(netlist)))
+    print(result.stderr.strip())
+    assert result.returncode != 0 and "still moves" in result.stderr
