@@ -4,8 +4,6 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass, field
 
 from .model import coupled, spiral
@@ -199,20 +197,12 @@ def deck(network):
 
 
 def run_ngspice(text, folder, name="balun.sp"):
-    if shutil.which("ngspice") is None:
-        raise BalunError("ngspice is not on PATH")
-    os.makedirs(folder, exist_ok=True)
-    for stale in os.listdir(folder):
-        if stale.endswith(".dat"):
-            os.remove(os.path.join(folder, stale))
-    with open(os.path.join(folder, name), "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "ngspice.out"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise BalunError(f"ngspice failed in {folder}: {' | '.join(tail)}")
+    from ametripler.ngspice import SimulationError, run
+
+    try:
+        run(text, folder, name, outputs=[OUTPUT])
+    except SimulationError as error:
+        raise BalunError(str(error)) from error
 
 
 def number(text, path, line_number):

@@ -400,6 +400,12 @@ def carrier_record():
     return time, 0.3 * np.cos(2 * math.pi * CARRIER * time)
 
 
+def beside(time, lower, upper):
+    """Sidebands of the 0.3 V carrier, each given as a fraction of it."""
+    return 0.3 * (lower * np.cos(2 * math.pi * (CARRIER - OFFSET) * time)
+                  + upper * np.cos(2 * math.pi * (CARRIER + OFFSET) * time))
+
+
 def test_sidebands_of_am():
     modulation = 0.1
     print(f"24 GHz carrier, AM at 50 MHz with m = {modulation} on a 20 ns window")
@@ -417,8 +423,7 @@ def test_sidebands_of_am():
 def test_sidebands_pick_the_worst(lower, upper):
     print(f"lower sideband {lower}, upper {upper} of the carrier")
     time, off = carrier_record()
-    on = off + 0.3 * (lower * np.cos(2 * math.pi * (CARRIER - OFFSET) * time)
-                      + upper * np.cos(2 * math.pi * (CARRIER + OFFSET) * time))
+    on = off + beside(time, lower, upper)
     spur, _ = sidebands(on, off, 480, 1)
     print(f"spur {spur:.3f} dBc")
     assert spur == pytest.approx(20 * math.log10(0.03), abs=1e-6)
@@ -428,20 +433,18 @@ def test_sidebands_pick_the_worst(lower, upper):
 def test_sideband_floor_picks_the_worst(lower, upper):
     print(f"tone-off record with sidebands {lower} and {upper} of the carrier")
     time, off = carrier_record()
-    off = off + 0.3 * (lower * np.cos(2 * math.pi * (CARRIER - OFFSET) * time)
-                       + upper * np.cos(2 * math.pi * (CARRIER + OFFSET) * time))
+    off = off + beside(time, lower, upper)
     on = off + 0.3 * 0.01 * np.cos(2 * math.pi * (CARRIER + OFFSET) * time)
-    spur, floor = sidebands(on, off, 480, 1)
+    spur, tone_off = sidebands(on, off, 480, 1)
     assert spur == pytest.approx(-40.0, abs=1e-6)
-    assert floor == pytest.approx(20 * math.log10(3e-4), abs=1e-6)
+    assert tone_off == pytest.approx(20 * math.log10(3e-4), abs=1e-6)
 
 
 @pytest.mark.parametrize("lower, upper", [(3e-4, 1e-4), (1e-4, 3e-4)])
 def test_floor_alone_picks_the_worst(lower, upper):
     print(f"tone-off record alone with sidebands {lower} and {upper} of the carrier")
     time, off = carrier_record()
-    off = off + 0.3 * (lower * np.cos(2 * math.pi * (CARRIER - OFFSET) * time)
-                       + upper * np.cos(2 * math.pi * (CARRIER + OFFSET) * time))
+    off = off + beside(time, lower, upper)
     assert floor(off, 480, 1) == pytest.approx(20 * math.log10(3e-4), abs=1e-6)
 
 
