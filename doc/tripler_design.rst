@@ -225,6 +225,9 @@ What the schematic misses
   sidebands read -58.7 and -58.6 dBc against -60 dBc, because the lag network of the class-C
   buffer (12 kohm and 15 pF) leaves the third harmonic drifting by about 0.003 dB/ns.
 * With slow devices at -40 C and both supplies ramped from zero, the reference does not start.
+* The amplifier's quiescent current is 2.92 mA a side at tt, 2.49 mA at slow and 3.34 mA at
+  fast, so it draws 6.7 mA at the fast corner against the plan's 6 mA (operating points of the
+  schematic at the corners' codes).
 * The output return loss is 1.4 to 1.8 dB, because the output lattice is matched to the
   amplifier under drive, not to 50 ohm at the quiescent point.
 * The ripple over the band is 3.5 dB at the fast corner, against the 1.5 dB stretch row.

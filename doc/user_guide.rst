@@ -1358,8 +1358,9 @@ CI time table
 -------------
 
 CI runs ``.ci/run`` on a fresh clone with an empty HOME. The table gives the wall time of each
-step from the script's progress lines, in one run of commit 8f1585c held to two cores (``taskset -c 0,1``). The
-whole run must end within 60 minutes on two cores, and the target is 45.
+step from the script's progress lines, in one run of commit 36bd93a held to two cores
+(``taskset -c 0,1``). The whole run must end within 60 minutes on two cores, and the target is
+45.
 
 .. list-table::
    :header-rows: 1
@@ -1371,24 +1372,32 @@ whole run must end within 60 minutes on two cores, and the target is 45.
      - pip, packages already present
      - 2
    * - ``make``
-     - 18 layouts in one KLayout run, 2 decks, own extraction of 6 cells
-     - 15
+     - 18 layouts in one KLayout run, 2 decks, the tripler schematic, own extraction of 6 cells
+     - 12
    * - geometry check
-     - 18 cells, not stamped in the run (0.8 s alone on two cores)
+     - 18 cells
      - under 1
    * - pytest
-     - 693 tests and 13 listed misses
-     - 59
+     - 870 tests and 13 listed misses
+     - 67
    * - ``signoff run signoff/primitives.toml``
      - drc, lvs and pex of 18 cells, the ``mirror`` bench at three corners, 40 ``pair``
        samples, 4 faults that each redraw the library
-     - 140
+     - 86
+   * - ``signoff run signoff/tripler.toml``
+     - on the schematic: ``harmonics`` at three corners (two more runs at the nominal code) and
+       40 samples, ``edge`` 40 samples, ``band`` 12 runs, ``overdrive`` 6 runs and 3 longer
+       reruns, ``supply`` 3 tone-off runs and 3 longer reruns with 2 tone-on runs, ``match`` 3
+       runs
+     - 1834
    * - ``make test``
      - geometry check, pytest and every configuration
-     - 201
+     - 1989
    * - whole ``.ci/run``
      -
-     - 218
+     - 2003
 
-In that run the own extraction took 0.8 to 1.6 s a cell. Alone, ``python3 -m pytest -q
-tests/test_pex.py`` runs 68 tests in 16 s, most of it in their KLayout and Magic runs.
+80 of the tripler's 114 transient runs are mismatch samples. Alone on one core, a ``harmonics``
+run of the schematic at tt (11 ns simulated) took 31.6 s without KLU and 25.9 s with it, and
+the same run with an ideal stand-in for the bias block took 7.6 s, so most of the time goes to
+the bias block's MOS models.
