@@ -222,8 +222,10 @@ What the schematic misses
   1.63 V, and at the fast corner the gain at 9 GHz (+3.6 dB) takes the cascode to 1.59 V at
   0.5 dBm. The servo and the bounded amplifier are the fix (design review T2).
 * The ``supply`` bench fails its own settle guard at tt and fast. After 16 ns the tone-off
-  sidebands read -58.7 and -58.6 dBc against -60 dBc, because the lag network of the class-C
-  buffer (12 kohm and 15 pF) leaves the third harmonic drifting by about 0.003 dB/ns.
+  sidebands read -58.7 and -58.6 dBc against -60 dBc, because the third harmonic still drifts by
+  about 0.003 dB/ns. In a 36 ns run at tt the amplifier's bias node ``amp_bias`` rose by 1.9 mV
+  from 11 to 35 ns, and the class-C devices were still heating, while ``class_c_bias`` held
+  within 0.02 mV.
 * With slow devices at -40 C and both supplies ramped from zero, the reference does not start.
 * The amplifier's quiescent current is 2.92 mA a side at tt, 2.49 mA at slow and 3.34 mA at
   fast, so it draws 6.7 mA at the fast corner against the plan's 6 mA (operating points of the
