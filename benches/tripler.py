@@ -267,23 +267,27 @@ def bench_overdrive(corner):
     show("class_c_ma", max(result["class_c_ma"] for result in results.values()))
 
 
+def sideband_bins(frequency):
+    """Bins of the third harmonic and of the tone offset in the tone window."""
+    return spectrum.bins(3 * frequency, TONE_WINDOW_S), spectrum.bins(TONE_HZ, TONE_WINDOW_S)
+
+
 def spur_figures(on, off, frequency):
     """Worst supply spur and tone-off floor at the third harmonic plus or minus the tone."""
-    carrier = spectrum.bins(3 * frequency, TONE_WINDOW_S)
-    offset = spectrum.bins(TONE_HZ, TONE_WINDOW_S)
-    return spectrum.sidebands(on, off, carrier, offset)
+    return spectrum.sidebands(on, off, *sideband_bins(frequency))
 
 
 def bench_supply(corner, frequency=8e9):
     def record(tone, settle):
-        time, columns, window = transient(corner, f"supply_{tone or 'off'}" + ("_long" if settle > SETTLE_S[0] else ""),
-                                          frequency, tone=tone, window_s=TONE_WINDOW_S, full=False, settle_s=settle)
+        tag = f"supply_{tone or 'off'}" + ("_long" if settle > SETTLE_S[0] else "")
+        time, columns, window = transient(corner, tag, frequency, tone=tone, window_s=TONE_WINDOW_S, full=False,
+                                          settle_s=settle)
         return spectrum.window(time, columns["v(rf_out)"], frequency, spectrum.bins(frequency, window))
 
     # settle the tone-off run first, because every tone-on run shares its time grid
     for settle in SETTLE_S:
         off = record(None, settle)
-        floor = spectrum.floor(off, spectrum.bins(3 * frequency, TONE_WINDOW_S), spectrum.bins(TONE_HZ, TONE_WINDOW_S))
+        floor = spectrum.floor(off, *sideband_bins(frequency))
         if floor <= FLOOR_LIMIT_DBC:
             break
         print(f"tripler: tone-off sidebands at {floor:.1f} dBc after {settle * 1e9:g} ns", flush=True)
@@ -310,8 +314,10 @@ def bench_match(corner):
     frequency, columns = read_waveforms(os.path.join(folder, "match.dat"), ["real(s_1_1)", "imag(s_1_1)"],
                                         scale="frequency")
     reflection = np.abs(columns["real(s_1_1)"] + 1j * columns["imag(s_1_1)"])
-    if len(frequency) != MATCH_POINTS or np.any(reflection <= 0):
+    if len(frequency) != MATCH_POINTS:
         raise Failure(f"the match run gave {len(frequency)} points, expected {MATCH_POINTS}")
+    if np.any(reflection <= 0):
+        raise Failure("the match run gave a reflection of zero, which no drawn port reaches")
     print(f"bias_code = {corner.code}")
     show("rl_out_min_db", float(np.min(-20 * np.log10(reflection))))
 
