@@ -12,10 +12,10 @@ TEMPERATURE_CODES = 64
 PROCESS_BINS = {"ss": 0, "tt": 1, "sf": 1, "fs": 1, "ff": 2}
 BIN_NAMES = ("slow", "typical", "fast")
 
-# bias code = offset of the bin - (temperature code * slope) / 64, held to 0..31
+# bias code = offset of the bin + (temperature code * slope) / 64, held to 0..31
 BIAS_CODES = 32
-OFFSET = (28, 23, 21)
-SLOPE = 19
+OFFSET = (8, 8, 7)
+SLOPE = 18
 
 
 class BiasMapError(ValueError):
@@ -47,7 +47,7 @@ def bias_code(temperature, process):
         raise BiasMapError(f"temperature code must be an integer 0..{TEMPERATURE_CODES - 1}, got {temperature!r}")
     if isinstance(process, bool) or not isinstance(process, int) or not 0 <= process < len(OFFSET):
         raise BiasMapError(f"process bin must be an integer 0..{len(OFFSET) - 1}, got {process!r}")
-    code = OFFSET[process] - (temperature * SLOPE) // TEMPERATURE_CODES
+    code = OFFSET[process] + (temperature * SLOPE) // TEMPERATURE_CODES
     return min(max(code, 0), BIAS_CODES - 1)
 
 

@@ -22,8 +22,12 @@ def spiceinit(kit=None):
     return "\n".join(lines) + "\n"
 
 
-def run(text, folder, name="run.sp", init=None, outputs=()):
-    """Run a deck in its own folder; fail on a non-zero exit, an error line or a missing output."""
+def run(text, folder, name="run.sp", init=None, outputs=(), tolerated=()):
+    """Run a deck in its own folder; fail on a non-zero exit, an error line or a missing output.
+
+    A line holding one of TOLERATED (lower case) is not an error: the deck's own control script
+    answers for it, as a search that retries a step does.
+    """
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     os.makedirs(folder, exist_ok=True)
@@ -41,8 +45,9 @@ def run(text, folder, name="run.sp", init=None, outputs=()):
 
     # ngspice exits 0 after some failed analyses, so read its log too
     errors = [line for line in log.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
-              or "timestep too small" in line.lower()]
+              if (line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
+                  or "timestep too small" in line.lower())
+              and not any(mark in line.lower() for mark in tolerated)]
     if result.returncode != 0 or errors:
         tail = (errors or log.strip().splitlines() or ["no output"])[-3:]
         raise SimulationError(f"ngspice failed in {folder}: {' | '.join(tail)}")

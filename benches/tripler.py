@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -11,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from ametripler import biasmap  # noqa: E402
-from ametripler.analysis import spectrum  # noqa: E402
+from ametripler.analysis import servo, spectrum  # noqa: E402
 from ametripler.bench import render  # noqa: E402
 from ametripler.blocks import tripler  # noqa: E402
 from ametripler.blocks.hierarchy import HierarchyError  # noqa: E402
@@ -40,6 +41,33 @@ TONE_HZ = 50e6
 TONE_WINDOW_S = 20e-9
 FLOOR_LIMIT_DBC = -60.0
 
+# class-C servo: its integrator node, the range of the settled-state search, its first guess from
+# schematic runs (at 8 GHz and 0.5 dBm, with its change over temperature, input power and
+# frequency) and its volts a neper of class-C current at 300 K. A poor guess costs runs, never
+# accuracy.
+INTEGRATOR = "xdut.x_bias.servo_int"
+SEARCH_RANGE_V = (0.2, 1.0)
+SEARCH_GUESS_V = 0.540
+SEARCH_GUESS_V_PER_K = -0.256e-3
+SEARCH_GUESS_V_PER_DB = -0.052
+SEARCH_GUESS_V_AT_HZ = {7.5e9: 0.006, 8e9: 0.0, 8.5e9: 0.001, 9e9: 0.013}
+SEARCH_SLOPE_V = 0.085
+
+# the servo's pre-amplifier outputs start together at their balanced level below vcc
+PRE_DROP_V = 0.26
+
+# A mismatch sample's search first runs 2 ns of settle, whose class-C current read 2 to 7 % below
+# the full run's at tt, slow and fast (the devices still heating), and scales it by 1.04.
+PREVIEW_SETTLE_S = 2e-9
+PREVIEW_FACTOR = 1.04
+
+
+# servo loop: the step between the two transients, and the AC sweep of the rest of the loop
+LOOP_STEP_V = 2e-3
+LOOP_HZ = (1e3, 1e9)
+LOOP_POINTS = 20
+LOOP_STATIC_STEP_V = 1e-3
+
 # output match
 MATCH_HZ = (22.5e9, 27e9)
 MATCH_POINTS = 46
@@ -50,6 +78,25 @@ ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP
 
 class Failure(RuntimeError):
     pass
+
+
+INERT = re.compile(r"^\s*x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+npn13G2\b", re.IGNORECASE)
+
+
+def without_inert(text):
+    """The netlist without npn13G2 devices whose four terminals share one net, and their count.
+
+    Such a device (a pair's dummy) carries no current and adds no capacitance between nets, but
+    under the kit's mismatch model some of them sent the operating point to NaN.
+    """
+    kept, removed = [], 0
+    for line in text.splitlines(keepends=True):
+        match = INERT.match(line)
+        if match and len(set(match.groups())) == 1:
+            removed += 1
+            continue
+        kept.append(line)
+    return "".join(kept), removed
 
 
 class Corner:
@@ -73,6 +120,7 @@ class Corner:
             if not os.path.isfile(path):
                 raise Failure(f"{path} is not there")
         self.code = biasmap.corner_code(self.temperature, self.process)
+        self.guess = SEARCH_GUESS_V + SEARCH_GUESS_V_PER_K * (self.temperature - 27.0)
         with open(self.netlist) as handle:
             text = handle.read()
         try:
@@ -80,50 +128,95 @@ class Corner:
         except (HierarchyError, tripler.TriplerError) as error:
             raise Failure(f"{self.netlist}: {error}") from error
 
+        # simulate a copy without the inert dummies
+        text, self.inert = without_inert(text)
+        if self.inert:
+            os.makedirs(self.folder, exist_ok=True)
+            self.netlist = os.path.join(self.folder, "simulated.spice")
+            with open(self.netlist, "w") as handle:
+                handle.write(text)
+
+    def first_guess(self, frequency, power_dbm):
+        return self.guess + SEARCH_GUESS_V_AT_HZ.get(frequency, 0.0) + SEARCH_GUESS_V_PER_DB * (power_dbm - POWER_DBM)
+
 
 def probe(net):
     return f"v({net})"
 
 
-def deck(corner, frequency, power_dbm, code, tone, step, stop, vectors):
+def search(corner, step, stop, window, guess, period, fixed=False):
+    """Nutmeg search for the class-C servo's settled state over the analysed window.
+
+    A fixed run takes the guess as it is, one run whatever it reads. The window ends a quarter
+    step before the run, so that rounding never puts its end past the last time point.
+    """
+    end = stop - step / 4
+    limits = {"tolerance": 0.5, "max_steps": 1} if fixed else {}
+
+    # a mismatch sample's guess is least sure, so a short run refines it first
+    if corner.seed and not fixed:
+        preview_stop = round((PREVIEW_SETTLE_S + window) / step) * step
+        limits["preview"] = (f"tran {step:.9e} {preview_stop:.9e} 0 {step:.9e}", preview_stop - step / 4 - window,
+                             preview_stop - step / 4, PREVIEW_FACTOR)
+    return servo.control(INTEGRATOR, "servo_ic", guess, SEARCH_SLOPE_V * (corner.temperature + 273.15) / 300.15,
+                         *SEARCH_RANGE_V, "v(vcc) - v(xdut.generator_tap)", "v(vcc) - v(xdut.servo_target)",
+                         end - window, end, f"tran {step:.9e} {stop:.9e} 0 {step:.9e}",
+                         period=period, companions=[("servo_base_ic", None, 1.0),
+                                                    ("servo_pre_ic", corner.vcc - PRE_DROP_V, 0.5)], **limits)
+
+
+def deck(corner, frequency, power_dbm, code, tone, step, stop, window, vectors, guess=None, fixed=False):
+    parameters = tripler.load()["generator"]
     return render("tripler", header=corner.header, netlist=corner.netlist, frequency=frequency,
                   power_dbm=power_dbm, package_h=PACKAGE_H, vcc=corner.vcc, vdd=corner.vdd,
                   tone=tone, tone_v=TONE_V, tone_hz=TONE_HZ, code=code, bits=biasmap.bits(code),
                   amplitude=f"{2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10)):.9g}",
-                  omega=f"{2 * math.pi * frequency:.12g}",
-                  sense=tripler.load()["generator"]["sense_resistor"], step=f"{step:.9e}",
-                  stop=f"{stop:.9e}", vectors=vectors, output="out.dat")
+                  omega=f"{2 * math.pi * frequency:.12g}", sense=parameters["sense_unit"],
+                  sense_units=parameters["sense_units"], guess=f"{guess:.9g}",
+                  pre=f"{corner.vcc - PRE_DROP_V:.6g}",
+                  search=search(corner, step, stop, window, guess, 1 / frequency, fixed), vectors=vectors,
+                  output="out.dat")
 
 
 def transient(corner, tag, frequency, power_dbm=POWER_DBM, code=None, tone=None, window_s=None, full=True,
-              settle_s=SETTLE_S[0]):
+              settle_s=SETTLE_S[0], guess=None, fixed=False):
     """Run one coherent transient and return its time grid, columns and analysis window."""
     code = corner.code if code is None else code
+    guess = corner.first_guess(frequency, power_dbm) if guess is None else guess
     step = 1.0 / (POINTS * frequency)
     window = PERIODS / frequency if window_s is None else window_s
     settle = math.ceil(settle_s * frequency) / frequency
     samples = round((settle + window) / step)
-    vectors = ["v(rf_out)", "i(vvcc)", "i(vvdd)", "v(vcc_pad)", "v(vdd_pad)"]
+    vectors = ["v(rf_out)", "i(vvcc)", "i(vvdd)", "v(vcc_pad)", "v(vdd_pad)", f"v({INTEGRATOR})"]
     if full:
         nets = sorted({entry[key] for entry in corner.hbt for key in ("collector", "emitter")})
         vectors += ["v(rf_in)", "v(source)", "v(xdut.base_a)", "v(xdut.base_b)", "v(vcc)",
-                    "v(xdut.generator_tap)", "v(sense_copy)"]
+                    "v(xdut.generator_tap)", "v(xdut.servo_target)", "v(xdut.class_c_bias)", "v(sense_copy)"]
         vectors += [probe(net) for net in nets if probe(net) not in vectors]
     folder = os.path.join(corner.folder, tag)
     print(f"tripler: {tag}, {frequency / 1e9:g} GHz, {power_dbm:g} dBm, code {code}, "
           f"tone {tone or 'off'}, settle {settle * 1e9:.1f} ns", flush=True)
-    run(deck(corner, frequency, power_dbm, code, tone, step, samples * step, vectors), folder,
-        outputs=["out.dat"])
+    log = run(deck(corner, frequency, power_dbm, code, tone, step, samples * step, window, vectors, guess, fixed),
+              folder, outputs=["out.dat"], tolerated=servo.RECOVERED)
+    try:
+        state = servo.settled(log)
+    except servo.ServoError as error:
+        raise Failure(f"{tag}: {error}") from error
+    print(f"tripler: {tag} servo settled at {state['ic_v']:.4f} V after {state['runs']} runs "
+          f"({state['retries']} retried), "
+          f"{state['ratio']:.4f} of target, integrator drift {state['drift_v'] * 1e3:.4f} mV", flush=True)
     time, columns = read_waveforms(os.path.join(folder, "out.dat"), vectors)
-    return time, columns, window
+    return time, columns, window, state
 
 
 def harmonic_run(corner, tag, frequency, power_dbm=POWER_DBM, code=None, retry=True):
     """Figures of one run, run again with the longer settle time while it still moves."""
+    guess = None
     for attempt, settle in enumerate(SETTLE_S if retry else SETTLE_S[:1]):
-        time, columns, _ = transient(corner, tag if attempt == 0 else f"{tag}_long", frequency, power_dbm, code,
-                                     settle_s=settle)
-        result = analyse(corner, time, columns, frequency, power_dbm)
+        time, columns, _, state = transient(corner, tag if attempt == 0 else f"{tag}_long", frequency, power_dbm,
+                                            code, settle_s=settle, guess=guess)
+        result = analyse(corner, time, columns, frequency, power_dbm, state)
+        guess = state["ic_v"]
         if abs(result["settle_db"]) <= spectrum.SETTLE_LIMIT_DB:
             break
         print(f"tripler: {tag} still moves {result['settle_db']:+.4f} dB between blocks after "
@@ -131,7 +224,7 @@ def harmonic_run(corner, tag, frequency, power_dbm=POWER_DBM, code=None, retry=T
     return result
 
 
-def analyse(corner, time, columns, frequency, power_dbm):
+def analyse(corner, time, columns, frequency, power_dbm, state):
     def last(name):
         return spectrum.window(time, columns[name], frequency, PERIODS)
 
@@ -146,6 +239,7 @@ def analyse(corner, time, columns, frequency, power_dbm):
     power = -np.mean(last("v(vcc_pad)") * last("i(vvcc)") + last("v(vdd_pad)") * last("i(vvdd)"))
     sense_ohm = np.mean(columns["v(sense_copy)"][-count:]) / 1e-3
     class_c = np.mean(last("v(vcc)") - last("v(xdut.generator_tap)")) / sense_ohm
+    target = np.mean(last("v(vcc)") - last("v(xdut.servo_target)")) / sense_ohm
     vce = {}
     for entry in corner.hbt:
         difference = last(probe(entry["collector"])) - last(probe(entry["emitter"]))
@@ -171,6 +265,13 @@ def analyse(corner, time, columns, frequency, power_dbm):
         "balance_deg": balance_deg,
         "rl_in_db": return_loss,
         "class_c_ma": class_c * 1e3,
+        "target_ma": target * 1e3,
+        "servo_error_pct": (class_c / target - 1) * 100,
+        "class_c_bias_v": float(np.mean(last("v(xdut.class_c_bias)"))),
+        "sense_v": class_c * sense_ohm,
+        "servo_ic_v": state["ic_v"],
+        "servo_drift_mv": state["drift_v"] * 1e3,
+        "servo_runs": state["runs"],
     }
     result["vce_max_at"] = f"{highest[0]} to {highest[1]}"
     result["vce_min_ce_at"] = f"{lowest[0]} to {lowest[1]}"
@@ -191,8 +292,9 @@ def show(name, value, digits=4):
 
 def show_run(prefix, result):
     for key in ("conv_gain_db", "hrr1_dbc", "hrr2_dbc", "hrr4_dbc", "pdc_mw", "vce_max_v", "vce_min_ce_v",
-                "goertzel_diff_db", "settle_db", "balance_db", "balance_deg", "class_c_ma"):
-        show(f"{prefix}{key}", result[key], 6 if key in ("goertzel_diff_db", "settle_db") else 4)
+                "goertzel_diff_db", "settle_db", "balance_db", "balance_deg", "class_c_ma", "target_ma",
+                "servo_error_pct", "class_c_bias_v", "servo_ic_v", "servo_drift_mv"):
+        show(f"{prefix}{key}", result[key], 6 if key in ("goertzel_diff_db", "settle_db", "servo_drift_mv") else 4)
     show(f"{prefix}rl_in_db", min(result["rl_in_db"], 99.0))
     print(f"tripler: largest vce {result['vce_max_v']:.3f} V from {result['vce_max_at']}, "
           f"smallest common-emitter vce {result['vce_min_ce_v']:.3f} V from {result['vce_min_ce_at']}",
@@ -236,6 +338,7 @@ def band_figures(results):
         "rl_in_min_db": min(min(result["rl_in_db"], 99.0) for result in results.values()),
         "pdc_max_mw": max(result["pdc_mw"] for result in results.values()),
         "vce_max_v": max(result["vce_max_v"] for result in results.values()),
+        "servo_error_max_pct": max(abs(result["servo_error_pct"]) for result in results.values()),
         "class_c_min_ma": min(result["class_c_ma"] for result in results.values()),
         "class_c_max_ma": max(result["class_c_ma"] for result in results.values()),
     }
@@ -247,7 +350,7 @@ def bench_band(corner):
         tag = f"band_{frequency / 1e9:g}ghz"
         results[frequency] = checked(harmonic_run(corner, tag, frequency), tag)
         for key in ("conv_gain_db", "hrr1_dbc", "hrr2_dbc", "hrr4_dbc", "balance_db", "balance_deg",
-                    "rl_in_db", "class_c_ma"):
+                    "rl_in_db", "class_c_ma", "target_ma", "pdc_mw", "vce_max_v"):
             show(f"{key}_{frequency / 1e8:.0f}", min(results[frequency][key], 99.0))
     print(f"bias_code = {corner.code}")
     for key, value in band_figures(results).items():
@@ -259,12 +362,15 @@ def bench_overdrive(corner):
     for frequency in OVERDRIVE_HZ:
         tag = f"overdrive_{frequency / 1e9:g}ghz"
         results[frequency] = checked(harmonic_run(corner, tag, frequency, OVERDRIVE_DBM), tag)
-        for key in ("vce_max_v", "pdc_mw", "class_c_ma", "conv_gain_db"):
+        for key in ("vce_max_v", "pdc_mw", "class_c_ma", "target_ma", "conv_gain_db"):
             show(f"{key}_{frequency / 1e8:.0f}", results[frequency][key])
+        print(f"tripler: largest vce {results[frequency]['vce_max_v']:.3f} V from {results[frequency]['vce_max_at']}",
+              flush=True)
     print(f"bias_code = {corner.code}")
     show("vce_max_v", max(result["vce_max_v"] for result in results.values()))
     show("pdc_mw", max(result["pdc_mw"] for result in results.values()))
     show("class_c_ma", max(result["class_c_ma"] for result in results.values()))
+    show("servo_error_max_pct", max(abs(result["servo_error_pct"]) for result in results.values()))
 
 
 def sideband_bins(frequency):
@@ -278,26 +384,25 @@ def spur_figures(on, off, frequency):
 
 
 def bench_supply(corner, frequency=8e9):
-    def record(tone, settle):
+    def record(tone, settle, settled=None):
         tag = f"supply_{tone or 'off'}" + ("_long" if settle > SETTLE_S[0] else "")
-        time, columns, window = transient(corner, tag, frequency, tone=tone, window_s=TONE_WINDOW_S, full=False,
-                                          settle_s=settle)
-        return spectrum.window(time, columns["v(rf_out)"], frequency, spectrum.bins(frequency, window))
+        time, columns, window, state = transient(
+            corner, tag, frequency, tone=tone, window_s=TONE_WINDOW_S, full=False, settle_s=settle,
+            guess=settled and settled["ic_v"])
+        return spectrum.window(time, columns["v(rf_out)"], frequency, spectrum.bins(frequency, window)), state
 
-    # settle the tone-off run first, because every tone-on run shares its time grid
-    for settle in SETTLE_S:
-        off = record(None, settle)
-        floor = spectrum.floor(off, *sideband_bins(frequency))
-        if floor <= FLOOR_LIMIT_DBC:
-            break
-        print(f"tripler: tone-off sidebands at {floor:.1f} dBc after {settle * 1e9:g} ns", flush=True)
+    # Run tone-off first, because every tone-on run shares its time grid and servo state. Its
+    # floor needed the longer settle time at every corner, so every supply run takes that one.
+    settle = SETTLE_S[-1]
+    off, state = record(None, settle)
+    floor = spectrum.floor(off, *sideband_bins(frequency))
     show("floor_dbc", floor)
     if floor > FLOOR_LIMIT_DBC:
         raise Failure(f"the tone-off sidebands read {floor:.1f} dBc, above {FLOOR_LIMIT_DBC:g} dBc: "
                       "the run has not settled")
     spurs = {}
     for tone in ("vcc", "vdd"):
-        spurs[tone], _ = spur_figures(record(tone, settle), off, frequency)
+        spurs[tone], _ = spur_figures(record(tone, settle, state)[0], off, frequency)
         show(f"spur_{tone}_dbc", spurs[tone])
     print(f"bias_code = {corner.code}")
     show("spur_dbc", max(spurs.values()))
@@ -322,8 +427,93 @@ def bench_match(corner):
     show("rl_out_min_db", float(np.min(-20 * np.log10(reflection))))
 
 
+def plant_gain(first, second):
+    """Volts of sense drop for each volt of class-C bias, between two runs a small step apart."""
+    step = second["class_c_bias_v"] - first["class_c_bias_v"]
+    if not abs(step) >= 0.1 * LOOP_STEP_V:
+        raise Failure(f"the class-C bias moved {step * 1e3:.4f} mV between the two loop runs, "
+                      f"against a step of {LOOP_STEP_V * 1e3:g} mV")
+    gain = (second["sense_v"] - first["sense_v"]) / step
+    if not gain > 0:
+        raise Failure(f"the sense drop moved by {gain:.4g} V a volt of class-C bias, so the class-C stage "
+                      "does not close the loop negatively")
+    return gain
+
+
+STATIC = re.compile(r"^servo static: current (\S+) drop (\S+)\s*$", re.M)
+STATIC_STEP = re.compile(r"^servo static: stepped (\S+)\s*$", re.M)
+
+
+def static_error(current, stepped, step, drop):
+    """The servo's class-C current error at equilibrium, in % of its target.
+
+    CURRENT is the integrator's current with the sense node at the target's voltage and STEPPED
+    the same with the sense node STEP volts higher (less class-C current). The error amplifier
+    balances where the sense node sits CURRENT / slope below the target, so the generator draws
+    that much more drop than the target's DROP.
+    """
+    slope = (stepped - current) / step
+    if not all(math.isfinite(value) for value in (current, stepped, drop)) or not drop > 0:
+        raise Failure("the static-error runs gave no usable current or target drop")
+    if slope == 0:
+        raise Failure("the error amplifier's current did not move with the sense node")
+    return current / slope / drop * 100
+
+
+def loop_static(log):
+    found, stepped = STATIC.search(log), STATIC_STEP.search(log)
+    if not found or not stepped:
+        raise Failure("the loop run printed no static-error lines")
+    try:
+        current, drop, stepped = float(found.group(1)), float(found.group(2)), float(stepped.group(1))
+    except ValueError as error:
+        raise Failure(f"a static-error line does not parse: {error}") from error
+    return static_error(current, stepped, LOOP_STATIC_STEP_V, drop)
+
+
+def loop_response(corner, hold):
+    """AC response of the class-C bias to the sense node with the integrator held at HOLD, and the
+    servo's static error."""
+    start, stop = LOOP_HZ
+    deck = render("tripler_loop", header=corner.header, netlist=corner.netlist, package_h=PACKAGE_H,
+                  vcc=corner.vcc, vdd=corner.vdd, code=corner.code, bits=biasmap.bits(corner.code),
+                  hold=f"{hold:.9g}", points=LOOP_POINTS, start=f"{start:.6e}", stop=f"{stop:.6e}",
+                  static_step=f"{LOOP_STATIC_STEP_V:g}", output="loop.dat")
+    folder = os.path.join(corner.folder, "loop_ac")
+    print(f"tripler: loop_ac, {start:g} to {stop:g} Hz, integrator held at {hold:.4f} V", flush=True)
+    log = run(deck, folder, outputs=["loop.dat"])
+    frequency, columns = read_waveforms(os.path.join(folder, "loop.dat"), ["real(gain)", "imag(gain)"],
+                                        scale="frequency")
+    return frequency, columns["real(gain)"] + 1j * columns["imag(gain)"], loop_static(log)
+
+
+def bench_loop(corner, frequency=8e9):
+    time, columns, _, state = transient(corner, "loop_settled", frequency)
+    first = analyse(corner, time, columns, frequency, POWER_DBM, state)
+    time, columns, _, stepped = transient(corner, "loop_step", frequency, guess=state["ic_v"] + LOOP_STEP_V,
+                                          fixed=True)
+    second = analyse(corner, time, columns, frequency, POWER_DBM, stepped)
+    plant = plant_gain(first, second)
+    hertz, response, static = loop_response(corner, state["ic_v"])
+    try:
+        crossing, margin = servo.margin(hertz, plant * response)
+    except servo.ServoError as error:
+        raise Failure(f"loop: {error}") from error
+    print(f"bias_code = {corner.code}")
+    show("class_c_ma", first["class_c_ma"])
+    show("class_c_step_ma", second["class_c_ma"])
+    show("plant_v_per_v", plant)
+    show("phase_margin_deg", margin, 2)
+    show("bandwidth_mhz", crossing / 1e6)
+    show("static_error_pct", static)
+    try:
+        servo.check_margin(crossing, margin)
+    except servo.ServoError as error:
+        raise Failure(f"loop: {error}") from error
+
+
 BENCHES = {"harmonics": bench_harmonics, "band": bench_band, "edge": bench_edge,
-           "overdrive": bench_overdrive, "supply": bench_supply, "match": bench_match}
+           "overdrive": bench_overdrive, "supply": bench_supply, "match": bench_match, "loop": bench_loop}
 
 
 def main(arguments=None):
@@ -333,10 +523,11 @@ def main(arguments=None):
     try:
         corner = Corner()
         print(f"tripler: {options.bench} at {corner.process}, {corner.temperature:g} C, vdd {corner.vdd:g} V, "
-              f"vcc {corner.vcc:g} V, seed {corner.seed or 'none'}", flush=True)
+              f"vcc {corner.vcc:g} V, seed {corner.seed or 'none'}; {corner.inert} npn13G2 with every "
+              "terminal on one net left out of the simulated copy", flush=True)
         BENCHES[options.bench](corner)
-    except (Failure, SimulationError, BenchError, spectrum.SpectrumError, biasmap.BiasMapError,
-            tripler.TriplerError) as error:
+    except (Failure, SimulationError, BenchError, spectrum.SpectrumError, servo.ServoError,
+            biasmap.BiasMapError, tripler.TriplerError) as error:
         print(f"tripler: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

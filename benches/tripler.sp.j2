@@ -24,15 +24,33 @@ xdut rf_in rf_out bias_code4 bias_code3 bias_code2 bias_code1 bias_code0 vcc vdd
 
 * copy of the class-C sense resistor, to read its value at this corner
 isense 0 sense_copy dc 1m
-xr_sense_copy sense_copy 0 0 rppd w={{ sense.w }}u l={{ sense.l }}u
+{%- for index in range(sense_units) %}
+xr_sense_copy{{ index }} sense_copy 0 0 rppd w={{ sense.w }}u l={{ sense.l }}u
+{%- endfor %}
+
+* The class-C servo's integrator starts where the search puts it, and its pre-amplifier's outputs
+* start together at their balanced level, so that the servo's amplifiers do not start from the
+* fully unbalanced state of an undriven generator. The class-C bases start at the integrator's
+* voltage (shifted on a retry): without them the operating point failed for some mismatch
+* samples, as the npn13G2 self-heating went to NaN. class_c_bias stays free, so the buffer
+* starts at its own balance and the bases reach it through their feeds within a fraction of a ns.
+.param servo_ic={{ guess }}
+.param servo_base_ic={{ guess }}
+.param servo_pre_ic={{ pre }}
+.ic v(xdut.x_bias.servo_int)={servo_ic} v(xdut.base_a)={servo_base_ic}
++ v(xdut.base_b)={servo_base_ic} v(xdut.x_bias.pre_a)={servo_pre_ic} v(xdut.x_bias.pre_b)={servo_pre_ic}
 
 
-.options method=trap
+* KLU cut the harmonics run by a sixth and gave the same harmonics to 1e-5 dB at tt; as a dot
+* option it outlives the search's resets. A 1 Tohm shunt on every node let the operating point
+* converge at fast, where the self-heating of the npn13G2 model otherwise sent some starts to NaN.
+* A truncation-error factor of 1 in place of 7 let the first step after the held operating point
+* pass where it had failed in the start-up's saturated npn13G2, and moved the harmonics at tt by
+* 0.03 dB or less.
+.options method=trap trtol=1 klu rshunt=1e12
 .control
 set num_threads=1
-* KLU cut the harmonics run by a sixth and gave the same harmonics to 1e-5 dB at tt
-option klu
-tran {{ step }} {{ stop }} 0 {{ step }}
+{{ search }}
 linearize {{ vectors | join(" ") }}
 set wr_vecnames
 set wr_singlescale

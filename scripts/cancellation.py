@@ -17,7 +17,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import tripler as bench  # noqa: E402
 from ametripler import biasmap  # noqa: E402
-from ametripler.analysis import spectrum  # noqa: E402
+from ametripler.analysis import servo, spectrum  # noqa: E402
 from ametripler.blocks import tripler as block  # noqa: E402
 from ametripler.blocks.hierarchy import HierarchyError, devices  # noqa: E402
 from ametripler.kit import Kit, KitError  # noqa: E402
@@ -189,8 +189,11 @@ def deck(header_path, netlist, frequency, vectors, code):
     step = 1.0 / (bench.POINTS * frequency)
     settle = math.ceil(bench.SETTLE_S[-1] * frequency) / frequency
     samples = round((settle + bench.PERIODS / frequency) / step)
-    corner = types.SimpleNamespace(header=header_path, netlist=netlist, vcc=VCC, vdd=VDD)
-    text = bench.deck(corner, frequency, bench.POWER_DBM, code, None, step, samples * step, vectors)
+    corner = types.SimpleNamespace(header=header_path, netlist=netlist, vcc=VCC, vdd=VDD, temperature=TEMPERATURE_C,
+                                   seed="")
+    window = bench.PERIODS / frequency
+    text = bench.deck(corner, frequency, bench.POWER_DBM, code, None, step, samples * step, window, vectors,
+                      guess=bench.SEARCH_GUESS_V)
 
     # save the device currents, which a transient drops unless named
     anchor = "\n.control\n"
@@ -202,7 +205,11 @@ def deck(header_path, netlist, frequency, vectors, code):
 def transient(job):
     tag, text, folder, frequency, vectors = job
     started = time.monotonic()
-    run(text, folder, outputs=["out.dat"])
+    log = run(text, folder, outputs=["out.dat"])
+    try:
+        servo.settled(log)
+    except servo.ServoError as error:
+        raise StudyError(f"{folder}: {error}") from error
     result = read_waveforms(os.path.join(folder, "out.dat"), vectors)
     print(f"cancellation: {tag} done in {time.monotonic() - started:.1f} s", flush=True)
     return result

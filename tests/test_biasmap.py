@@ -31,10 +31,11 @@ def test_process_bins():
 
 
 @pytest.mark.parametrize("process", range(3))
-def test_bias_code_never_rises_with_temperature(process):
+def test_bias_code_never_falls_with_temperature(process):
     codes = [biasmap.bias_code(code, process) for code in range(biasmap.TEMPERATURE_CODES)]
     print(codes)
-    assert all(later <= earlier for earlier, later in zip(codes, codes[1:]))
+    assert all(later >= earlier for earlier, later in zip(codes, codes[1:]))
+    assert codes[-1] > codes[0]
     assert all(0 <= code < biasmap.BIAS_CODES for code in codes)
 
 

@@ -176,7 +176,7 @@ def test_deck_saves_the_vectors_before_the_control_block():
     assert lines.count(f".save {' '.join(vectors)}") == 1
     assert lines.index(f".save {' '.join(vectors)}") < lines.index(".control")
     assert "set num_threads=1" in lines
-    assert any(line.startswith("tran 9.765625000e-13 ") for line in lines)
+    assert any(line.strip().startswith("tran 9.765625000e-13 ") for line in lines)
 
 
 # waveform figures
@@ -248,13 +248,14 @@ def test_trap_figures_refuse_bases_in_phase():
 def fake_run(writer):
     # stands in for ngspice: reads the grid and vectors from the deck and writes out.dat
     def run(text, folder, outputs=()):
-        step, stop = [float(value) for value in re.search(r"^tran (\S+) (\S+)", text, re.M).groups()]
+        step, stop = [float(value) for value in re.search(r"^\s*tran (\S+) (\S+)", text, re.M).groups()]
         vectors = re.search(r"^wrdata out.dat (.+)$", text, re.M).group(1).split()
         frequency = float(re.search(r"^\* Tripler transient at (\S+) GHz", text, re.M).group(1)) * 1e9
         time_grid = np.arange(round(stop / step) + 1) * step
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, "out.dat"), "w") as handle:
             writer(handle, time_grid, vectors, frequency)
+        return "servo search: step 0 ic 0.54 ratio 1.0 drift 0\nservo search: done 1\n"
     return run
 
 
@@ -348,3 +349,17 @@ def test_script_fails_on_a_netlist_without_the_class_c_pair(tmp_path):
     print(result.stderr[-500:])
     assert result.returncode == 1
     assert "no class-C unit under x_generator" in result.stderr
+
+
+def test_script_fails_when_the_servo_search_misses_its_target(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "tripler.spice"
+    netlist.write_text(NETLIST)
+    settled = fake_run(steady)
+
+    def unsettled(text, folder, outputs=()):
+        settled(text, folder, outputs)
+        return "servo search: step 0 ic 0.54 ratio 1.4 drift 0\nservo search: done 0\n"
+
+    monkeypatch.setattr(cancellation, "run", unsettled)
+    assert cancellation.main(["--netlist", str(netlist), "--folder", str(tmp_path / "run")]) == 1
+    assert "did not meet its target" in capsys.readouterr().err

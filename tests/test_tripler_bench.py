@@ -86,9 +86,23 @@ def test_harmonics_reads_the_standin_by_hand(harmonics):
         assert measured == pytest.approx(value, abs=0.05)
 
 
+def test_harmonics_finds_the_standin_servo_by_hand(harmonics):
+    # 3 mA exp((v - 0.5) / 0.05) meets its 3 mA target at 0.5 V, and the search stops within 3 %
+    error = printed_figure(harmonics, "servo_error_pct")
+    ic = printed_figure(harmonics, "servo_ic_v")
+    print(f"servo at {ic:.4f} V, {error:+.3f} % from target; by hand 0.5 V and "
+          f"{0.05 * math.log(1 + error / 100) + 0.5:.4f} V for that error")
+    assert abs(error) <= 3.0
+    assert ic == pytest.approx(0.5 + 0.05 * math.log(1 + error / 100), abs=2e-4)
+    # the stand-in's integrator is a bare capacitor to vss, which rings on the package inductance
+    assert abs(printed_figure(harmonics, "servo_drift_mv")) < 0.1
+
+
 def test_harmonics_reads_power_balance_match_and_vce_by_hand(harmonics):
-    # vcc feeds 150 ohm and 10 ohm + 1 kohm, vdd feeds 1.2 kohm
-    power_mw = 1e3 * (1.5 * (1.5 / 150 + 1.5 / 1010) + 1.2 * 1.2 / 1200)
+    # vcc feeds 150 ohm, the generator's 3 mA (less the servo's error) and the target's 3/56 mA,
+    # vdd feeds 1.2 kohm
+    generator = 3e-3 * (1 + printed_figure(harmonics, "servo_error_pct") / 100)
+    power_mw = 1e3 * (1.5 * (1.5 / 150 + generator + 3e-3 / 56) + 1.2 * 1.2 / 1200)
     checks = {
         "pdc_mw": (power_mw, 0.01),
         "balance_db": (20 * math.log10(1 / 0.8912509381337456), 1e-3),
@@ -166,15 +180,15 @@ def test_a_failed_simulation_fails(kit, tmp_path):
 
 # figures picked over the band and the settle check
 
-def run(gain, hrr1, rl_in, vce, output_dbm):
+def run(gain, hrr1, rl_in, vce, output_dbm, servo_error=0.0):
     return {"conv_gain_db": gain, "hrr1_dbc": hrr1, "hrr2_dbc": 30.0, "hrr4_dbc": 30.0, "balance_db": 0.1,
             "balance_deg": -1.0, "rl_in_db": rl_in, "pdc_mw": 20.0, "vce_max_v": vce,
-            "class_c_ma": 3.0, "output_dbm": output_dbm}
+            "class_c_ma": 3.0, "output_dbm": output_dbm, "servo_error_pct": servo_error}
 
 
 @pytest.mark.parametrize("order", [(7.5e9, 9e9), (9e9, 7.5e9)])
 def test_band_picks_the_worst_in_either_order(order):
-    runs = {7.5e9: run(-2.0, 31.0, 12.0, 1.2, -1.5), 9e9: run(-1.0, 29.0, 9.0, 1.3, -0.5)}
+    runs = {7.5e9: run(-2.0, 31.0, 12.0, 1.2, -1.5, -4.0), 9e9: run(-1.0, 29.0, 9.0, 1.3, -0.5, 2.0)}
     figures = bench.band_figures({frequency: runs[frequency] for frequency in order})
     print(figures)
     assert figures["gain_min_db"] == -2.0
@@ -183,6 +197,7 @@ def test_band_picks_the_worst_in_either_order(order):
     assert figures["vce_max_v"] == 1.3
     assert figures["balance_max_deg"] == 1.0
     assert figures["ripple_db"] == pytest.approx(0.5)
+    assert figures["servo_error_max_pct"] == 4.0
 
 
 def test_band_needs_two_frequencies():
@@ -207,3 +222,57 @@ def test_a_drifting_standin_fails(kit, tmp_path):
     result = run_bench("harmonics", environment(kit, tmp_path, SIGNOFF_NETLIST=str(netlist)))
     print(result.stderr.strip())
     assert result.returncode != 0 and "still moves" in result.stderr
+
+
+# servo loop figures
+
+def loop_run(class_c_ma, bias_v, sense_v):
+    return {"class_c_ma": class_c_ma, "class_c_bias_v": bias_v, "sense_v": sense_v}
+
+
+def test_plant_gain_against_a_hand_calculation():
+    # 0.1 mA more through 5 ohm for 2 mV more bias: 0.5 mV / 2 mV
+    gain = bench.plant_gain(loop_run(3.0, 0.540, 0.0150), loop_run(3.1, 0.542, 0.0155))
+    assert gain == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("second, message", [
+    (loop_run(3.1, 0.5401, 0.0155), "moved"),
+    (loop_run(2.9, 0.542, 0.0145), "negatively"),
+])
+def test_plant_gain_refuses_a_lost_step_and_a_reversed_sense(second, message):
+    with pytest.raises(bench.Failure, match=message):
+        bench.plant_gain(loop_run(3.0, 0.540, 0.0150), second)
+
+
+def test_only_devices_with_every_terminal_on_one_net_are_left_out():
+    text = ("* pair\n.subckt pair c_a b_a e_a vss\n"
+            "xqd1 vss vss vss vss npn13G2 Nx=2\n"
+            "xqa1 c_a b_a e_a vss npn13G2 Nx=2\n"
+            "xqd2 vss vss e_a vss npn13G2 Nx=2\n"
+            "XQD3 c_a c_a c_a c_a npn13g2 Nx=4\n"
+            "xr1 vss vss vss rppd w=1u l=1u\n.ends pair\n")
+    kept, removed = bench.without_inert(text)
+    print(kept)
+    assert removed == 2
+    assert "xqd1" not in kept and "XQD3" not in kept
+    assert "xqa1 c_a" in kept and "xqd2 vss vss e_a" in kept and "xr1 vss vss vss" in kept
+
+
+def test_static_error_against_a_hand_calculation():
+    # 0.2 uA into the integrator at the target, 0.4 uA less 1 mV higher: the slope is -0.4 mS and
+    # the amplifier balances 0.5 mV of sense drop away, 2.5 % of a 20 mV target drop
+    assert bench.static_error(0.2e-6, -0.2e-6, 1e-3, 0.02) == pytest.approx(-2.5)
+    assert bench.static_error(-0.2e-6, -0.6e-6, 1e-3, 0.02) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("", "no static-error lines"),
+    ("servo static: current 1e-7 drop 0.02\n", "no static-error lines"),
+    ("servo static: current 1e-7 drop 0.02\nservo static: stepped 1e-7\n", "did not move"),
+    ("servo static: current 1e-7 drop -0.02\nservo static: stepped 0\n", "no usable"),
+    ("servo static: current nan drop 0.02\nservo static: stepped 0\n", "no usable"),
+])
+def test_static_error_refuses_missing_or_garbled_lines(log, message):
+    with pytest.raises(bench.Failure, match=message):
+        bench.loop_static(log)

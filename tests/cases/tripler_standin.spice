@@ -4,16 +4,30 @@
 xq c b e e npn13G2 Nx=2
 .ends standin_pair
 
+.subckt standin_bias class_c_bias vcc vss
+cint servo_int vss 30p
+eclass class_c_drive vss servo_int vss 1
+rclass class_c_drive class_c_bias 1
+rpre_a vcc pre_a 10meg
+rpre_b vcc pre_b 10meg
+.ends standin_bias
+
 .subckt tripler rf_in rf_out bias_code4 bias_code3 bias_code2 bias_code1 bias_code0 vcc vdd vss
 rin rf_in vss 100
 rout rf_out vss 100
-ea base_a vss rf_in vss 1
-eb base_b vss rf_in vss -0.8912509381337456
+* the bench starts the bases at the servo's voltage, so each copy drives them through 1 Mohm that nothing loads
+ea drive_a vss rf_in vss 1
+eb drive_b vss rf_in vss -0.8912509381337456
+rbase_a drive_a base_a 1meg
+rbase_b drive_b base_b 1meg
 bout rf_out vss i = (0.002*v(rf_in)*v(rf_in) + 0.05*v(rf_in)*v(rf_in)*v(rf_in) + 0.004*v(rf_in)*v(rf_in)*v(rf_in)*v(rf_in))*(1 + 2*(v(vcc,vss) - 1.5) + 3*(v(vdd,vss) - 1.2))
 rvcc vcc vss 150
 rvdd vdd vss 1200
 rtap vcc generator_tap 10
-rtap_load generator_tap vss 1k
+bgenerator generator_tap vss i = 3m*exp((v(class_c_bias, vss) - 0.5)/0.05)
+rtarget vcc servo_target 560
+itarget servo_target vss dc 53.571428571428571u
+x_bias class_c_bias vcc vss standin_bias
 cdecouple vcc vss 100p
 x_generator vcc vss vss standin_pair
 .ends tripler
