@@ -83,16 +83,21 @@ class Failure(RuntimeError):
 INERT = re.compile(r"^\s*x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+npn13G2\b", re.IGNORECASE)
 
 
-def without_inert(text):
-    """The netlist without npn13G2 devices whose four terminals share one net, and their count.
+KICK = re.compile(r"^\s*xmstart_kick\s", re.IGNORECASE)
 
-    Such a device (a pair's dummy) carries no current and adds no capacitance between nets, but
-    under the kit's mismatch model some of them sent the operating point to NaN.
+
+def without_inert(text):
+    """The netlist without devices that carry no current once the block runs, and their count.
+
+    These are the npn13G2 devices whose four terminals share one net (the pairs' dummies), which
+    add no capacitance between nets either, and the reference's start-up kick, whose gate sits at
+    the saturated sense transistor's 10 mV once the reference runs. Under the kit's mismatch model
+    both sent some operating points to NaN or to no convergence.
     """
     kept, removed = [], 0
     for line in text.splitlines(keepends=True):
         match = INERT.match(line)
-        if match and len(set(match.groups())) == 1:
+        if (match and len(set(match.groups())) == 1) or KICK.match(line):
             removed += 1
             continue
         kept.append(line)
@@ -161,7 +166,7 @@ def search(corner, step, stop, window, guess, period, fixed=False):
     return servo.control(INTEGRATOR, "servo_ic", guess, SEARCH_SLOPE_V * (corner.temperature + 273.15) / 300.15,
                          *SEARCH_RANGE_V, "v(vcc) - v(xdut.generator_tap)", "v(vcc) - v(xdut.servo_target)",
                          end - window, end, f"tran {step:.9e} {stop:.9e} 0 {step:.9e}",
-                         period=period, companions=[("servo_base_ic", None, 1.0),
+                         period=period, companions=[("servo_base_ic", None, 0.0),
                                                     ("servo_pre_ic", corner.vcc - PRE_DROP_V, 0.5)], **limits)
 
 
@@ -523,8 +528,8 @@ def main(arguments=None):
     try:
         corner = Corner()
         print(f"tripler: {options.bench} at {corner.process}, {corner.temperature:g} C, vdd {corner.vdd:g} V, "
-              f"vcc {corner.vcc:g} V, seed {corner.seed or 'none'}; {corner.inert} npn13G2 with every "
-              "terminal on one net left out of the simulated copy", flush=True)
+              f"vcc {corner.vcc:g} V, seed {corner.seed or 'none'}; {corner.inert} devices that carry no "
+              "current once the block runs left out of the simulated copy", flush=True)
         BENCHES[options.bench](corner)
     except (Failure, SimulationError, BenchError, spectrum.SpectrumError, servo.ServoError,
             biasmap.BiasMapError, tripler.TriplerError) as error:

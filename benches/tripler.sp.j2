@@ -31,7 +31,7 @@ xr_sense_copy{{ index }} sense_copy 0 0 rppd w={{ sense.w }}u l={{ sense.l }}u
 * The class-C servo's integrator starts where the search puts it, and its pre-amplifier's outputs
 * start together at their balanced level, so that the servo's amplifiers do not start from the
 * fully unbalanced state of an undriven generator. The class-C bases start at the integrator's
-* voltage (shifted on a retry): without them the operating point failed for some mismatch
+* voltage: without them the operating point failed for some mismatch
 * samples, as the npn13G2 self-heating went to NaN. class_c_bias stays free, so the buffer
 * starts at its own balance and the bases reach it through their feeds within a fraction of a ns.
 .param servo_ic={{ guess }}

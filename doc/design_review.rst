@@ -140,7 +140,11 @@ which is no longer built.
      - Op-amp-forced delta-VBE core with PMOS sources only on ``vdd``, single long-channel
        mirror outputs and NMOS sinks into the HBT replicas. Start-up is checked with both
        supplies ramped.
-     - open: crossing run with ramped supplies
+     - ``python3 scripts/servo_startup.py`` (outside CI): with both supplies ramped at slow
+       devices and -40 C the reference starts and the class-C current settles within 3 % of
+       its target 10.7 us after the ramp (tripler design, "Start-up"); the other corners and
+       temperatures were run on the bias block alone before the kick gate's capacitor was
+       added
    * - R11
      - The inductor model had no temperature term. At 125 C skin-limited TopMetal2 has 1.17
        times the AC resistance, so tank Q reads 15 % high and the slow-corner gain 2 to 2.5 dB
@@ -322,17 +326,21 @@ which is no longer built.
      - A servo on the class-C average current with its target set by the DAC, the amplifier's
        current and swing bounded by design, the ``overdrive`` bench and the locked row
        ``vce_max_overdrive``, and ``band`` printing ``pdc_max_mw`` and ``vce_max_v``.
-     - ``overdrive`` and ``band`` in ``signoff run signoff/tripler.toml``; the servo is open
-       (issue "Class-C current servo and a bounded amplifier")
+     - the servo, its ``loop`` bench and the rows ``servo_error``, ``servo_error_band``,
+       ``servo_error_overdrive``, ``loop_phase_margin`` and ``loop_bandwidth`` in
+       ``signoff run signoff/tripler.toml``, with ``overdrive`` and ``band`` at every corner
+       (figures in the tripler design, "Results on the schematic"); the amplifier's swing at the
+       fast corner and 9 GHz is still open (pending ``vce_max_band`` and ``vce_max_overdrive``)
    * - T3
      - The 100 ohm feeds take about 75 % of the drive power, so the rppd and cmim corners set
        the drive and, at a fixed code, move the class-C current between 3.1 and 6.8 mA at the
        fast crossing, which the bias map cannot see. Power reaches 25.6 to 30 mW.
      - serious
      - The same servo, and the crossings are run before the bias map is frozen.
-     - open: the servo and the passive crossings (issue "Class-C current servo and a bounded
-       amplifier"); ``harmonics`` prints ``class_c_ma`` from the sense resistor in the
-       generator tap
+     - the servo, and ``python3 scripts/corner_crossing.py slow_bcs harmonics`` and
+       ``fast_wcs harmonics`` (outside CI), which hold the class-C current within 1.7 % of
+       its target (figures in the tripler design, "Corner crossings"); the crossings of the
+       extracted tripler stay open (``study:crossings``)
    * - T4
      - A two-turn 3 nH trap coil is 0.09 to 0.11 mm2, and the seven to eight coils need 0.37 to
        0.44 mm2 with their keep-out, against the 0.192 mm2 stretch row.

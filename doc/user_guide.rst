@@ -1072,7 +1072,7 @@ reads the corner that ``signoff`` sets (``SIGNOFF_TEMP``, ``SIGNOFF_PROCESS``, `
 ``benches/tripler_match.sp.j2``, includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs
 ngspice with one thread in its own folder under ``$SIGNOFF_DIR`` and prints its figures. It
 exits non-zero when a setting is missing or garbled, ngspice fails or writes a table that does
-not parse, or a run has not settled.
+not parse, a run has not settled, or the class-C servo's settled state is not found.
 
 .. list-table::
    :header-rows: 1
@@ -1084,24 +1084,39 @@ not parse, or a run has not settled.
      - 8 GHz at 0.5 dBm; at the slow and fast corners also the nominal code, for information
      - ``conv_gain_db``, ``hrr1_dbc``, ``hrr2_dbc``, ``hrr4_dbc``, ``pdc_mw``, ``vce_max_v``,
        ``vce_min_ce_v``, ``goertzel_diff_db``, ``settle_db``, ``balance_db``, ``balance_deg``,
-       ``class_c_ma``, ``rl_in_db``, ``bias_code``, and ``nominal_*``
+       ``class_c_ma``, ``target_ma``, ``servo_error_pct``, ``class_c_bias_v``, ``servo_ic_v``,
+       ``servo_drift_mv``, ``rl_in_db``, ``bias_code``, and ``nominal_*``
    * - ``band``
      - 7.5, 8, 8.5 and 9 GHz at 0.5 dBm
      - ``ripple_db``, ``gain_min_db``, ``hrr1_min_dbc``, ``hrr2_min_dbc``, ``hrr4_min_dbc``,
        ``balance_max_db``, ``balance_max_deg``, ``rl_in_min_db``, ``pdc_max_mw``,
-       ``vce_max_v``, and each frequency's own figures
+       ``vce_max_v``, ``servo_error_max_pct``, and each frequency's own figures
    * - ``edge``
      - 9 GHz at 0.5 dBm (the 40 samples of ``hrr2_mc_edge``)
      - as ``harmonics``
    * - ``overdrive``
      - 8 and 9 GHz at 3.5 dBm
-     - ``vce_max_v``, ``pdc_mw``, ``class_c_ma`` (the larger of the two)
+     - ``vce_max_v``, ``pdc_mw``, ``class_c_ma``, ``servo_error_max_pct`` (the larger of the two)
    * - ``supply``
      - 8 GHz with no tone, with 10 mV at 50 MHz on ``vcc``, then on ``vdd``
      - ``spur_dbc``, ``spur_vcc_dbc``, ``spur_vdd_dbc``, ``floor_dbc``
+   * - ``loop``
+     - 8 GHz at 0.5 dBm at the settled state and 2 mV above it, and an AC run of the rest of
+       the servo loop from 1 kHz to 1 GHz
+     - ``phase_margin_deg``, ``bandwidth_mhz``, ``plant_v_per_v``, ``class_c_ma``
    * - ``match``
      - ngspice ``sp`` at the quiescent point, 46 points over 22.5 to 27 GHz
      - ``rl_out_min_db``
+
+Each bench simulates a copy of the netlist that leaves out the devices that carry no current
+once the block runs: the HBT pairs' dummies (an npn13G2 whose four terminals share one net,
+which adds no capacitance between nets either) and the reference's start-up kick, whose gate
+sits at the saturated sense transistor's 10 mV once the reference runs. Under the kit's
+mismatch model both sent some operating points to NaN or to no convergence: of eight held
+states of mismatch sample 33 at 9 GHz that failed with the kick in place, three of four
+converged without it. The copy is ``simulated.spice`` in the bench's folder, and the bench's
+first line names how many devices it left out. ``python3 scripts/servo_startup.py`` keeps
+every device, because it simulates the start-up itself.
 
 Every transient samples 128 points an input period with trapezoidal integration and a maximum
 step equal to the sample step, and analyses the last 8 input periods. ``vcc``, ``vdd`` and
@@ -1130,6 +1145,8 @@ The figures are computed by ``ametripler/analysis/spectrum.py``:
   each.
 * ``class_c_ma`` is the mean drop across the sense resistor in the generator tap over its
   resistance, which a copy of the same rppd in the bench deck measures at the corner.
+  ``target_ma`` is the mean drop across the target string over the same resistance, and
+  ``servo_error_pct`` the first over the second, less one.
 * ``spur_dbc`` is the larger sideband at 24 GHz plus or minus 50 MHz of the tone-on spectrum
   minus the tone-off spectrum over a 20 ns window (one tone period, 160 input periods),
   relative to the carrier. The tone-off run goes first, and its own sidebands (``floor_dbc``)
@@ -1138,9 +1155,9 @@ The figures are computed by ``ametripler/analysis/spectrum.py``:
 
 The devices heat and the bias loops move for tens of ns after the drive starts, most at the
 fast corner, so every transient settles for 10 ns before its window, and a run that has not
-settled is run once more with 16 ns. In ``signoff run signoff/tripler.toml``, the ``harmonics``
-run at fast read 0.0093 dB after 10 ns. The overdrive run at slow and 9 GHz and the tone-off
-runs at tt and fast needed the second run and still failed.
+settled is run once more with 16 ns, from the servo state that the first found. The
+``supply`` runs take 16 ns from the start, because the tone-off floor needed it at every
+corner.
 
 ``tests/test_tripler_bench.py`` runs the benches on a stand-in (``tests/cases/tripler_standin.spice``)
 whose output current is a polynomial of the input voltage, scaled by the supplies, so that
@@ -1151,6 +1168,88 @@ and -36.5 dBc on ``vdd``) within 0.5 dB, and the output match within 0.01 dB. A 
 output grows by 1 % a nanosecond must fail the settle check. ``tests/test_spectrum.py`` holds
 the analysis to sines of known amplitude and phase, and reads an ideal Q 8 tank at 24 GHz at
 32, 128 and 256 points a period: 128 agrees with 256 within 0.05 dB, and 32 reads 0.6 dB low.
+
+Class-C servo in the benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The servo settles in microseconds, far longer than a transient at 24 GHz can run, so every
+transient bench searches for its settled state instead (``ametripler/analysis/servo.py``). The
+deck holds the integrator ``servo_int`` at a parameter with ``.ic`` during the operating point,
+and the search alters that parameter and resets within one ngspice run. Each step runs the whole
+transient and reads the window's mean sense drop over the mean target drop. The first step is a
+Newton step on the logarithm of that ratio with 85 mV a neper at 300 K (scaled with absolute
+temperature), and later steps are secants held inside the bracket that the runs have found.
+The search stops within 4 % of the target, or fails after six runs. For a mismatch sample,
+whose guess is least sure, a run with 2 ns of settle comes first: its ratio, scaled by 1.04
+(the class-C current read 2 to 7 % lower after 2 ns than after 10 ns at tt, slow and fast, as
+the devices still heat), sets the first step by a Newton step, and it is never accepted as the
+settled state. Its first guess comes from
+schematic runs: 0.540 V at 27 C, less 0.256 mV a kelvin, less 52 mV a dB of input power above
+0.5 dBm, plus 6, 1 and 13 mV at 7.5, 8.5 and 9 GHz. A poor guess costs runs, never accuracy.
+
+The operating point also starts the servo's pre-amplifier outputs together, 0.26 V below
+``vcc`` (their balanced level at every corner), so that its amplifiers do not start from the
+fully unbalanced state of an undriven generator, and the class-C bases at the integrator's
+voltage, because without them the operating point failed for some mismatch samples as the
+npn13G2 self-heating went to NaN. ``class_c_bias`` itself stays free, so the buffer starts at
+its own balance and the bases reach it through their feeds within a fraction of a ns. A
+1 Tohm shunt on every node (``rshunt``) and a truncation factor of 1 (``trtol``) help the same
+way. When a step's transient still stops short (an operating point or a first step that does
+not converge, which moved with a fraction of a mV of initial condition), the search runs that
+step again from 0.5 mV higher, at most four times in a search, and prints ``servo search:
+retry``. ngspice's lines for such a run are not counted as errors, but the bench fails unless
+every aborted analysis in the log has its retry line. In the two-core ``.ci/run`` of d72a81b,
+22 of the 157 runs of 119 searches were retried; one mismatch sample (33) then still failed, and
+the bench now also leaves the start-up kick out (see below).
+
+Each bench prints ``servo_drift_mv``, the change of the integrator's mean from the window's
+first input period to its last, and fails when it exceeds 1 mV. With the 30 pF integrator it
+reads 0.01 mV or less. The search also prints one line a step in the bench's log
+(``servo search: step ...``).
+
+``tests/test_servo.py`` runs the search on a resistor and a diode behind a unity buffer
+(``tests/cases/servo_diode.sp.j2``): it finds 0.6950 V where the hand calculation for 100 uA
+gives 0.6956 V, fails on a target that needs 10.7 V, and fails on an integrator with a 100 uA
+leak that moves it 2 mV over the window. The stand-in of the bench tests carries an
+exponential generator current that the search must settle at 0.5 V.
+
+Loop bench
+~~~~~~~~~~
+
+``loop`` finds the settled state at 8 GHz, runs once more with the integrator 2 mV higher,
+and takes the class-C stage's sensitivity as the change of the sense drop over the change of
+``class_c_bias`` between the two. ``benches/tripler_loop.sp.j2`` then holds the integrator at
+its settled voltage through a 1 GH inductor, drives the sense node at the target's voltage
+plus the AC stimulus (so the class-C stage's own path is cut), and reads ``class_c_bias``. The
+return ratio is the sensitivity times that response. ``phase_margin_deg`` and ``bandwidth_mhz``
+come from its first unity crossing, interpolated in log frequency, and the bench fails below
+45 degrees or at 5 MHz and above (rows ``loop_phase_margin`` and ``loop_bandwidth`` of
+``signoff/tripler.toml``). ``tests/test_servo.py`` holds the margin to a hand calculation of an
+integrator with a pole and a zero, and fails a loop of 44.8 degrees.
+
+The same deck then reads the servo's static error: two operating points give the current into
+the held integrator with the sense node at the target's voltage and 1 mV above it. The
+amplifiers balance where that current is zero, so their offset over the slope, relative to the
+target's drop, is the class-C current's error in the real loop (``static_error_pct``, row
+``servo_static_error``). The transient benches do not include it: their search stops on the
+ratio of the sense and target drops, so ``servo_error_pct`` is the error of the simulated
+state, within 4 % by construction, and the class-C current of the real loop differs from it by
+the static error. At slow devices and -40 C (not a corner of the configuration) the loop deck's
+operating point did not converge with the integrator held at 0.55 to 0.57 V, so the loop bench
+has been run at tt, slow and fast only.
+
+Start-up and crossings outside CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two scripts run benches that CI does not:
+
+* ``python3 scripts/servo_startup.py`` ramps both supplies from zero with the drive on and
+  times the servo (see "Start-up" in the tripler design). It runs slow devices at -40 C by
+  default; ``--corner`` and ``--temperature`` choose others.
+* ``python3 scripts/corner_crossing.py CROSSING BENCH`` runs a tripler bench with the
+  transistors of one corner and the passives of the other: ``slow_bcs`` (slow MOS and HBT,
+  bcs rppd and cmim, 125 C, low supplies) or ``fast_wcs`` (fast devices, wcs passives, -40 C,
+  high supplies). It writes its header and runs in ``build/crossings``.
 
 To run one bench while designing::
 
@@ -1169,21 +1268,23 @@ Bias map
      - typical bin
      - fast bin
    * - -40 C
-     - 28
-     - 23
-     - 21
+     - 8
+     - 8
+     - 7
    * - 27 C
-     - 21
-     - 16
+     - 15
+     - 15
      - 14
    * - 125 C
-     - 10
-     - 5
-     - 3
+     - 25
+     - 25
+     - 24
 
-The module is the reference model for the sensor's Verilog. ``tests/test_biasmap.py`` holds
-the temperature code to hand values, requires the bias code never to rise with temperature in
-any bin, and refuses codes out of range and the made-up process name nokit.
+The code sets the class-C servo's target, which rises by one DAC step a code, so the map raises
+the target where the devices are hot. The module is the reference model for the sensor's
+Verilog. ``tests/test_biasmap.py`` holds the temperature code to hand values, requires the bias
+code never to fall with temperature in any bin, and refuses codes out of range and the made-up
+process name nokit.
 
 Common-mode trap
 ~~~~~~~~~~~~~~~~
@@ -1204,8 +1305,9 @@ tripler paper (section II.A) with a polynomial of four coefficients, and checks 
 against the closed form. It then runs the tripler schematic at tt and 8 GHz and splits the
 class-C collector currents into their differential and common parts, and reads the common-mode
 drive at the class-C bases at 7.5, 8.25 and 9 GHz with the trap and with a copy of the netlist
-that lacks the trap's coil and capacitor (nothing else retuned). Its seven transients take
-about 90 s, four at a time. The run of the schematic at code 16 gave:
+that lacks the trap's coil and capacitor (nothing else retuned). Each transient finds the
+servo's settled state as the benches do, and the seven took 181 s, four at a time. The run of
+the schematic at code 15 gave:
 
 .. list-table:: Class-C collector currents at tt, 8 GHz, 0.5 dBm, from ``python3 scripts/cancellation.py``
    :header-rows: 1
@@ -1216,25 +1318,25 @@ about 90 s, four at a time. The run of the schematic at code 16 gave:
      - differential (mA)
      - common mode (mA)
    * - 1
-     - 3.48
-     - 3.53
-     - 7.01
+     - 3.20
+     - 3.24
+     - 6.43
      - 0.03
    * - 2
-     - 2.70
-     - 2.74
+     - 2.50
+     - 2.54
      - 0.09
-     - 2.72
+     - 2.52
    * - 3
-     - 1.71
-     - 1.76
-     - 3.47
+     - 1.62
+     - 1.66
+     - 3.28
      - 0.05
    * - 4
+     - 0.80
+     - 0.84
+     - 0.07
      - 0.82
-     - 0.85
-     - 0.08
-     - 0.83
 
 .. list-table:: Common-mode drive at the class-C bases, from the same run
    :header-rows: 1
@@ -1244,13 +1346,13 @@ about 90 s, four at a time. The run of the schematic at code 16 gave:
      - without the trap
    * - 7.5 GHz
      - -50.8 dB, +0.02 dB, +0.3 degrees
-     - -17.5 dB, +1.38 dB, +12.2 degrees
+     - -17.7 dB, +1.38 dB, +11.9 degrees
    * - 8.25 GHz
-     - -47.3 dB, -0.01 dB, +0.5 degrees
-     - -23.3 dB, -1.20 dB, +0.2 degrees
+     - -48.0 dB, -0.01 dB, +0.5 degrees
+     - -23.2 dB, -1.20 dB, +0.1 degrees
    * - 9 GHz
      - -54.7 dB, -0.03 dB, 0.0 degrees
-     - -12.5 dB, -4.03 dB, -7.4 degrees
+     - -12.6 dB, -4.01 dB, -6.7 degrees
 
 Each entry gives the common part over the differential part of the base drive at the
 fundamental, then the balance in amplitude and phase.
@@ -1358,9 +1460,11 @@ CI time table
 -------------
 
 CI runs ``.ci/run`` on a fresh clone with an empty HOME. The table gives the wall time of each
-step from the script's progress lines, in one run of commit 36bd93a held to two cores
-(``taskset -c 0,1``). The whole run must end within 60 minutes on two cores, and the target is
-45.
+step from the script's progress lines, in one run of commit d72a81b held to two cores
+(``taskset -c 0,1``). That run failed on one mismatch sample whose search did not converge,
+which the next commit mends by leaving the start-up kick out of the simulated copy; the times
+stand for the benches as they are now within the few runs that the sample's retries took. The
+whole run must end within 60 minutes on two cores, and the target is 45.
 
 .. list-table::
    :header-rows: 1
@@ -1373,31 +1477,28 @@ step from the script's progress lines, in one run of commit 36bd93a held to two 
      - 2
    * - ``make``
      - 18 layouts in one KLayout run, 2 decks, the tripler schematic, own extraction of 6 cells
-     - 12
-   * - geometry check
-     - 18 cells
-     - under 1
-   * - pytest
-     - 870 tests and 13 listed misses
-     - 67
+     - 6
+   * - pytest (with the geometry check)
+     - 912 tests and 13 listed misses
+     - 49
    * - ``signoff run signoff/primitives.toml``
      - drc, lvs and pex of 18 cells, the ``mirror`` bench at three corners, 40 ``pair``
        samples, 4 faults that each redraw the library
-     - 86
+     - 51
    * - ``signoff run signoff/tripler.toml``
-     - on the schematic: ``harmonics`` at three corners (two more runs at the nominal code) and
-       40 samples, ``edge`` 40 samples, ``band`` 12 runs, ``overdrive`` 6 runs and 3 longer
-       reruns, ``supply`` 3 tone-off runs and 3 longer reruns with 2 tone-on runs, ``match`` 3
-       runs
-     - 1834
+     - on the schematic, each transient a settled-state search: ``harmonics`` at three corners
+       (two more at the nominal code) and 40 samples, ``edge`` 40 samples, ``band`` 12,
+       ``overdrive`` 6, ``supply`` 9 with 16 ns of settle, ``loop`` 3 searches, 3 stepped runs
+       and 3 AC runs, ``match`` 3; 119 searches took 157 transients and 80 short previews
+     - 1944
    * - ``make test``
      - geometry check, pytest and every configuration
-     - 1989
+     - 2044
    * - whole ``.ci/run``
      -
-     - 2003
+     - 2052
 
-80 of the tripler's 114 transient runs are mismatch samples. Alone on one core, a ``harmonics``
+80 of the tripler's 119 searches are mismatch samples. Alone on one core, a ``harmonics``
 run of the schematic at tt (11 ns simulated) took 31.6 s without KLU and 25.9 s with it, and
 the same run with an ideal stand-in for the bias block took 7.6 s, so most of the time goes to
 the bias block's MOS models.

@@ -183,7 +183,10 @@ def header(kit, inductors):
     ]) + "\n"
 
 
-# transients
+# transients; the servo's search reads these as well
+SERVO_VECTORS = ["v(vcc)", "v(xdut.generator_tap)", "v(xdut.servo_target)", "v(xdut.x_bias.servo_int)"]
+
+
 def deck(header_path, netlist, frequency, vectors, code):
     """The tripler bench deck with the vectors saved, device currents included."""
     step = 1.0 / (bench.POINTS * frequency)
@@ -199,13 +202,14 @@ def deck(header_path, netlist, frequency, vectors, code):
     anchor = "\n.control\n"
     if text.count(anchor) != 1:
         raise StudyError("the tripler bench deck has no single .control block to save vectors before")
-    return text.replace(anchor, f"\n.save {' '.join(vectors)}{anchor}")
+    saved = vectors + [vector for vector in SERVO_VECTORS if vector not in vectors]
+    return text.replace(anchor, f"\n.save {' '.join(saved)}{anchor}")
 
 
 def transient(job):
     tag, text, folder, frequency, vectors = job
     started = time.monotonic()
-    log = run(text, folder, outputs=["out.dat"])
+    log = run(text, folder, outputs=["out.dat"], tolerated=servo.RECOVERED)
     try:
         servo.settled(log)
     except servo.ServoError as error:

@@ -173,8 +173,9 @@ def test_deck_saves_the_vectors_before_the_control_block():
     vectors = ["v(rf_out)", cancellation.current_vector(SIDE_A[0])]
     text = cancellation.deck("header.spice", "tripler.spice", 8e9, vectors, 14)
     lines = text.splitlines()
-    assert lines.count(f".save {' '.join(vectors)}") == 1
-    assert lines.index(f".save {' '.join(vectors)}") < lines.index(".control")
+    saved = f".save {' '.join(vectors + cancellation.SERVO_VECTORS)}"
+    assert lines.count(saved) == 1
+    assert lines.index(saved) < lines.index(".control")
     assert "set num_threads=1" in lines
     assert any(line.strip().startswith("tran 9.765625000e-13 ") for line in lines)
 
@@ -247,7 +248,7 @@ def test_trap_figures_refuse_bases_in_phase():
 # whole script with stand-in runs
 def fake_run(writer):
     # stands in for ngspice: reads the grid and vectors from the deck and writes out.dat
-    def run(text, folder, outputs=()):
+    def run(text, folder, outputs=(), tolerated=()):
         step, stop = [float(value) for value in re.search(r"^\s*tran (\S+) (\S+)", text, re.M).groups()]
         vectors = re.search(r"^wrdata out.dat (.+)$", text, re.M).group(1).split()
         frequency = float(re.search(r"^\* Tripler transient at (\S+) GHz", text, re.M).group(1)) * 1e9
@@ -356,8 +357,8 @@ def test_script_fails_when_the_servo_search_misses_its_target(monkeypatch, tmp_p
     netlist.write_text(NETLIST)
     settled = fake_run(steady)
 
-    def unsettled(text, folder, outputs=()):
-        settled(text, folder, outputs)
+    def unsettled(text, folder, outputs=(), tolerated=()):
+        settled(text, folder, outputs, tolerated)
         return "servo search: step 0 ic 0.54 ratio 1.4 drift 0\nservo search: done 0\n"
 
     monkeypatch.setattr(cancellation, "run", unsettled)

@@ -245,17 +245,20 @@ def test_plant_gain_refuses_a_lost_step_and_a_reversed_sense(second, message):
         bench.plant_gain(loop_run(3.0, 0.540, 0.0150), second)
 
 
-def test_only_devices_with_every_terminal_on_one_net_are_left_out():
+def test_only_dummies_and_the_start_up_kick_are_left_out():
     text = ("* pair\n.subckt pair c_a b_a e_a vss\n"
             "xqd1 vss vss vss vss npn13G2 Nx=2\n"
             "xqa1 c_a b_a e_a vss npn13G2 Nx=2\n"
             "xqd2 vss vss e_a vss npn13G2 Nx=2\n"
             "XQD3 c_a c_a c_a c_a npn13g2 Nx=4\n"
+            "xmstart_kick pgate start_g vss vss sg13_lv_nmos w=0.5u l=4.0u ng=1\n"
+            "xmstart_load0 start_g vss vdd vdd sg13_lv_pmos w=0.15u l=10.0u ng=1\n"
             "xr1 vss vss vss rppd w=1u l=1u\n.ends pair\n")
     kept, removed = bench.without_inert(text)
     print(kept)
-    assert removed == 2
-    assert "xqd1" not in kept and "XQD3" not in kept
+    assert removed == 3
+    assert "xqd1" not in kept and "XQD3" not in kept and "xmstart_kick" not in kept
+    assert "xmstart_load0" in kept
     assert "xqa1 c_a" in kept and "xqd2 vss vss e_a" in kept and "xr1 vss vss vss" in kept
 
 

@@ -51,7 +51,8 @@ def control(node, parameter, guess, slope, low, high, sense, target, start, stop
     COMPANIONS lists (parameter, value, scale) for other initial conditions: each run sets the
     parameter to VALUE (the integrator's initial condition where VALUE is None) plus SCALE times
     a shift. A retry steps that shift through -10, +10, -20, +20 mV and again, because nudging
-    the integrator alone left some operating points failing.
+    the integrator alone left some operating points failing. A node whose shift reaches the
+    state that the window reads (one sharing charge with a slow node) must take a scale of 0.
 
     PREVIEW, a shorter analysis, the start and end of its window and a factor, runs once before
     the steps: its ratio times the factor stands for a full run's, and a Newton step from it
