@@ -133,7 +133,9 @@ class Corner:
         except (HierarchyError, tripler.TriplerError) as error:
             raise Failure(f"{self.netlist}: {error}") from error
 
-        # simulate a copy without the inert dummies
+        # simulate a copy without the inert devices; the loop's AC run keeps them, because its
+        # operating point has no initial conditions and needs the start-up kick
+        self.full_netlist = self.netlist
         text, self.inert = without_inert(text)
         if self.inert:
             os.makedirs(self.folder, exist_ok=True)
@@ -480,7 +482,7 @@ def loop_response(corner, hold):
     """AC response of the class-C bias to the sense node with the integrator held at HOLD, and the
     servo's static error."""
     start, stop = LOOP_HZ
-    deck = render("tripler_loop", header=corner.header, netlist=corner.netlist, package_h=PACKAGE_H,
+    deck = render("tripler_loop", header=corner.header, netlist=corner.full_netlist, package_h=PACKAGE_H,
                   vcc=corner.vcc, vdd=corner.vdd, code=corner.code, bits=biasmap.bits(corner.code),
                   hold=f"{hold:.9g}", points=LOOP_POINTS, start=f"{start:.6e}", stop=f"{stop:.6e}",
                   static_step=f"{LOOP_STATIC_STEP_V:g}", output="loop.dat")

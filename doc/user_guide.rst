@@ -1112,11 +1112,14 @@ Each bench simulates a copy of the netlist that leaves out the devices that carr
 once the block runs: the HBT pairs' dummies (an npn13G2 whose four terminals share one net,
 which adds no capacitance between nets either) and the reference's start-up kick, whose gate
 sits at the saturated sense transistor's 10 mV once the reference runs. Under the kit's
-mismatch model both sent some operating points to NaN or to no convergence: of eight held
-states of mismatch sample 33 at 9 GHz that failed with the kick in place, three of four
-converged without it. The copy is ``simulated.spice`` in the bench's folder, and the bench's
-first line names how many devices it left out. ``python3 scripts/servo_startup.py`` keeps
-every device, because it simulates the start-up itself.
+mismatch model both sent some operating points to NaN or to no convergence: of four held
+states of mismatch sample 33 at 9 GHz that failed with the kick in place, three converged
+without it. The ``loop`` bench's settled and stepped runs read the same class-C currents at tt,
+slow and fast without the kick as with it, to every printed digit. The copy is ``simulated.spice`` in the bench's folder, and the bench's
+first line names how many devices it left out. The ``loop`` bench's AC run and
+``python3 scripts/servo_startup.py`` keep every device: the AC run's operating point has no
+initial conditions, so the kick must start the reference there, and the start-up run simulates
+the start-up itself.
 
 Every transient samples 128 points an input period with trapezoidal integration and a maximum
 step equal to the sample step, and analyses the last 8 input periods. ``vcc``, ``vdd`` and
