@@ -135,7 +135,7 @@ The loop gain is the class-C stage's sensitivity (the sense drop over ``class_c_
 two transients 2 mV apart) times the AC response from the sense node to ``class_c_bias`` with the
 integrator held. The ``loop`` bench reads it at each corner:
 
-.. list-table:: From the ``loop`` bench in the two-core ``.ci/run`` of d72a81b
+.. list-table:: From the ``loop`` bench in the two-core ``.ci/run`` of 0995868
    :header-rows: 1
 
    * - corner
@@ -273,7 +273,7 @@ Results on the schematic
 ------------------------
 
 The figures come from ``signoff run signoff/tripler.toml`` on the schematic, in the two-core
-``.ci/run`` of d72a81b. The
+``.ci/run`` of 0995868. The
 40 mismatch samples of ``hrr2_mc`` and ``hrr2_mc_edge`` run at tt. Each corner runs at the
 bias map's code for its temperature and process.
 
@@ -361,8 +361,8 @@ bias map's code for its temperature and process.
      - 1.8
      - 10 or more (stretch)
 
-Over the 40 samples the worst second-harmonic rejection read 33.8 dBc at 8 GHz and 35.1 dBc at
-9 GHz, and the searched state lay within -1.1 to +3.2 % of the target. The base balance stayed
+Over the 40 samples the worst second-harmonic rejection read 33.8 dBc at 8 GHz and 35.2 dBc at
+9 GHz, and the searched state lay within -0.9 to +3.3 % of the target. The base balance stayed
 within 0.06 dB and 0.7 degrees over the band at every corner, and the large-signal input return
 loss was 10.2, 8.2 and 11.1 dB at worst at tt, slow and fast. At the nominal code (15) the slow
 corner read -4.41 dB of gain with a 2.98 mA class-C current, and the fast corner +1.10 dB with

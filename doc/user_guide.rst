@@ -1202,8 +1202,9 @@ not converge, which moved with a fraction of a mV of initial condition), the sea
 step again from 0.5 mV higher, at most four times in a search, and prints ``servo search:
 retry``. ngspice's lines for such a run are not counted as errors, but the bench fails unless
 every aborted analysis in the log has its retry line. In the two-core ``.ci/run`` of d72a81b,
-22 of the 157 runs of 119 searches were retried; one mismatch sample (33) then still failed, and
-the bench now also leaves the start-up kick out (see below).
+22 of the 157 runs of 119 searches were retried and one mismatch sample (33) still failed; with
+the start-up kick left out of the simulated copy (see below), the run of 0995868 retried 3 of
+133.
 
 Each bench prints ``servo_drift_mv``, the change of the integrator's mean from the window's
 first input period to its last, and fails when it exceeds 1 mV. With the 30 pF integrator it
@@ -1463,11 +1464,10 @@ CI time table
 -------------
 
 CI runs ``.ci/run`` on a fresh clone with an empty HOME. The table gives the wall time of each
-step from the script's progress lines, in one run of commit d72a81b held to two cores
-(``taskset -c 0,1``). That run failed on one mismatch sample whose search did not converge,
-which the next commit mends by leaving the start-up kick out of the simulated copy; the times
-stand for the benches as they are now within the few runs that the sample's retries took. The
-whole run must end within 60 minutes on two cores, and the target is 45.
+step from the script's progress lines, in one run of commit 0995868 held to two cores
+(``taskset -c 0,1``). The whole run must end within 60 minutes on two cores, and the target is
+45. An earlier run of d72a81b, whose retries still shifted the class-C bases, took 1944 s for
+the tripler's configuration.
 
 .. list-table::
    :header-rows: 1
@@ -1477,31 +1477,32 @@ whole run must end within 60 minutes on two cores, and the target is 45.
      - seconds
    * - package install
      - pip, packages already present
-     - 2
+     - 1
    * - ``make``
      - 18 layouts in one KLayout run, 2 decks, the tripler schematic, own extraction of 6 cells
      - 6
    * - pytest (with the geometry check)
      - 912 tests and 13 listed misses
-     - 49
+     - 40
    * - ``signoff run signoff/primitives.toml``
      - drc, lvs and pex of 18 cells, the ``mirror`` bench at three corners, 40 ``pair``
        samples, 4 faults that each redraw the library
-     - 51
+     - 41
    * - ``signoff run signoff/tripler.toml``
      - on the schematic, each transient a settled-state search: ``harmonics`` at three corners
        (two more at the nominal code) and 40 samples, ``edge`` 40 samples, ``band`` 12,
        ``overdrive`` 6, ``supply`` 9 with 16 ns of settle, ``loop`` 3 searches, 3 stepped runs
-       and 3 AC runs, ``match`` 3; 119 searches took 157 transients and 80 short previews
-     - 1944
+       and 3 AC runs, ``match`` 3; 118 searches took 133 transients (3 of them retried) and 80
+       short previews
+     - 1220
    * - ``make test``
      - geometry check, pytest and every configuration
-     - 2044
+     - 1301
    * - whole ``.ci/run``
      -
-     - 2052
+     - 1308
 
-80 of the tripler's 119 searches are mismatch samples. Alone on one core, a ``harmonics``
+80 of the tripler's 118 searches are mismatch samples. Alone on one core, a ``harmonics``
 run of the schematic at tt (11 ns simulated) took 31.6 s without KLU and 25.9 s with it, and
 the same run with an ideal stand-in for the bias block took 7.6 s, so most of the time goes to
 the bias block's MOS models.
