@@ -41,6 +41,18 @@ TONE_HZ = 50e6
 TONE_WINDOW_S = 20e-9
 FLOOR_LIMIT_DBC = -60.0
 
+# supply start: a short run holds the slow bias nodes and reads the rise of their loads under drive,
+# and the supply runs start with those loads drawn from them, each released over its build-up time
+# The holds are 10 nF, which move a node by microvolts in the run. With 1 uF on the cascode base,
+# all 21 starts at tt stopped in their first time steps once the output tap had its feed resistor.
+START_NODES = ("xdut.amp_bias", "xdut.cascode_base")
+START_SETTLE_S = 3e-9
+START_WINDOW_S = 2e-9
+START_HOLD_F = 10e-9
+START_LOAD_LIMIT_A = 1e-3
+TAP_RELEASE_S = 0.375e-9
+LOAD_RELEASE_S = 1e-9
+
 # class-C servo: its integrator node, the range of the settled-state search, its first guess from
 # schematic runs (at 8 GHz and 0.5 dBm, with its change over temperature, input power and
 # frequency) and its volts a neper of class-C current at 300 K. A poor guess costs runs, never
@@ -172,7 +184,8 @@ def search(corner, step, stop, window, guess, period, fixed=False):
                                                     ("servo_pre_ic", corner.vcc - PRE_DROP_V, 0.5)], **limits)
 
 
-def deck(corner, frequency, power_dbm, code, tone, step, stop, window, vectors, guess=None, fixed=False):
+def deck(corner, frequency, power_dbm, code, tone, step, stop, window, vectors, guess=None, fixed=False,
+         start=None):
     parameters = tripler.load()["generator"]
     return render("tripler", header=corner.header, netlist=corner.netlist, frequency=frequency,
                   power_dbm=power_dbm, package_h=PACKAGE_H, vcc=corner.vcc, vdd=corner.vdd,
@@ -182,11 +195,11 @@ def deck(corner, frequency, power_dbm, code, tone, step, stop, window, vectors, 
                   sense_units=parameters["sense_units"], guess=f"{guess:.9g}",
                   pre=f"{corner.vcc - PRE_DROP_V:.6g}",
                   search=search(corner, step, stop, window, guess, 1 / frequency, fixed), vectors=vectors,
-                  output="out.dat")
+                  start=start, output="out.dat")
 
 
 def transient(corner, tag, frequency, power_dbm=POWER_DBM, code=None, tone=None, window_s=None, full=True,
-              settle_s=SETTLE_S[0], guess=None, fixed=False):
+              settle_s=SETTLE_S[0], guess=None, fixed=False, start=None, drift_limit=servo.DRIFT_LIMIT_V):
     """Run one coherent transient and return its time grid, columns and analysis window."""
     code = corner.code if code is None else code
     guess = corner.first_guess(frequency, power_dbm) if guess is None else guess
@@ -198,15 +211,18 @@ def transient(corner, tag, frequency, power_dbm=POWER_DBM, code=None, tone=None,
     if full:
         nets = sorted({entry[key] for entry in corner.hbt for key in ("collector", "emitter")})
         vectors += ["v(rf_in)", "v(source)", "v(xdut.base_a)", "v(xdut.base_b)", "v(vcc)",
-                    "v(xdut.generator_tap)", "v(xdut.servo_target)", "v(xdut.class_c_bias)", "v(sense_copy)"]
+                    "v(xdut.generator_tap)", "v(xdut.servo_target)", "v(xdut.class_c_bias)", "v(sense_copy)",
+                    "v(xdut.amp_base_a)", "v(xdut.amp_base_b)"]
         vectors += [probe(net) for net in nets if probe(net) not in vectors]
+    if start:
+        vectors += [hold_probe(index) for index in range(len(start["holds"]))]
     folder = os.path.join(corner.folder, tag)
     print(f"tripler: {tag}, {frequency / 1e9:g} GHz, {power_dbm:g} dBm, code {code}, "
           f"tone {tone or 'off'}, settle {settle * 1e9:.1f} ns", flush=True)
-    log = run(deck(corner, frequency, power_dbm, code, tone, step, samples * step, window, vectors, guess, fixed),
-              folder, outputs=["out.dat"], tolerated=servo.RECOVERED)
+    log = run(deck(corner, frequency, power_dbm, code, tone, step, samples * step, window, vectors, guess, fixed,
+                   start), folder, outputs=["out.dat"], tolerated=servo.RECOVERED)
     try:
-        state = servo.settled(log)
+        state = servo.settled(log, drift_limit)
     except servo.ServoError as error:
         raise Failure(f"{tag}: {error}") from error
     print(f"tripler: {tag} servo settled at {state['ic_v']:.4f} V after {state['runs']} runs "
@@ -369,7 +385,7 @@ def bench_overdrive(corner):
     for frequency in OVERDRIVE_HZ:
         tag = f"overdrive_{frequency / 1e9:g}ghz"
         results[frequency] = checked(harmonic_run(corner, tag, frequency, OVERDRIVE_DBM), tag)
-        for key in ("vce_max_v", "pdc_mw", "class_c_ma", "target_ma", "conv_gain_db"):
+        for key in ("vce_max_v", "pdc_mw", "class_c_ma", "target_ma", "conv_gain_db", "balance_db", "balance_deg"):
             show(f"{key}_{frequency / 1e8:.0f}", results[frequency][key])
         print(f"tripler: largest vce {results[frequency]['vce_max_v']:.3f} V from {results[frequency]['vce_max_at']}",
               flush=True)
@@ -378,6 +394,8 @@ def bench_overdrive(corner):
     show("pdc_mw", max(result["pdc_mw"] for result in results.values()))
     show("class_c_ma", max(result["class_c_ma"] for result in results.values()))
     show("servo_error_max_pct", max(abs(result["servo_error_pct"]) for result in results.values()))
+    show("balance_max_db", max(abs(result["balance_db"]) for result in results.values()))
+    show("balance_max_deg", max(abs(result["balance_deg"]) for result in results.values()))
 
 
 def sideband_bins(frequency):
@@ -390,16 +408,76 @@ def spur_figures(on, off, frequency):
     return spectrum.sidebands(on, off, *sideband_bins(frequency))
 
 
+def hold_probe(index):
+    return f"i(vstart_hold{index})"
+
+
+def named_nets(text, cell=tripler.NAME, instance="xdut"):
+    """Every word after the name on the element lines of one subcircuit, as a bench probes its nets."""
+    found, inside = set(), False
+    for line in re.sub(r"\n\s*\+", " ", text).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0].isalpha():
+            found.update(f"{instance}.{word}" for word in words[1:] if "=" not in word)
+    return found
+
+
+def start_loads(time, columns, frequency, window, nodes=START_NODES):
+    """Mean current that each held node gave its loads over the window, in amperes.
+
+    At the operating point the hold capacitors carry nothing, so this is the rise under drive.
+    """
+    loads = []
+    for index, node in enumerate(nodes):
+        if hold_probe(index) not in columns:
+            raise Failure(f"the start run wrote no {hold_probe(index)} for {node}")
+        held = spectrum.window(time, columns[hold_probe(index)], frequency, spectrum.bins(frequency, window))
+        load = -float(np.mean(held))
+        if not abs(load) <= START_LOAD_LIMIT_A:
+            raise Failure(f"{node} gave {load * 1e6:.4g} uA more under drive, beyond "
+                          f"{START_LOAD_LIMIT_A * 1e6:g} uA for a bias node")
+        loads.append((node, load))
+    return loads
+
+
+def supply_start(corner, frequency):
+    """Start of the supply runs, with the loads of the slow bias nodes under drive."""
+    with open(corner.netlist) as handle:
+        nets = named_nets(handle.read())
+    missing = [node for node in START_NODES if node not in nets]
+    if missing:
+        raise Failure(f"the netlist has no {', '.join(missing)} for the supply runs to start under load")
+    start = {"tap_release": f"{TAP_RELEASE_S:.6g}", "release": f"{LOAD_RELEASE_S:.6g}",
+             "hold_f": f"{START_HOLD_F:g}", "holds": START_NODES, "loads": []}
+
+    # Let the integrator drift, because the supply runs search their own servo state.
+    time, columns, window, _ = transient(corner, "supply_start", frequency, window_s=START_WINDOW_S, full=False,
+                                         settle_s=START_SETTLE_S, start=start, drift_limit=math.inf)
+    loads = start_loads(time, columns, frequency, window)
+    print("tripler: supply_start loads " + ", ".join(f"{node} {load * 1e6:.4f} uA" for node, load in loads),
+          flush=True)
+    return dict(start, holds=(), loads=loads)
+
+
 def bench_supply(corner, frequency=8e9):
     def record(tone, settle, settled=None):
         tag = f"supply_{tone or 'off'}" + ("_long" if settle > SETTLE_S[0] else "")
         time, columns, window, state = transient(
             corner, tag, frequency, tone=tone, window_s=TONE_WINDOW_S, full=False, settle_s=settle,
-            guess=settled and settled["ic_v"])
+            guess=settled and settled["ic_v"], start=start)
         return spectrum.window(time, columns["v(rf_out)"], frequency, spectrum.bins(frequency, window)), state
 
-    # Run tone-off first, because every tone-on run shares its time grid and servo state. Its
-    # floor needed the longer settle time at every corner, so every supply run takes that one.
+    # Run tone-off first, because every tone-on run shares its time grid, start and servo state.
+    # Every supply run takes the longer settle time, with which the tone-off floor at tt read
+    # -75 dBc where the shorter one left -67 dBc.
+    start = supply_start(corner, frequency)
     settle = SETTLE_S[-1]
     off, state = record(None, settle)
     floor = spectrum.floor(off, *sideband_bins(frequency))

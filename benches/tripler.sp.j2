@@ -39,6 +39,24 @@ xr_sense_copy{{ index }} sense_copy 0 0 rppd w={{ sense.w }}u l={{ sense.l }}u
 .param servo_pre_ic={{ pre }}
 .ic v(xdut.x_bias.servo_int)={servo_ic} v(xdut.base_a)={servo_base_ic}
 + v(xdut.base_b)={servo_base_ic} v(xdut.x_bias.pre_a)={servo_pre_ic} v(xdut.x_bias.pre_b)={servo_pre_ic}
+{%- if start %}
+
+* supply start
+* The class-C stage draws nothing until the drive arrives, so a source draws the servo target's
+* current from the generator tap and hands it over within three input periods. Without it the
+* tap's fall coupled into the amplifier bases and rang the class-A replica bias for over 100 ns.
+* Each listed bias node likewise starts with the rise of its load under drive, as a short run
+* with the nodes held reads it. An initial condition in place of these sources would return its
+* holding current through ground and ring the whole chip on the package inductors.
+btap_start xdut.generator_tap vss i = v(vcc, xdut.servo_target) * 1m / v(sense_copy) * max(0, 1 - time / {{ start.tap_release }})
+{%- for node, current in start.loads %}
+bstart{{ loop.index0 }} {{ node }} vss i = {{ "%.6e" % current }} * max(0, 1 - time / {{ start.release }})
+{%- endfor %}
+{%- for node in start.holds %}
+vstart_hold{{ loop.index0 }} {{ node }} start_hold{{ loop.index0 }} dc 0
+cstart_hold{{ loop.index0 }} start_hold{{ loop.index0 }} vss {{ start.hold_f }}
+{%- endfor %}
+{%- endif %}
 
 
 * KLU cut the harmonics run by a sixth and gave the same harmonics to 1e-5 dB at tt; as a dot

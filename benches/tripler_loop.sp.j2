@@ -29,7 +29,9 @@ lhold hold xdut.x_bias.servo_int 1e9
 btarget target_copy vss v = v(xdut.servo_target)
 vinject xdut.generator_tap target_copy dc 0 ac 1
 
-.options klu rshunt=1e12
+* The whole netlist's operating point at tt failed to converge under KLU once the output tap
+* got its feed resistor, and converges with the default sparse solver, so KLU is left out here.
+.options rshunt=1e12
 .control
 set num_threads=1
 ac dec {{ points }} {{ start }} {{ stop }}

@@ -28,10 +28,11 @@ set num_threads=1
 tran {{ step }} {{ stop }} 0 {{ step }} uic
 let sense = v(vcc) - v(xdut.generator_tap)
 let target = v(vcc) - v(xdut.servo_target)
-linearize v(vcc) v(vdd) sense target v(xdut.x_bias.servo_int) v(xdut.class_c_bias) v(xdut.amp_bias) v(xdut.x_bias.pgate) i(vvdd) i(vvcc)
+let amp_drop = v(vcc) - v(xdut.output_tap)
+linearize v(vcc) v(vdd) sense target v(xdut.x_bias.servo_int) v(xdut.class_c_bias) v(xdut.amp_bias) v(xdut.x_bias.pgate) amp_drop i(vvdd) i(vvcc)
 set wr_vecnames
 set wr_singlescale
 set numdgt=8
-wrdata {{ output }} v(vcc) v(vdd) sense target v(xdut.x_bias.servo_int) v(xdut.class_c_bias) v(xdut.amp_bias) v(xdut.x_bias.pgate) i(vvdd) i(vvcc)
+wrdata {{ output }} v(vcc) v(vdd) sense target v(xdut.x_bias.servo_int) v(xdut.class_c_bias) v(xdut.amp_bias) v(xdut.x_bias.pgate) amp_drop i(vvdd) i(vvcc)
 .endc
 .end

@@ -62,9 +62,9 @@ Signal path
      - feed times coupling 0.2 ns
    * - common-mode trap
      - four-turn inductor3 (w 5 um, d 90 um) across the bases, its tap to ``vss`` through
-       2.70 pF
-     - 2.85 nH, k 0.69, Q 22 at 8.25 GHz; common-mode inductance 128 pH, resonance 8.49 GHz
-       without return inductance
+       2.00 pF
+     - 2.85 nH, k 0.69, Q 22 at 8.25 GHz; common-mode inductance 128 pH; resonance 8.57 GHz at
+       tt with the planned route's 36 pH of return, 9.8 GHz without it
    * - class-C pair
      - two units of npn13G2 Nx=2 a side in common centroid with dummies
      - average current at the servo's target, 2.9 to 4.0 mA over the corners
@@ -83,12 +83,15 @@ Signal path
        feeds from ``amp_bias``; cascode of two Nx=4 units a side
      - 3 mA a side
    * - output tank and lattice
-     - inductor3 w 5 um, d 60 um with 72 fF; inductor2 w 6 um, d 87.7 um on each arm, two
-       56 fF cmim, cold end on ``vcc``, 4.39 pF to ``rf_out``
-     - lattice image impedance 115 ohm at 24.75 GHz
+     - inductor3 w 5 um, d 60 um with 72 fF, its tap ``output_tap`` fed from ``vcc`` through a
+       30 ohm rppd (w 40 um, l 4.35 um); inductor2 w 6 um, d 87.7 um on each arm, two 56 fF
+       cmim, cold end on ``output_tap``, 4.39 pF to ``rf_out``
+     - lattice image impedance 115 ohm at 24.75 GHz; the feed drops the tank 0.2 V below the
+       cascode bases at the amplifier's quiescent current
    * - decoupling
-     - 20 pF from ``vcc`` to ``vss`` at each tank tap and at the output lattice's return, and
-       a 4.1 ohm, 60 pF snubber
+     - 20 pF to ``vss`` at each tank tap and at the output lattice's return (the generator's
+       behind the sense resistor, the output's on ``output_tap``), and a 4.1 ohm, 60 pF
+       snubber on ``vcc``
      - the snubber damps the package resonance near 0.4 GHz
 
 Bias and class-C current servo
@@ -113,8 +116,8 @@ from reaching the 10 to 27 mV sense signal at full size.
 
 The DAC adds binary-weighted groups of four PMOS units (2 by 8 um, from the reference's gate) to
 a fixed part of 64 units and copies the sum through an NMOS mirror and an npn13G2 cascode into
-the target string, so that ``vcc`` never reaches an sg13_lv device. Its steps are linear: the
-target is 1.77 mA plus 0.111 mA a code at tt, 1.77 to 5.2 mA over the 32 codes. The unit
+the target string, so that ``vcc`` never reaches an sg13_lv device. Its steps are nearly linear: the
+target runs from 1.82 mA at code 0 to 5.11 mA at code 31 at tt (see "Bias map"). The unit
 current follows the reference, so the target scales with the reference's rppd corner (2.94 mA
 at code 7 at fast and 3.96 mA at code 25 at slow).
 
@@ -205,57 +208,66 @@ capacitor on the kick gate was added.
 Amplifier under drive
 ---------------------
 
-With the class-C current held, 3 dB more input power changes the generator's third harmonic
-only through its conduction angle, so the amplifier's drive and current stay bounded: at the
-fast corner and 8 GHz the output rose by 0.6 dB for 3 dB more input, the DC power by 0.5 mW,
-and the largest collector-emitter voltage from 1.32 to 1.44 V. The 20 ohm emitter resistors
-keep the amplifier's own rectified current small, so the power rows hold at 3.5 dBm. The
-amplifier cascode's swing at the fast corner and 9 GHz does not hold: it reads 1.65 V at
-0.5 dBm and 1.76 V at 3.5 dBm, because the gain peaks there (+1.4 dB at 8.5 GHz and 0.5 dBm
-against -0.4 dB at 8 GHz) and the output swings 0.83 V a side, while the cascode's own
-base-emitter voltage is 0.95 V at -40 C. The means below were tried on the schematic with ``python3 scripts/amplifier_bound.py``, which
-draws each variant from the parameter file with one change and runs it once at the fast corner,
-9 GHz and 3.5 dBm, and once at the slow corner, 8 GHz and 0.5 dBm:
+The amplifier cascode's collector-emitter voltage is its output swing plus its own
+base-emitter voltage plus the tank's DC level above the cascode bases. At the fast corner the
+base-emitter voltage is 0.95 V at -40 C and the gain peaks at 9 GHz (+2.4 dB at 0.5 dBm against
+-0.4 dB at 8 GHz), so with the output tank's tap on ``vcc`` the cascode reached 1.65 V at 0.5 dBm
+and 1.76 V at 3.5 dBm. The output tank's tap is therefore fed from ``vcc`` through a 30 ohm
+rppd, with the tap's and the output lattice return's decoupling on the tap. The amplifier's
+current drops the tank about 0.2 V below the cascode bases at its quiescent point and more under
+drive, since its average current rises with the drive. At the fast corner and 9 GHz the
+cascode's collector then swings down to 0.1 V above its emitter, so the cascode saturates
+briefly at the bottom of each cycle and bounds the swing. At the slow corner its smallest
+collector-emitter voltage stays at 0.26 V and the gain falls by 0.15 dB.
 
-.. list-table:: From ``python3 scripts/amplifier_bound.py`` at d72a81b
+``python3 scripts/amplifier_bound.py`` draws each variant from the parameter file with one change
+and runs it once at the fast corner, 9 GHz and 3.5 dBm, and once at the slow corner, 8 GHz and
+0.5 dBm:
+
+.. list-table:: From ``python3 scripts/amplifier_bound.py`` at {commit}
    :header-rows: 1
 
    * - change
      - ``vce_max_v`` at fast, 9 GHz, 3.5 dBm
      - ``conv_gain_db`` at slow, 8 GHz
-   * - none (20 ohm emitter resistors)
+   * - none (30 ohm tap feed, 20 ohm emitter resistors)
+     - 1.27 V
+     - -3.34 dB
+   * - tap on ``vcc`` without its feed (the earlier design)
      - 1.76 V
-     - -3.15 dB
+     - -3.19 dB
+   * - tap feed 20 ohm
+     - 1.43 V
+     - -3.27 dB
+   * - tap feed 40 ohm
+     - 1.20 V
+     - -3.44 dB
    * - emitter resistors 25 ohm
-     - 1.64 V
-     - -4.74 dB
+     - 1.37 V
+     - -4.90 dB
    * - emitter resistors 30 ohm
-     - 1.51 V
-     - -6.15 dB
+     - 1.31 V
+     - -6.26 dB
    * - 670 ohm rppd across the output tank
-     - 1.63 V
-     - -4.83 dB
+     - 1.20 V
+     - -4.99 dB
    * - 1.32 kohm rppd across the output tank
-     - 1.68 V
-     - -4.08 dB
+     - 1.20 V
+     - -4.26 dB
    * - amplifier replica source 45 units in place of 53
-     - 1.76 V
-     - -3.56 dB
+     - 1.29 V
+     - -3.72 dB
    * - amplifier replica source 38 units in place of 53
-     - 1.74 V
-     - -4.01 dB
+     - 1.32 V
+     - -4.15 dB
 
-A lower class-C target at fast (2.45 mA, code 3, a run of ``benches/tripler.py`` with the code
-set by hand) read 1.77 V, so the class-C current does not set the swing either.
-
-Degeneration and a tank load trade about 0.08 V of swing at fast for each dB of gain at
-slow, which the slow corner's 2.85 dB of margin to the -6 dB row cannot pay for 0.26 V, and the
-class-C current and the amplifier's quiescent current hardly move the swing, which the
-output's response sets. The design therefore keeps the 20 ohm resistors, and
-``vce_max_band`` and ``vce_max_overdrive`` stay open until the output network is retuned for a
-flatter band (the ripple at fast is 3.2 dB against the 1.5 dB stretch row), which is the work
-of the issue "Tripler schematic meeting every binding row at every corner, across the band and
-over mismatch".
+The rows below the tap feed's change each add to it. In the design without the feed (the same
+script at d72a81b), degeneration and tank loads traded about 0.08 V of swing at fast for each dB
+of gain at slow, which the slow corner's margin
+to the -6 dB row could not pay for. The feed costs 0.15 dB at slow for 0.49 V at fast, because it
+acts only where the swing is large. 40 ohm would leave 0.06 V more margin at fast for another
+0.1 dB at slow, and puts the cascode deeper into saturation at the bottom of the swing, so 30 ohm
+is kept.
 
 Bias map
 --------
@@ -268,6 +280,151 @@ offsets 8, 8 and 7 for the slow, typical and fast bins, held to 0 to 31. The cod
 temperature, so the class-C target rises where the devices are hot and slow: 2.94 mA at the fast
 corner (code 7), 3.42 mA at tt (code 15) and 3.96 mA at the slow corner (code 25), from the
 ``harmonics`` runs below.
+
+``python3 scripts/bias_table.py`` runs the tripler at 7.5 and 9 GHz at each corner over a set of
+codes and reads the servo's target and the class-C current it holds. The map's code of each
+corner is marked, and code 15 is the nominal code.
+
+.. list-table:: From ``python3 scripts/bias_table.py`` at {commit}: servo target and class-C current in mA, 0.5 dBm
+   :header-rows: 1
+
+   * - code
+     - tt target
+     - tt 7.5 GHz
+     - tt 9 GHz
+     - slow target
+     - slow 7.5 GHz
+     - slow 9 GHz
+     - fast target
+     - fast 7.5 GHz
+     - fast 9 GHz
+   * - 0
+     - 1.817
+     - 1.864
+     - 1.855
+     - 1.613
+     - 1.619
+     - 1.618
+     - 2.085
+     - 2.091
+     - 2.098
+   * - 4
+     - 2.247
+     - 2.263
+     - 2.261
+     - 1.993
+     - 2.056
+     - 2.043
+     - 2.576
+     - 2.563
+     - 2.546
+   * - 7
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.942 (map)
+     - 2.964
+     - 2.939
+   * - 8
+     - 2.674
+     - 2.608
+     - 2.618
+     - 2.371
+     - 2.403
+     - 2.395
+     - 3.063
+     - 3.107
+     - 3.064
+   * - 12
+     - 3.100
+     - 3.082
+     - 3.087
+     - 2.748
+     - 2.650
+     - 2.644
+     - 3.548
+     - 3.582
+     - 3.417
+   * - 15
+     - 3.419 (map)
+     - 3.479
+     - 3.400
+     - 3.029
+     - 2.981
+     - 2.973
+     - 3.911
+     - 3.926
+     - 3.880
+   * - 16
+     - 3.524
+     - 3.479
+     - 3.400
+     - 3.122
+     - 3.088
+     - 3.079
+     - 4.029
+     - 4.057
+     - 3.985
+   * - 20
+     - 3.947
+     - 3.942
+     - 3.938
+     - 3.496
+     - 3.499
+     - 3.488
+     - 4.511
+     - 4.484
+     - 4.399
+   * - 24
+     - 4.369
+     - 4.336
+     - 4.326
+     - 3.868
+     - 3.883
+     - 3.868
+     - 4.991
+     - 4.886
+     - 4.971
+   * - 25
+     -
+     -
+     -
+     - 3.961 (map)
+     - 3.974
+     - 3.958
+     -
+     -
+     -
+   * - 28
+     - 4.791
+     - 4.707
+     - 4.692
+     - 4.238
+     - 4.216
+     - 4.219
+     - 5.471
+     - 5.433
+     - 5.433
+   * - 31
+     - 5.106
+     - 4.972
+     - 4.952
+     - 4.515
+     - 4.483
+     - 4.473
+     - 5.830
+     - 5.773
+     - 5.775
+
+Each run's current is where the settled-state search stopped, within its 4 % tolerance, so the
+columns show that the servo holds its target at both band edges at every code, not the loop's
+own static error (the ``loop`` bench reads that). The target rises by 0.106 mA a code at tt,
+0.094 mA at slow and 0.121 mA at fast. It grows 4.3 % less than the DAC's unit count from code
+0 to code 31 (64 to 188 units would take code 0's 1.817 mA at tt to 5.34 mA, and the run reads
+5.11 mA).
 
 Results on the schematic
 ------------------------
@@ -367,6 +524,134 @@ within 0.06 dB and 0.7 degrees over the band at every corner, and the large-sign
 loss was 10.2, 8.2 and 11.1 dB at worst at tt, slow and fast. At the nominal code (15) the slow
 corner read -4.41 dB of gain with a 2.98 mA class-C current, and the fast corner +1.10 dB with
 3.89 mA and 1.34 V.
+
+Gain budget
+-----------
+
+``python3 scripts/gain_budget.py`` runs one settled transient at 8 GHz and 0.5 dBm at each corner
+and reads the amplitude at the input frequency (source, class-C bases) or at its third harmonic
+(generator tank, amplifier bases, output tank, ``rf_out``) along the chain. Each stage is the
+ratio of its output amplitude to its input amplitude in dB, differential inside the block and
+single-ended at the ports. The stages are voltage ratios, not power gains, so the input network
+shows the step-up from 50 ohm to the bases and the output balun the step-down to 50 ohm. The
+stages add up to the conversion gain because both ports see 50 ohm, and the script fails if
+their sum and the conversion gain of the same run differ by more than 0.05 dB.
+
+.. list-table:: From ``python3 scripts/gain_budget.py`` at {commit}, 8 GHz, 0.5 dBm
+   :header-rows: 1
+
+   * - stage
+     - tt
+     - slow
+     - fast
+   * - bias code
+     - 15
+     - 25
+     - 7
+   * - class-C current
+     - 3.46 mA
+     - 4.01 mA
+     - 2.93 mA
+   * - input network
+     - +8.00 dB
+     - +7.75 dB
+     - +8.02 dB
+   * - generator
+     - -9.62 dB
+     - -7.97 dB
+     - -11.39 dB
+   * - inter-stage
+     - -0.16 dB
+     - -0.19 dB
+     - -0.15 dB
+   * - amplifier and output tank
+     - +8.11 dB
+     - +4.31 dB
+     - +10.92 dB
+   * - output balun
+     - -7.53 dB
+     - -7.24 dB
+     - -7.86 dB
+   * - conversion gain
+     - -1.20 dB
+     - -3.34 dB
+     - -0.46 dB
+
+The input network hardly moves over the corners. The bias map recovers 3.4 dB of the
+generator's loss at slow against fast by its higher class-C current (design review R5), while
+the amplifier loses 6.6 dB from fast to slow, from its degeneration's rppd corner, the lower
+device gain at 125 C and the tanks' detuning. The amplifier stage therefore sets the spread of
+the conversion gain over the corners (2.9 dB) and the margin to the -6 dB row at slow
+(2.7 dB). The trap's cost named in design review T5 no longer appears as a stage of its own,
+because the servo holds the class-C current and the trap's coil is part of the base resonance.
+
+Common-mode resonance and return inductance
+-------------------------------------------
+
+The common-mode inductance of a centre-tapped coil is L(1-k)/2 plus the inductance of the route
+that returns the tap's decoupling to the emitters, which the own extraction cannot hold.
+``python3 scripts/common_mode.py`` estimates that route's inductance with the project's Neumann
+sums and inserts it, scaled by 0.5, 1 and 2, into a copy of the schematic, then drives both ends
+of each coil together in an AC run at the quiescent point of each corner. The planned routes
+are a row of the tap's cmim squares against the tap, then 150 um of 20 um TopMetal1 ``vss`` to
+the emitters for the tanks (129.7 pH), and the trap's 2 pF square beside the class-C emitters
+with 40 um of 20 um ``vss`` (36.0 pH). The coils' k comes from the inductor model (0.41 for
+the tanks, 0.69 for the trap).
+
+In the "own decoupling" view only the tap's own cmim gets the route inductance. In the "every
+return" view each other path from the tap to a supply gets the same inductance too: the sense
+units from ``generator_tap`` to ``vcc``, and the lattice return's cmim and the feed resistor
+from ``output_tap``. The own view leaves those paths ideal and flatters both tanks, so the every
+return view is the one that counts.
+
+.. list-table:: From ``python3 scripts/common_mode.py`` at {commit}; resonance at 0.5, 1 and 2 times the route estimate
+   :header-rows: 1
+
+   * - coil
+     - view
+     - tt
+     - slow
+     - fast
+   * - generator tank (peak)
+     - own decoupling
+     - 47.1, 49.5, 50.9 GHz
+     - 42.0, 44.9, 46.9 GHz
+     - 50.9, 52.6, 54.0 GHz
+   * - generator tank (peak)
+     - every return
+     - 41.8, 35.2, 27.8 GHz
+     - 39.4, 33.2, 26.3 GHz
+     - 43.7, 36.7, 28.9 GHz
+   * - output tank (peak)
+     - own decoupling
+     - 51.5 GHz at every scale
+     - 49.2 GHz at every scale
+     - 53.4 GHz at every scale
+   * - output tank (peak)
+     - every return
+     - 39.4, 34.2, 28.9 GHz
+     - 37.6, 32.6, 27.7 GHz
+     - 41.0, 35.7, 30.0 GHz
+   * - trap (minimum)
+     - both
+     - 9.05, 8.57, 7.80 GHz
+     - 8.59, 8.14, 7.42 GHz
+     - 9.58, 9.07, 8.25 GHz
+
+With every return at the planned routes' estimate, both tanks resonate at 32.6 to 36.7 GHz,
+inside the fourth harmonic's 30 to 36 GHz, with 96 to 140 ohm at the peak. Half the estimate
+lifts them to 37.6 to 43.7 GHz, still below 40 GHz at slow. The tanks therefore miss design
+review B3 with the planned routes, and the row ``study:return_inductance`` stays open. The
+floorplan must return every path from a tank tap (its own cmim, the lattice return's cmim, the
+sense units' and the tap feed's ``vcc`` end) well below half of the estimate, which means the
+cmim squares against the tap and a wide ``vss`` plane to the emitters rather than a 20 um
+strip. The run on the extracted netlist with these inductances, which shows what the resonance
+does to ``hrr4``, belongs to the issue "Tripler after extraction".
+
+The trap sits at 8.57 GHz at tt with its planned return and moves by 14 % over the bracket, so
+at twice the estimate it reaches 7.4 GHz at slow, just below the band. In the schematic runs,
+which hold no return inductance, it sits at 9.8 GHz at tt and the base balance over the band
+stays within 0.11 dB and 0.8 degrees (see the results below).
 
 Corner crossings
 ----------------

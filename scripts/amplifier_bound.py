@@ -16,7 +16,10 @@ from ametripler.kit import Kit, KitError  # noqa: E402
 
 # (name, what it changes); each is drawn from the parameter file with one change
 VARIANTS = [
-    ("as_built", "none (20 ohm emitter resistors)"),
+    ("as_built", "none (30 ohm output tap feed, 20 ohm emitter resistors)"),
+    ("tap_none", "output tap on vcc, without its feed resistor"),
+    ("tap_20", "output tap feed 20 ohm"),
+    ("tap_40", "output tap feed 40 ohm"),
     ("emitter_25", "emitter resistors 25 ohm"),
     ("emitter_30", "emitter resistors 30 ohm"),
     ("tank_670", "670 ohm rppd across the output tank"),
@@ -48,9 +51,17 @@ def variant(name):
     if name.startswith("emitter_"):
         length = {"emitter_25": 0.75, "emitter_30": 1.0}[name]
         values["amplifier"]["emitter_resistor"] = dict(values["amplifier"]["emitter_resistor"], l=length)
+    if name in ("tap_20", "tap_40"):
+        length = {"tap_20": 2.81, "tap_40": 5.89}[name]
+        values["output"]["tap_resistor"] = dict(values["output"]["tap_resistor"], l=length)
     if name.startswith("replica_"):
         values["bias"]["replica_source_units"] = int(name.split("_")[1])
     text = tripler.netlist(values).text()
+    if name == "tap_none":
+        lines = [line for line in text.splitlines() if not line.startswith("xr_output_tap ")]
+        if len(lines) != len(text.splitlines()) - 1:
+            raise RuntimeError("the tripler netlist has no single output tap feed to remove")
+        text = "\n".join(line.replace(" output_tap ", " vcc ") for line in lines) + "\n"
     if name.startswith("tank_"):
         length = {"tank_670": 5.0, "tank_1320": 10.0}[name]
         anchor = "* output lattice balun"

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 # Tripler bench at a corner crossing
 import argparse
+import math
 import os
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -18,6 +20,78 @@ CROSSINGS = {
                  "vdd": 1.32, "vcc": 1.65},
 }
 BENCHES = ("harmonics", "band", "edge", "overdrive", "supply", "match", "loop")
+
+# locked corners and what a header can carry of them
+LIMITS = os.path.join(ROOT, "signoff", "tripler.limits.toml")
+LOCKED = ("tt", "slow", "fast")
+CORNER_FIELDS = {"name", "process", "hbt", "res", "cap", "vdd", "temp", "params"}
+CORNER_PARAMS = {"vcc"}
+
+
+class CornerError(ValueError):
+    pass
+
+
+def corner_values(path, entry):
+    """One corner entry of a limits file, laid out as CROSSINGS."""
+    name = entry["name"]
+    params = entry.get("params", {})
+    if not isinstance(params, dict):
+        raise CornerError(f"{path}: corner {name} has params {params!r}, not a table")
+
+    # refuse what the header would drop
+    unknown = sorted(set(entry) - CORNER_FIELDS) + sorted(f"params.{key}" for key in set(params) - CORNER_PARAMS)
+    if unknown:
+        raise CornerError(f"{path}: corner {name} has fields the header cannot carry: {', '.join(unknown)}")
+
+    # require one passive corner for both resistors and capacitors
+    passive = entry.get("res", "typ")
+    if entry.get("cap", "typ") != passive:
+        raise CornerError(f"{path}: corner {name} has res {passive} but cap {entry.get('cap', 'typ')}")
+
+    # check the model sections and the numbers
+    words = {"process": entry.get("process"), "hbt": entry.get("hbt", "typ"), "res": passive}
+    numbers = {"temp": entry.get("temp"), "vdd": entry.get("vdd"), "params.vcc": params.get("vcc")}
+    for key, value in list(words.items()) + list(numbers.items()):
+        if value is None:
+            raise CornerError(f"{path}: corner {name} lacks {key}")
+    for key, value in words.items():
+        if not isinstance(value, str) or not value.isidentifier():
+            raise CornerError(f"{path}: corner {name} has {key} {value!r}, which is no model section")
+    for key, value in numbers.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CornerError(f"{path}: corner {name} has {key} {value!r}, which is not a number")
+    return {"mos": f"mos_{words['process']}", "hbt": f"hbt_{words['hbt']}", "passive": passive,
+            "process": words["process"], "temperature": float(numbers["temp"]), "vdd": float(numbers["vdd"]),
+            "vcc": float(numbers["params.vcc"])}
+
+
+def locked_corners(path=None, names=LOCKED):
+    """Header values of the named corners of a limits file, in the order of names."""
+    path = LIMITS if path is None else path
+    try:
+        with open(path, "rb") as handle:
+            entries = tomllib.load(handle).get("corner", [])
+    except OSError as error:
+        raise CornerError(f"cannot read {path}: {error.strerror}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: {error}") from error
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CornerError(f"{path}: corner is not a list of [[corner]] tables")
+
+    # read every corner, so that a garbled one fails even where it is not asked for
+    found = {}
+    for entry in entries:
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise CornerError(f"{path} has a corner without a name")
+        if name in found:
+            raise CornerError(f"{path} has two corners named {name}")
+        found[name] = corner_values(path, entry)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CornerError(f"{path} has no corner {', '.join(missing)}")
+    return {name: found[name] for name in names}
 
 
 def header(kit, crossing, inductors, values=None):
@@ -34,6 +108,15 @@ def header(kit, crossing, inductors, values=None):
         f".param vcc={values['vcc']:g}",
         f".include {inductors}",
     ]) + "\n"
+
+
+def list_table(title, rows):
+    """A reStructuredText list-table whose first row is the heading."""
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for entries in rows:
+        lines.append(f"   * - {entries[0]}")
+        lines += [f"     - {entry}".rstrip() for entry in entries[1:]]
+    return "\n".join(lines) + "\n"
 
 
 def main(arguments=None):

@@ -37,7 +37,15 @@ BANDS = (0.1, 0.03)
 TARGET_FLOOR_V = 1e-3
 
 VECTORS = ["v(vcc)", "v(vdd)", "sense", "target", "v(xdut.x_bias.servo_int)", "v(xdut.class_c_bias)",
-           "v(xdut.amp_bias)", "v(xdut.x_bias.pgate)", "i(vvdd)", "i(vvcc)"]
+           "v(xdut.amp_bias)", "v(xdut.x_bias.pgate)", "amp_drop", "i(vvdd)", "i(vvcc)"]
+
+# bias quantities timed against their own value at the end of the run: the reference's PMOS gate,
+# the amplifier's bias and its current (the drop across the output tap's feed), the servo's
+# target and the class-C bias
+BIASES = [("pgate", "v(xdut.x_bias.pgate)"), ("amp_bias", "v(xdut.amp_bias)"), ("amp_drop", "amp_drop"),
+          ("target", "target"), ("class_c_bias", "v(xdut.class_c_bias)")]
+BIAS_BAND = 0.03
+DRIFT_SPAN_S = 1e-6
 
 
 class StartupError(RuntimeError):
@@ -91,6 +99,26 @@ def figures(time_grid, columns, frequency, ramp):
     return result
 
 
+def bias_settling(time_grid, columns, frequency, ramp, band=BIAS_BAND):
+    """Time after the ramp from which each bias quantity stays within BAND of its value at the end
+    of the run, with that value and its change over the run's last DRIFT_SPAN_S."""
+    ends, means = period_means(time_grid, columns, frequency)
+    running = ends >= ramp
+    earlier = ends <= ends[-1] - DRIFT_SPAN_S
+    if not np.any(running) or not np.any(earlier & running):
+        raise StartupError(f"the run ends less than {DRIFT_SPAN_S * 1e6:g} us after the ramp")
+    result = {}
+    for label, name in BIASES:
+        values = means[name][running]
+        final = float(values[-1])
+        if not math.isfinite(final) or abs(final) < TARGET_FLOOR_V:
+            raise StartupError(f"{label} ends at {final:.4g} V, so it has no value to settle to")
+        result[f"{label}_end"] = final
+        result[f"{label}_settle_us"] = (servo.settle_time(ends[running], values / final, band) - ramp) * 1e6
+        result[f"{label}_drift_pct"] = (final / float(means[name][earlier][-1]) - 1) * 100
+    return result
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="start the tripler from ramped supplies and time its servo")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="slow")
@@ -124,6 +152,7 @@ def main(arguments=None):
         print(f"startup: ran in {time.monotonic() - started:.0f} s", flush=True)
         time_grid, columns = read_waveforms(os.path.join(options.folder, "startup.dat"), VECTORS)
         result = figures(time_grid, columns, FREQUENCY_HZ, RAMP_S)
+        result.update(bias_settling(time_grid, columns, FREQUENCY_HZ, RAMP_S))
     except (StartupError, SimulationError, BenchError, servo.ServoError, KitError, biasmap.BiasMapError) as error:
         print(f"startup: {error}", file=sys.stderr, flush=True)
         return 1

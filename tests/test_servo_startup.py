@@ -50,6 +50,56 @@ def test_a_current_that_ends_outside_the_band_fails():
         servo_startup.figures(time_grid, columns, FREQUENCY, RAMP)
 
 
+def bias_record(stop, rises):
+    """Bias columns that rise as 1 - exp(-(t - ramp) / tau) to their values, one tau each."""
+    time_grid, columns = record(stop, lambda t: np.where(t > RAMP, 1.0, 0.0))
+    for (_, name), (value, tau) in zip(servo_startup.BIASES, rises):
+        columns[name] = np.where(time_grid > RAMP, value * (1 - np.exp(-(time_grid - RAMP) / tau)), 0.0)
+    return time_grid, columns
+
+
+def test_bias_settling_against_a_hand_calculation():
+    # 3 % at tau ln(1 / 0.03) after the ramp, less the small shortfall of the final value itself
+    rises = [(0.48, 0.2e-6), (0.98, 0.5e-6), (0.18, 0.3e-6), (0.019, 0.1e-6), (0.75, 0.4e-6)]
+    time_grid, columns = bias_record(8e-6, rises)
+    result = servo_startup.bias_settling(time_grid, columns, FREQUENCY, RAMP)
+    print(result)
+    for (label, _), (value, tau) in zip(servo_startup.BIASES, rises):
+        assert result[f"{label}_settle_us"] == pytest.approx(tau * math.log(1 / 0.03) * 1e6, abs=3e-3)
+        assert result[f"{label}_end"] == pytest.approx(value, rel=1e-3)
+        assert abs(result[f"{label}_drift_pct"]) < 0.01
+    assert result["amp_bias_settle_us"] > result["class_c_bias_settle_us"] > result["pgate_settle_us"]
+
+
+def test_bias_settling_reports_a_bias_still_drifting():
+    # a bias that rises 2 % over the last microsecond settles late and shows its drift
+    rises = [(0.48, 0.2e-6), (0.98, 20e-6), (0.18, 0.3e-6), (0.019, 0.1e-6), (0.75, 0.4e-6)]
+    time_grid, columns = bias_record(4e-6, rises)
+    result = servo_startup.bias_settling(time_grid, columns, FREQUENCY, RAMP)
+    assert result["amp_bias_drift_pct"] > 2.0
+    assert result["amp_bias_settle_us"] > result["pgate_settle_us"]
+
+
+def test_bias_settling_fails_on_a_bias_that_stays_at_zero():
+    rises = [(0.48, 0.2e-6), (0.98, 0.5e-6), (0.0, 0.3e-6), (0.019, 0.1e-6), (0.75, 0.4e-6)]
+    time_grid, columns = bias_record(4e-6, rises)
+    with pytest.raises(servo_startup.StartupError, match="amp_drop ends at"):
+        servo_startup.bias_settling(time_grid, columns, FREQUENCY, RAMP)
+
+
+def test_bias_settling_fails_on_a_run_too_short_for_its_drift():
+    time_grid, columns = bias_record(1.5e-6, [(0.5, 0.1e-6)] * len(servo_startup.BIASES))
+    with pytest.raises(servo_startup.StartupError, match="less than"):
+        servo_startup.bias_settling(time_grid, columns, FREQUENCY, RAMP)
+
+
+def test_bias_settling_fails_on_a_garbled_record():
+    time_grid, columns = bias_record(4e-6, [(0.5, 0.1e-6)] * len(servo_startup.BIASES))
+    columns["v(xdut.amp_bias)"][-200] = np.nan
+    with pytest.raises((servo_startup.StartupError, servo_startup.servo.ServoError)):
+        servo_startup.bias_settling(time_grid, columns, FREQUENCY, RAMP)
+
+
 def test_startup_refuses_a_missing_netlist(tmp_path, capsys):
     assert servo_startup.main(["--netlist", str(tmp_path / "missing.spice"), "--folder", str(tmp_path)]) == 1
     assert "is not there" in capsys.readouterr().err

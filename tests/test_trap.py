@@ -1,11 +1,16 @@
 # Common-mode trap against a hand calculation
 import math
+import os
+import sys
 
 import pytest
 
 from ametripler.blocks import tripler
 from ametripler.model import inductor
 from conftest import run_ngspice
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+import common_mode  # noqa: E402
 
 FREQUENCIES = (7.5e9, 8.25e9, 9e9)
 
@@ -59,12 +64,19 @@ def test_trap_common_mode_impedance_by_hand(kit, root, tmp_path):
         assert abs(simulated - expected) <= 0.1 * abs(expected) + 0.5
 
 
-def test_trap_resonates_inside_the_band():
-    # series resonance of L_cm with the tap's capacitance, by hand, without the return path
+def test_trap_resonates_inside_the_band_with_its_return():
+    # series resonance of L_cm and the route's return inductance with the tap's capacitance, by hand
     values = tripler.load()["input"]
     coil, capacitor = values["trap_coil"], values["trap_capacitor"]
     model = inductor.evaluate("inductor3", coil["w"], coil["s"], coil["d"], coil["nr_r"])
     common = model["lhalf"] * (1 - model["kk"]) / 2
-    resonance = 1 / (2 * math.pi * math.sqrt(common * (cmim(capacitor) + model["cctr"])))
-    print(f"L_cm {common * 1e12:.1f} pH, resonance {resonance / 1e9:.2f} GHz")
-    assert 7.5e9 <= resonance <= 9e9
+    found = {"name": "xl_trap", "capacitors": [{"name": "xc_trap", "w_um": capacitor["w"], "l_um": capacitor["l"]}]}
+    route = common_mode.ROUTES["trap"]
+    returned = common_mode.route_inductance(found, route["length"], route["width"])
+    total = cmim(capacitor) + model["cctr"]
+    bare = 1 / (2 * math.pi * math.sqrt(common * total))
+    resonance = 1 / (2 * math.pi * math.sqrt((common + returned) * total))
+    print(f"L_cm {common * 1e12:.1f} pH, return {returned * 1e12:.1f} pH, resonance {resonance / 1e9:.2f} GHz, "
+          f"{bare / 1e9:.2f} GHz without the return")
+    assert 8.0e9 <= resonance <= 9e9
+    assert bare > resonance

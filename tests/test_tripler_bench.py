@@ -1,9 +1,11 @@
 # Tripler benches on a stand-in with known harmonics
 import math
 import os
+import re
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from conftest import printed_figure
@@ -119,12 +121,39 @@ def test_harmonics_reads_power_balance_match_and_vce_by_hand(harmonics):
     assert printed_figure(harmonics, "goertzel_diff_db") < 1e-6
 
 
+# slow bias nodes for the supply start, each with a load of k v(rf_in)^2 on top of a fixed one
+START_LINES = """
+vcascode_feed cascode_feed vss dc 1.5
+rcascode cascode_feed cascode_base 430
+bcascode cascode_base vss i = 2u + 20u*v(rf_in)*v(rf_in)
+vamp_feed amp_feed vss dc 0.9
+ramp amp_feed amp_bias 1k
+bamp amp_bias vss i = 1u + 10u*v(rf_in)*v(rf_in)
+.ends tripler
+"""
+START_LOADS = re.compile(r"^tripler: supply_start loads xdut\.amp_bias (\S+) uA, xdut\.cascode_base (\S+) uA$", re.M)
+
+
+def supply_standin(folder):
+    netlist = folder / "supply_standin.spice"
+    netlist.write_text(open(STANDIN).read().replace(".ends tripler\n", START_LINES))
+    return str(netlist)
+
+
 def test_supply_reads_known_sidebands(kit, tmp_path):
     # The stand-in scales its output by 1 + 2 (vcc - 1.5) + 3 (vdd - 1.2), so a 10 mV tone puts
     # each sideband at m/2 of the carrier: 20 log(0.01) = -40 dBc on vcc and
     # 20 log(0.015) = -36.48 dBc on vdd. The tone-off record has no sideband at all.
-    result = run_bench("supply", environment(kit, tmp_path))
+    result = run_bench("supply", environment(kit, tmp_path, SIGNOFF_NETLIST=supply_standin(tmp_path)))
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+
+    # The held nodes keep their feed currents, so the start run reads k A^2 / 2 of each load. The
+    # 10 nF holds sag by about a microvolt, which the feeds make up to within 0.1 %.
+    loads = START_LOADS.search(result.stdout)
+    assert loads, result.stdout[-2000:]
+    for measured, scale in zip(loads.groups(), (10e-6, 20e-6)):
+        print(f"start load {measured} uA against {scale * AMPLITUDE ** 2 / 2 * 1e6:.4f} uA by hand")
+        assert float(measured) == pytest.approx(scale * AMPLITUDE ** 2 / 2 * 1e6, rel=2e-3)
     for name, value in (("spur_vcc_dbc", 20 * math.log10(0.01)), ("spur_vdd_dbc", 20 * math.log10(0.015)),
                         ("spur_dbc", 20 * math.log10(0.015))):
         measured = printed_figure(result.stdout, name)
@@ -133,6 +162,61 @@ def test_supply_reads_known_sidebands(kit, tmp_path):
     floor = printed_figure(result.stdout, "floor_dbc")
     print(f"tone-off floor {floor:.1f} dBc")
     assert floor < -60
+
+
+def test_supply_without_the_start_nodes_fails(kit, tmp_path):
+    result = run_bench("supply", environment(kit, tmp_path))
+    print(result.stderr.strip())
+    assert result.returncode != 0 and "xdut.amp_bias, xdut.cascode_base" in result.stderr
+
+
+def held(frequency, currents, periods=16, points=128):
+    time = np.arange(periods * points + 1) / (points * frequency)
+    ripple = 1e-6 * np.sin(2 * math.pi * 3 * frequency * time)
+    return time, {bench.hold_probe(index): -current + ripple for index, current in enumerate(currents)}
+
+
+def test_start_loads_read_the_mean_hold_currents():
+    time, columns = held(8e9, (2.5e-6, -0.5e-6))
+    loads = bench.start_loads(time, columns, 8e9, 2e-9)
+    print(loads)
+    assert [node for node, _ in loads] == list(bench.START_NODES)
+    assert [load for _, load in loads] == pytest.approx([2.5e-6, -0.5e-6], abs=1e-12)
+
+
+@pytest.mark.parametrize("current, passes", [(0.999e-3, True), (-0.999e-3, True), (1.001e-3, False),
+                                             (-1.001e-3, False)])
+def test_start_loads_refuse_what_no_bias_node_gives(current, passes):
+    time, columns = held(8e9, (current, 1e-6))
+    if passes:
+        assert bench.start_loads(time, columns, 8e9, 2e-9)[0][1] == pytest.approx(current)
+    else:
+        with pytest.raises(bench.Failure, match="for a bias node"):
+            bench.start_loads(time, columns, 8e9, 2e-9)
+
+
+def test_start_loads_refuse_a_garbled_record():
+    time, columns = held(8e9, (1e-6, 1e-6))
+    columns[bench.hold_probe(1)][-5] = math.nan
+    with pytest.raises(bench.spectrum.SpectrumError, match="finite"):
+        bench.start_loads(time, columns, 8e9, 2e-9)
+
+
+def test_start_loads_need_every_hold_current():
+    time, columns = held(8e9, (1e-6,))
+    with pytest.raises(bench.Failure, match="wrote no"):
+        bench.start_loads(time, columns, 8e9, 2e-9)
+
+
+def test_named_nets_keep_to_the_tripler():
+    text = ("* two cells\n.subckt other a b\nr1 a lost 1k\n.ends other\n"
+            ".subckt tripler rf_in vss\n* cascode_comment\nxr1 rf_in cascode_base vss rppd w=1u\n"
+            "+ l=2u\nxc1 cascode_base\n+ amp_bias vss cap_cmim w=1u l=1u\nx2 a b other\n.ends tripler\n")
+    nets = bench.named_nets(text)
+    print(sorted(nets))
+    assert {"xdut.cascode_base", "xdut.amp_bias", "xdut.rf_in", "xdut.a"} <= nets
+    assert not {"xdut.lost", "xdut.cascode_comment"} & nets
+    assert not any("=" in net for net in nets)
 
 
 def test_match_reads_the_standin_by_hand(kit, tmp_path):

@@ -29,5 +29,8 @@ rtarget vcc servo_target 560
 itarget servo_target vss dc 53.571428571428571u
 x_bias class_c_bias vcc vss standin_bias
 cdecouple vcc vss 100p
+* amplifier bases, which the benches save for the gain budget
+ramp_base_a amp_base_a vss 1k
+ramp_base_b amp_base_b vss 1k
 x_generator vcc vss vss standin_pair
 .ends tripler
