@@ -20,12 +20,13 @@ from ametripler.ngspice import SimulationError, run  # noqa: E402
 from ametripler.wrdata import BenchError, read_waveforms  # noqa: E402
 
 # time grid: 128 points an input period, 8 periods analysed after the settle time
-# The devices heat and the bias loops move for tens of ns after the drive starts, most at the
-# fast corner. A run that has not settled after the first settle time runs once more with the
-# longer one before it fails.
+# The class-A bias dips when the drive starts and takes about 15 ns to recover, and the devices
+# heat for tens of ns. A run that has not settled after the first settle time runs once more
+# with the longer one before it fails. The supply runs start under load and take the first.
 POINTS = 128
 PERIODS = 8
-SETTLE_S = (10e-9, 16e-9)
+SETTLE_S = (16e-9, 22e-9)
+SUPPLY_SETTLE_S = 16e-9
 
 # drive and supplies
 POWER_DBM = 0.5
@@ -468,17 +469,16 @@ def supply_start(corner, frequency):
 
 def bench_supply(corner, frequency=8e9):
     def record(tone, settle, settled=None):
-        tag = f"supply_{tone or 'off'}" + ("_long" if settle > SETTLE_S[0] else "")
+        tag = f"supply_{tone or 'off'}"
         time, columns, window, state = transient(
             corner, tag, frequency, tone=tone, window_s=TONE_WINDOW_S, full=False, settle_s=settle,
             guess=settled and settled["ic_v"], start=start)
         return spectrum.window(time, columns["v(rf_out)"], frequency, spectrum.bins(frequency, window)), state
 
     # Run tone-off first, because every tone-on run shares its time grid, start and servo state.
-    # Every supply run takes the longer settle time, with which the tone-off floor at tt read
-    # -75 dBc where the shorter one left -67 dBc.
+    # With 16 ns of settle the tone-off floor at tt read -75 dBc, where 10 ns left -67 dBc.
     start = supply_start(corner, frequency)
-    settle = SETTLE_S[-1]
+    settle = SUPPLY_SETTLE_S
     off, state = record(None, settle)
     floor = spectrum.floor(off, *sideband_bins(frequency))
     show("floor_dbc", floor)

@@ -123,7 +123,16 @@ at code 7 at fast and 3.96 mA at code 25 at slow).
 
 The amplifier's ``amp_bias`` comes from a replica npn13G2 (Nx=2) with a scaled emitter
 resistor, lifted by a PTAT level shift for the replica's lower current density, and held by a
-PMOS shunt loop.
+PMOS shunt loop. The replica's collector node carries a 1.4 pF cmim to ``vss``, and the 30 pF
+decoupling of ``amp_bias`` sits behind a 2.5 kohm rppd, whose zero near 2 MHz holds the loop's
+phase at its crossing. With the decoupling straight on ``amp_bias`` and the collector
+capacitor across to it, the loop had 10 to 20 degrees of phase margin and rang near 11 MHz for
+over 100 ns at tt whenever the drive started. Double-injection runs of the whole tripler at its
+quiescent point (scratch decks, not kept in the project) read 73, 76 and 71 degrees at
+crossings of 12.1, 5.3 and 18.7 MHz at tt, slow and fast after the change, with the same DC
+value of ``amp_bias``. The price is a higher impedance at ``amp_bias`` above a few MHz, so the
+first dip when the drive starts is about twice as deep (4 to 5 mV for a 5 uA step) and
+recovers within about 15 ns.
 
 The reference's start-up is an NMOS that pulls ``pgate`` down while a copy of one ``core_e``
 transistor carries no current, against a weak chain of four long PMOS devices. The core also has
@@ -224,7 +233,7 @@ collector-emitter voltage stays at 0.26 V and the gain falls by 0.15 dB.
 and runs it once at the fast corner, 9 GHz and 3.5 dBm, and once at the slow corner, 8 GHz and
 0.5 dBm:
 
-.. list-table:: From ``python3 scripts/amplifier_bound.py`` at {commit}
+.. list-table:: From ``python3 scripts/amplifier_bound.py`` at 27b9bf6
    :header-rows: 1
 
    * - change
@@ -285,7 +294,7 @@ corner (code 7), 3.42 mA at tt (code 15) and 3.96 mA at the slow corner (code 25
 codes and reads the servo's target and the class-C current it holds. The map's code of each
 corner is marked, and code 15 is the nominal code.
 
-.. list-table:: From ``python3 scripts/bias_table.py`` at {commit}: servo target and class-C current in mA, 0.5 dBm
+.. list-table:: From ``python3 scripts/bias_table.py`` at 27b9bf6: servo target and class-C current in mA, 0.5 dBm
    :header-rows: 1
 
    * - code
@@ -430,9 +439,8 @@ Results on the schematic
 ------------------------
 
 The figures come from ``signoff run signoff/tripler.toml`` on the schematic, in the two-core
-``.ci/run`` of 0995868. The
-40 mismatch samples of ``hrr2_mc`` and ``hrr2_mc_edge`` run at tt. Each corner runs at the
-bias map's code for its temperature and process.
+``.ci/run`` of 27b9bf6. The 40 mismatch samples of ``hrr2_mc`` and ``hrr2_mc_edge`` run at tt.
+Each corner runs at the bias map's code for its temperature and process.
 
 .. list-table::
    :header-rows: 1
@@ -443,14 +451,14 @@ bias map's code for its temperature and process.
      - fast (code 7)
      - limit
    * - ``conv_gain_db`` at 8 GHz
-     - -1.13 dB
-     - -3.15 dB
-     - -0.44 dB
+     - -1.20 dB
+     - -3.34 dB
+     - -0.46 dB
      - -6 dB or more
    * - ``hrr1_dbc``, ``hrr2_dbc``, ``hrr4_dbc``
-     - 34.4, 43.3, 32.7
-     - 33.1, 41.9, 36.0
-     - 35.3, 42.9, 31.0
+     - 34.3, 44.4, 32.9
+     - 32.9, 42.9, 35.8
+     - 35.4, 44.1, 32.3
      - 25, 20, 25 or more
    * - ``pdc_mw``
      - 15.7
@@ -458,9 +466,9 @@ bias map's code for its temperature and process.
      - 17.7
      - 25 or less
    * - ``vce_max_v``
+     - 1.06
+     - 0.96
      - 1.15
-     - 1.02
-     - 1.33
      - 1.5 or less
    * - ``vce_min_ce_v`` (R1)
      - 0.44
@@ -468,62 +476,79 @@ bias map's code for its temperature and process.
      - 0.57
      -
    * - servo target and class-C current (``target_ma``, ``class_c_ma``)
-     - 3.42, 3.47 mA
+     - 3.42, 3.46 mA
      - 3.96, 4.01 mA
-     - 2.94, 2.95 mA
+     - 2.94, 2.93 mA
      -
    * - band ``hrr1_min_dbc``, ``hrr2_min_dbc``, ``hrr4_min_dbc``
-     - 33.5, 40.5, 29.1
-     - 30.3, 39.6, 31.8
-     - 33.8, 40.2, 27.9
+     - 33.5, 41.5, 30.7
+     - 30.2, 41.0, 32.2
+     - 33.8, 42.2, 26.6
      - 25, 20, 25
    * - band ``vce_max_v``
-     - 1.31
-     - 1.12
-     - 1.65
+     - 1.10
+     - 1.01
+     - 1.28
      - 1.5 or less
    * - band ``pdc_max_mw``
-     - 19.9
-     - 14.7
+     - 19.7
+     - 14.8
      - 20.8
      - 25 or less
    * - band ``servo_error_max_pct``
-     - 2.1
-     - 1.7
-     - 2.0
+     - 1.8
+     - 1.2
+     - 0.8
      - 10 or less
+   * - band ``balance_max_db``, ``balance_max_deg``
+     - 0.07, 0.55
+     - 0.11, 0.76
+     - 0.04, 0.71
+     - 0.5 dB, 3 degrees
    * - ``overdrive`` ``vce_max_v``, ``pdc_mw``, ``servo_error_max_pct``
-     - 1.25 V, 21.2 mW, 3.8
-     - 1.13 V, 15.3 mW, 3.5
-     - 1.76 V, 22.5 mW, 1.8
+     - 1.11 V, 21.2 mW, 3.4
+     - 1.00 V, 15.3 mW, 3.7
+     - 1.27 V, 22.6 mW, 2.3
      - 1.5 V or less, 10 or less
+   * - ``overdrive`` ``balance_max_db``, ``balance_max_deg``
+     - 0.07, 0.45
+     - 0.11, 0.76
+     - 0.03, 0.44
+     - 0.5 dB, 3 degrees
    * - ``loop`` ``phase_margin_deg``, ``bandwidth_mhz``
      - 78.9, 0.50
      - 84.7, 0.20
-     - 69.4, 1.12
+     - 69.5, 1.12
      - 45 or more, below 5
    * - ``loop`` ``static_error_pct``
      - -2.1
      - -2.8
      - -1.7
      - within 10
-   * - ``supply`` ``spur_dbc``
-     - floor -59.2 dBc
-     - -42.6 dBc
-     - -46.9 dBc
-     - -40 dBc or less
+   * - ``supply`` ``spur_dbc`` (``floor_dbc``)
+     - -44.4 dBc (-75.3)
+     - -43.6 dBc (-78.4)
+     - -46.7 dBc (-75.5)
+     - -40 dBc or less (floor -60)
    * - ``match`` ``rl_out_min_db``
      - 1.5
-     - 1.4
+     - 1.3
      - 1.8
      - 10 or more (stretch)
 
-Over the 40 samples the worst second-harmonic rejection read 33.8 dBc at 8 GHz and 35.2 dBc at
-9 GHz, and the searched state lay within -0.9 to +3.3 % of the target. The base balance stayed
-within 0.06 dB and 0.7 degrees over the band at every corner, and the large-signal input return
-loss was 10.2, 8.2 and 11.1 dB at worst at tt, slow and fast. At the nominal code (15) the slow
-corner read -4.41 dB of gain with a 2.98 mA class-C current, and the fast corner +1.10 dB with
-3.89 mA and 1.34 V.
+Over the 40 samples the worst second-harmonic rejection read 34.0 dBc at 8 GHz (sample 18) and
+33.6 dBc at 9 GHz (sample 22), and the searched state lay within -2.8 to -0.1 % of the target.
+The balance rows come from ``band`` (0.5 dBm at 7.5, 8, 8.5 and 9 GHz) and ``overdrive``
+(3.5 dBm at 8 and 9 GHz); 7.5 and 8.5 GHz were not run at 3.5 dBm. The large-signal input
+return loss was 10.2, 8.2 and 11.1 dB at worst at tt, slow and fast. At the nominal code (15)
+the slow corner read -4.56 dB of gain with a 2.98 mA class-C current, and the fast corner
++1.10 dB with 3.89 mA and 1.15 V.
+
+The stretch rows stand as follows: the conversion loss is within 1.28 dB at tt (1.20 dB) and
+fast (0.46 dB) but not at slow (3.34 dB); the fundamental rejection is 32.2 dBc or more at
+every corner (32.9 dBc at worst, slow); the ripple is 1.9, 1.3 and 3.1 dB at tt, slow and fast
+against 1.5 dB; the input return loss reaches 10 dB at tt and fast but 8.2 dB at slow; and the
+output return loss is 1.3 to 1.8 dB against 10 dB.
 
 Gain budget
 -----------
@@ -537,7 +562,7 @@ shows the step-up from 50 ohm to the bases and the output balun the step-down to
 stages add up to the conversion gain because both ports see 50 ohm, and the script fails if
 their sum and the conversion gain of the same run differ by more than 0.05 dB.
 
-.. list-table:: From ``python3 scripts/gain_budget.py`` at {commit}, 8 GHz, 0.5 dBm
+.. list-table:: From ``python3 scripts/gain_budget.py`` at 27b9bf6, 8 GHz, 0.5 dBm
    :header-rows: 1
 
    * - stage
@@ -604,7 +629,7 @@ units from ``generator_tap`` to ``vcc``, and the lattice return's cmim and the f
 from ``output_tap``. The own view leaves those paths ideal and flatters both tanks, so the every
 return view is the one that counts.
 
-.. list-table:: From ``python3 scripts/common_mode.py`` at {commit}; resonance at 0.5, 1 and 2 times the route estimate
+.. list-table:: From ``python3 scripts/common_mode.py`` at 27b9bf6; resonance at 0.5, 1 and 2 times the route estimate
    :header-rows: 1
 
    * - coil
@@ -652,6 +677,37 @@ The trap sits at 8.57 GHz at tt with its planned return and moves by 14 % over t
 at twice the estimate it reaches 7.4 GHz at slow, just below the band. In the schematic runs,
 which hold no return inductance, it sits at 9.8 GHz at tt and the base balance over the band
 stays within 0.11 dB and 0.8 degrees (see the results below).
+
+Half-emitter fault
+------------------
+
+``tests/faults/half_emitter.patch`` makes the generator draw side a of the class-C pair with half
+the unit Nx (Nx=1 against Nx=2 on side b), and ``signoff`` simulates ``hrr2`` on the faulted
+schematic at every corner. The fault unbalances the class-C pulses, but the second harmonic that
+it turns into a differential signal still meets its row, as design review R4 foresaw:
+
+.. list-table:: From ``signoff run signoff/tripler.toml`` in the two-core ``.ci/run`` of 27b9bf6, the faulted ``harmonics`` runs beside the clean ones
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - limit
+   * - ``hrr2_dbc`` without and with the fault
+     - 44.4, 27.3
+     - 42.9, 25.4
+     - 44.1, 28.2
+     - 20 or more
+   * - ``hrr4_dbc`` without and with the fault
+     - 32.9, 21.2
+     - 35.8, 30.8
+     - 32.3, 14.8
+     - 25 or more
+
+The fault therefore stays a listed miss of ``spec:hrr2``, and the design is not weakened to
+catch it. The fourth-harmonic row would catch it at tt and fast. Until the tripler is laid out,
+``spec:hrr2`` also fails without the fault, so ``signoff`` cannot judge the entry at all.
 
 Corner crossings
 ----------------
