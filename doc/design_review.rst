@@ -66,9 +66,10 @@ which is no longer built.
      - The swing is limited by design: quiescent current times load is at most 0.45 V a side
        at the largest bias code. An overdrive case at fast joins the crossings.
      - ``harmonics`` and ``band`` print ``vce_max_v`` at every corner; the ``overdrive`` bench
-       (3.5 dBm at 8 and 9 GHz) holds the locked row ``vce_max_overdrive``, which the schematic
-       misses at fast until the class-C servo and the bounded amplifier (``tripler:spec`` rows
-       in ``signoff/pending``)
+       (3.5 dBm at 8 and 9 GHz) holds the locked row ``vce_max_overdrive``, met on the schematic
+       at every corner since the output tank's tap feed bounds the amplifier cascodes' swing
+       (``python3 scripts/amplifier_bound.py`` and the tripler design, "Amplifier under
+       drive")
    * - R3
      - One bias code for every corner cannot meet both the gain and the power rows, because the
        class-C current at one code varies fivefold between slow and fast.
@@ -76,7 +77,9 @@ which is no longer built.
      - Benches apply the bias map's code for each corner, and print the nominal-code result
        beside it. The closed loop is tested in the top.
      - ``harmonics`` applies the bias map's code for the corner (``ametripler/biasmap.py``) and
-       prints the nominal code's figures beside it at the slow and fast corners; the closed
+       prints the nominal code's figures beside it at the slow and fast corners;
+       ``python3 scripts/bias_table.py`` tabulates the servo's target and the class-C current
+       against code at every corner at 7.5 and 9 GHz (tripler design, "Bias map"); the closed
        loop in the top is open
    * - R4
      - Halving one generator device's Nx leaves the second-harmonic rejection at 20.8 dBc or
@@ -86,15 +89,18 @@ which is no longer built.
      - Unit Nx is even. Tanks are kept near loaded Q 4 with an 8 GHz trap, and the faulted
        design is simulated at three corners before layout. If no corner fails clearly, the
        fault is a listed miss and the design is not weakened.
-     - even unit Nx: ``tests/test_hbt_pair.py`` (odd Nx is refused); the fault on
-       ``spec:hrr2`` is open
+     - even unit Nx: ``tests/test_hbt_pair.py`` (odd Nx is refused); the ``half_emitter``
+       fault (``tests/faults/half_emitter.patch``) runs in ``signoff run signoff/tripler.toml``
+       and leaves ``hrr2`` at 25.4 dBc or more, so it is a listed miss (``tripler:faults``)
    * - R5
      - The gain budget had no corner term and counted +14 dB for a 12 dB amplifier. At slow it
        gives -9 to -11 dB against the -6 dB limit.
      - blocking
      - The budget is written for each corner with a 12 dB amplifier, tanks near loaded Q 4,
        and the bias map recovering the class-C loss at slow.
-     - open: ``harmonics`` at slow
+     - ``python3 scripts/gain_budget.py`` gives the budget by stage at each corner with the
+       bias map's code, checked against the conversion gain of the same run (tripler design,
+       "Gain budget"), and ``harmonics`` holds ``conv_gain`` at slow
    * - R6
      - At 32 points an input period an ideal Q 8 tank reads 0.88 dB low at 24 GHz. The Goertzel
        filter shares the samples and cannot see it.
@@ -142,7 +148,8 @@ which is no longer built.
        supplies ramped.
      - ``python3 scripts/servo_startup.py`` (outside CI): with both supplies ramped at slow
        devices and -40 C the reference starts and the class-C current settles within 3 % of
-       its target 10.7 us after the ramp (tripler design, "Start-up"); the other corners and
+       its target 10.7 us after the ramp, and it now also times the reference, the amplifier's
+       bias and current, the target and the class-C bias (tripler design, "Start-up"); the other corners and
        temperatures were run on the bias block alone before the kick gate's capacitor was
        added
    * - R11
@@ -302,8 +309,11 @@ which is no longer built.
      - A study adds the route's return inductance, bracketed from half to double, and shows the
        common-mode resonance above 40 GHz for both centre-tapped tanks. The inductor model's k
        is checked against a Neumann sum.
-     - k: ``tests/test_inductor_model.py`` against the Neumann sum; the return inductance
-       study is open (pending ``study:return_inductance``)
+     - k: ``tests/test_inductor_model.py`` against the Neumann sum; ``python3
+       scripts/common_mode.py`` brackets the return of every path from each tap and reads 32.6
+       to 36.5 GHz at the planned routes' estimate, so the row stays open (pending
+       ``study:return_inductance``, tripler design, "Common-mode resonance and return
+       inductance")
    * - T1
      - At slow, 9 GHz, with the trap coil's k at 0.40, its resistance at 125 C and 80 to 160 pH
        of return inductance in the trap's loop, the base balance is -0.64 to -1.01 dB and 3.6
@@ -314,10 +324,11 @@ which is no longer built.
        low common-mode inductance with k and Q from the model for that geometry, and its return
        bracketed from half to double in the tanks' study.
      - ``tests/test_trap.py`` (the trap's common-mode impedance against a hand calculation
-       from the model's L and k, and its resonance at 8.49 GHz without return inductance);
-       the return-inductance bracket is open (``study:return_inductance``, issue "Tripler
-       schematic meeting every binding row at every corner, across the band and over
-       mismatch")
+       from the model's L and k, and its resonance with the planned route's return inside the
+       band); ``python3 scripts/common_mode.py`` puts the trap at 8.57 GHz at tt with its
+       nominal return and 7.4 to 9.6 GHz over the bracket and the corners; ``band`` and
+       ``overdrive`` print the base balance (0.11 dB and 0.8 degrees at worst on the
+       schematic)
    * - T2
      - 3 dB more input at the fast corner at a fixed code raises the class-C current from 4 mA
        to 11 to 17 mA and the cascodes to 2.0 to 2.5 V, because the passive input passes every
@@ -330,7 +341,8 @@ which is no longer built.
        ``servo_error_overdrive``, ``loop_phase_margin`` and ``loop_bandwidth`` in
        ``signoff run signoff/tripler.toml``, with ``overdrive`` and ``band`` at every corner
        (figures in the tripler design, "Results on the schematic"); the amplifier's swing at the
-       fast corner and 9 GHz is still open (pending ``vce_max_band`` and ``vce_max_overdrive``)
+       fast corner and 9 GHz is bounded by the output tank's tap feed (tripler design,
+       "Amplifier under drive")
    * - T3
      - The 100 ohm feeds take about 75 % of the drive power, so the rppd and cmim corners set
        the drive and, at a fixed code, move the class-C current between 3.1 and 6.8 mA at the
@@ -357,5 +369,5 @@ which is no longer built.
      - The budget is corrected for each corner. The servo restores the class-C current and the
        retuned lattice restores the drive.
      - the per-corner figures in the tripler design document, from ``signoff run
-       signoff/tripler.toml``; the budget by stage is open (issue "Tripler schematic meeting
-       every binding row at every corner, across the band and over mismatch")
+       signoff/tripler.toml``, and the budget by stage from ``python3 scripts/gain_budget.py``
+       (tripler design, "Gain budget")

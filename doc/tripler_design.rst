@@ -214,6 +214,51 @@ settling time from start-up is therefore 12 us after both supplies reach their v
 that slew. The other corners' start-up was run on the bias block alone, before the 0.15 pF
 capacitor on the kick gate was added.
 
+The script also times each bias quantity against its own value at the end of the run: the
+reference's PMOS gate ``pgate``, ``amp_bias``, the amplifier's current (the drop across the
+output tap's 30 ohm feed), the servo's target and ``class_c_bias``. It prints the time after the
+ramp from which each stays within 3 % of its end value, and its change over the last 1 us. The
+12 us run at 27b9bf6 (the output tap's feed in place, the replica loop not yet damped) took
+127 minutes on one core of a shared machine and gave:
+
+.. list-table:: From ``python3 scripts/servo_startup.py --stop 12e-6`` at 27b9bf6, slow devices, -40 C, code 8
+   :header-rows: 1
+
+   * - quantity
+     - value at 12 us
+     - within 3 % from
+     - change over the last 1 us
+   * - ``pgate`` (reference)
+     - 0.483 V
+     - 3.43 us
+     - +0.005 %
+   * - ``amp_bias``
+     - 0.978 V
+     - 3.98 us
+     - -0.001 %
+   * - servo target (drop across the target string)
+     - 13.9 mV
+     - 6.20 us
+     - -0.02 %
+   * - ``class_c_bias``
+     - 0.564 V
+     - 9.58 us
+     - +0.91 %
+   * - amplifier current (drop across the tap feed)
+     - 0.189 V, 6.3 mA
+     - 10.03 us
+     - +3.7 %
+   * - class-C current against its target
+     - 0.976 of the target
+     - 10.68 us (10 % at 9.96 us)
+     -
+
+The reference and the amplifier's bias reach their values within 4 us of the ramp, and the
+target within 6.2 us. The class-C bias and the amplifier's current still move in the last
+microsecond, because the class-C current is still closing on its target and the amplifier's
+rectified current follows the drive that the generator delivers. The same run has not been
+made on the final schematic, whose damped replica loop changes ``amp_bias``'s first microseconds.
+
 Amplifier under drive
 ---------------------
 
@@ -221,19 +266,19 @@ The amplifier cascode's collector-emitter voltage is its output swing plus its o
 base-emitter voltage plus the tank's DC level above the cascode bases. At the fast corner the
 base-emitter voltage is 0.95 V at -40 C and the gain peaks at 9 GHz (+2.4 dB at 0.5 dBm against
 -0.4 dB at 8 GHz), so with the output tank's tap on ``vcc`` the cascode reached 1.65 V at 0.5 dBm
-and 1.76 V at 3.5 dBm. The output tank's tap is therefore fed from ``vcc`` through a 30 ohm
+and 1.76 V at 3.5 dBm (two-core ``.ci/run`` of 0995868). The output tank's tap is therefore fed from ``vcc`` through a 30 ohm
 rppd, with the tap's and the output lattice return's decoupling on the tap. The amplifier's
 current drops the tank about 0.2 V below the cascode bases at its quiescent point and more under
 drive, since its average current rises with the drive. At the fast corner and 9 GHz the
-cascode's collector then swings down to 0.1 V above its emitter, so the cascode saturates
-briefly at the bottom of each cycle and bounds the swing. At the slow corner its smallest
-collector-emitter voltage stays at 0.26 V and the gain falls by 0.15 dB.
+cascode's collector then swings down close to its emitter at the bottom of each cycle, so the
+cascode saturates briefly there and bounds the swing. At the slow corner the gain falls by
+0.14 dB (see the table).
 
 ``python3 scripts/amplifier_bound.py`` draws each variant from the parameter file with one change
 and runs it once at the fast corner, 9 GHz and 3.5 dBm, and once at the slow corner, 8 GHz and
 0.5 dBm:
 
-.. list-table:: From ``python3 scripts/amplifier_bound.py`` at 27b9bf6
+.. list-table:: From ``python3 scripts/amplifier_bound.py`` at 88cab92
    :header-rows: 1
 
    * - change
@@ -241,40 +286,40 @@ and runs it once at the fast corner, 9 GHz and 3.5 dBm, and once at the slow cor
      - ``conv_gain_db`` at slow, 8 GHz
    * - none (30 ohm tap feed, 20 ohm emitter resistors)
      - 1.27 V
-     - -3.34 dB
+     - -3.43 dB
    * - tap on ``vcc`` without its feed (the earlier design)
      - 1.76 V
-     - -3.19 dB
+     - -3.29 dB
    * - tap feed 20 ohm
-     - 1.43 V
-     - -3.27 dB
+     - 1.41 V
+     - -3.37 dB
    * - tap feed 40 ohm
      - 1.20 V
-     - -3.44 dB
+     - -3.52 dB
    * - emitter resistors 25 ohm
      - 1.37 V
-     - -4.90 dB
+     - -4.93 dB
    * - emitter resistors 30 ohm
-     - 1.31 V
+     - 1.32 V
      - -6.26 dB
    * - 670 ohm rppd across the output tank
      - 1.20 V
-     - -4.99 dB
+     - -5.09 dB
    * - 1.32 kohm rppd across the output tank
      - 1.20 V
-     - -4.26 dB
+     - -4.36 dB
    * - amplifier replica source 45 units in place of 53
-     - 1.29 V
-     - -3.72 dB
+     - 1.28 V
+     - -3.81 dB
    * - amplifier replica source 38 units in place of 53
      - 1.32 V
-     - -4.15 dB
+     - -4.25 dB
 
 The rows below the tap feed's change each add to it. In the design without the feed (the same
 script at d72a81b), degeneration and tank loads traded about 0.08 V of swing at fast for each dB
 of gain at slow, which the slow corner's margin
-to the -6 dB row could not pay for. The feed costs 0.15 dB at slow for 0.49 V at fast, because it
-acts only where the swing is large. 40 ohm would leave 0.06 V more margin at fast for another
+to the -6 dB row could not pay for. The feed costs 0.14 dB at slow for 0.48 V at fast, because it
+acts only where the swing is large. 40 ohm would leave 0.08 V more margin at fast for another
 0.1 dB at slow, and puts the cascode deeper into saturation at the bottom of the swing, so 30 ohm
 is kept.
 
@@ -294,7 +339,7 @@ corner (code 7), 3.42 mA at tt (code 15) and 3.96 mA at the slow corner (code 25
 codes and reads the servo's target and the class-C current it holds. The map's code of each
 corner is marked, and code 15 is the nominal code.
 
-.. list-table:: From ``python3 scripts/bias_table.py`` at 27b9bf6: servo target and class-C current in mA, 0.5 dBm
+.. list-table:: From ``python3 scripts/bias_table.py`` at 88cab92: servo target and class-C current in mA, 0.5 dBm
    :header-rows: 1
 
    * - code
@@ -309,11 +354,11 @@ corner is marked, and code 15 is the nominal code.
      - fast 9 GHz
    * - 0
      - 1.817
-     - 1.864
-     - 1.855
+     - 1.860
+     - 1.856
      - 1.613
      - 1.619
-     - 1.618
+     - 1.619
      - 2.085
      - 2.091
      - 2.098
@@ -323,10 +368,10 @@ corner is marked, and code 15 is the nominal code.
      - 2.261
      - 1.993
      - 2.056
-     - 2.043
-     - 2.576
-     - 2.563
-     - 2.546
+     - 2.044
+     - 2.575
+     - 2.561
+     - 2.543
    * - 7
      -
      -
@@ -334,99 +379,99 @@ corner is marked, and code 15 is the nominal code.
      -
      -
      -
-     - 2.942 (map)
-     - 2.964
-     - 2.939
+     - 2.941 (map)
+     - 2.963
+     - 2.937
    * - 8
      - 2.674
-     - 2.608
-     - 2.618
+     - 2.606
+     - 2.615
      - 2.371
-     - 2.403
+     - 2.404
      - 2.395
      - 3.063
-     - 3.107
-     - 3.064
+     - 3.091
+     - 3.063
    * - 12
      - 3.100
-     - 3.082
-     - 3.087
-     - 2.748
-     - 2.650
-     - 2.644
+     - 3.080
+     - 3.085
+     - 2.747
+     - 2.648
+     - 2.643
      - 3.548
      - 3.582
-     - 3.417
+     - 3.434
    * - 15
      - 3.419 (map)
-     - 3.479
-     - 3.400
+     - 3.490
+     - 3.409
      - 3.029
-     - 2.981
-     - 2.973
+     - 2.979
+     - 2.972
      - 3.911
-     - 3.926
-     - 3.880
+     - 3.927
+     - 3.881
    * - 16
      - 3.524
-     - 3.479
-     - 3.400
+     - 3.511
+     - 3.408
      - 3.122
-     - 3.088
-     - 3.079
+     - 3.086
+     - 3.078
      - 4.029
-     - 4.057
-     - 3.985
+     - 4.036
+     - 3.987
    * - 20
      - 3.947
-     - 3.942
+     - 3.943
      - 3.938
      - 3.496
      - 3.499
      - 3.488
      - 4.511
-     - 4.484
-     - 4.399
+     - 4.463
+     - 4.402
    * - 24
      - 4.369
-     - 4.336
-     - 4.326
+     - 4.338
+     - 4.327
      - 3.868
      - 3.883
      - 3.868
      - 4.991
-     - 4.886
-     - 4.971
+     - 4.863
+     - 4.973
    * - 25
      -
      -
      -
-     - 3.961 (map)
+     - 3.960 (map)
      - 3.974
-     - 3.958
+     - 3.959
      -
      -
      -
    * - 28
-     - 4.791
-     - 4.707
-     - 4.692
+     - 4.790
+     - 4.711
+     - 4.694
      - 4.238
-     - 4.216
-     - 4.219
-     - 5.471
-     - 5.433
-     - 5.433
+     - 4.227
+     - 4.220
+     - 5.470
+     - 5.434
+     - 5.434
    * - 31
      - 5.106
-     - 4.972
-     - 4.952
+     - 4.977
+     - 4.956
      - 4.515
-     - 4.483
-     - 4.473
-     - 5.830
-     - 5.773
+     - 4.484
+     - 4.464
+     - 5.829
      - 5.775
+     - 5.776
 
 Each run's current is where the settled-state search stopped, within its 4 % tolerance, so the
 columns show that the servo holds its target at both band edges at every code, not the loop's
@@ -562,7 +607,7 @@ shows the step-up from 50 ohm to the bases and the output balun the step-down to
 stages add up to the conversion gain because both ports see 50 ohm, and the script fails if
 their sum and the conversion gain of the same run differ by more than 0.05 dB.
 
-.. list-table:: From ``python3 scripts/gain_budget.py`` at 27b9bf6, 8 GHz, 0.5 dBm
+.. list-table:: From ``python3 scripts/gain_budget.py`` at 88cab92, 8 GHz, 0.5 dBm
    :header-rows: 1
 
    * - stage
@@ -574,40 +619,39 @@ their sum and the conversion gain of the same run differ by more than 0.05 dB.
      - 25
      - 7
    * - class-C current
-     - 3.46 mA
-     - 4.01 mA
-     - 2.93 mA
+     - 3.47 mA
+     - 4.02 mA
+     - 2.95 mA
    * - input network
      - +8.00 dB
      - +7.75 dB
      - +8.02 dB
    * - generator
-     - -9.62 dB
+     - -9.60 dB
      - -7.97 dB
-     - -11.39 dB
+     - -11.36 dB
    * - inter-stage
      - -0.16 dB
      - -0.19 dB
      - -0.15 dB
    * - amplifier and output tank
-     - +8.11 dB
-     - +4.31 dB
-     - +10.92 dB
+     - +8.17 dB
+     - +4.23 dB
+     - +10.97 dB
    * - output balun
      - -7.53 dB
      - -7.24 dB
      - -7.86 dB
    * - conversion gain
-     - -1.20 dB
-     - -3.34 dB
-     - -0.46 dB
+     - -1.12 dB
+     - -3.43 dB
+     - -0.38 dB
 
 The input network hardly moves over the corners. The bias map recovers 3.4 dB of the
 generator's loss at slow against fast by its higher class-C current (design review R5), while
-the amplifier loses 6.6 dB from fast to slow, from its degeneration's rppd corner, the lower
-device gain at 125 C and the tanks' detuning. The amplifier stage therefore sets the spread of
-the conversion gain over the corners (2.9 dB) and the margin to the -6 dB row at slow
-(2.7 dB). The trap's cost named in design review T5 no longer appears as a stage of its own,
+the amplifier loses 6.7 dB from fast to slow. The amplifier stage therefore sets the spread of
+the conversion gain over the corners (3.1 dB) and the margin to the -6 dB row at slow
+(2.6 dB). The trap's cost named in design review T5 no longer appears as a stage of its own,
 because the servo holds the class-C current and the trap's coil is part of the base resonance.
 
 Common-mode resonance and return inductance
@@ -629,7 +673,7 @@ units from ``generator_tap`` to ``vcc``, and the lattice return's cmim and the f
 from ``output_tap``. The own view leaves those paths ideal and flatters both tanks, so the every
 return view is the one that counts.
 
-.. list-table:: From ``python3 scripts/common_mode.py`` at 27b9bf6; resonance at 0.5, 1 and 2 times the route estimate
+.. list-table:: From ``python3 scripts/common_mode.py`` on the schematic of 88cab92; resonance at 0.5, 1 and 2 times the route estimate
    :header-rows: 1
 
    * - coil
@@ -639,14 +683,14 @@ return view is the one that counts.
      - fast
    * - generator tank (peak)
      - own decoupling
-     - 47.1, 49.5, 50.9 GHz
-     - 42.0, 44.9, 46.9 GHz
-     - 50.9, 52.6, 54.0 GHz
+     - 47.0, 49.5, 50.9 GHz
+     - 41.9, 44.9, 46.9 GHz
+     - 50.8, 52.5, 53.9 GHz
    * - generator tank (peak)
      - every return
-     - 41.8, 35.2, 27.8 GHz
-     - 39.4, 33.2, 26.3 GHz
-     - 43.7, 36.7, 28.9 GHz
+     - 41.7, 35.1, 27.7 GHz
+     - 39.3, 33.2, 26.3 GHz
+     - 43.6, 36.5, 28.8 GHz
    * - output tank (peak)
      - own decoupling
      - 51.5 GHz at every scale
@@ -654,18 +698,18 @@ return view is the one that counts.
      - 53.4 GHz at every scale
    * - output tank (peak)
      - every return
-     - 39.4, 34.2, 28.9 GHz
+     - 39.4, 34.1, 28.9 GHz
      - 37.6, 32.6, 27.7 GHz
      - 41.0, 35.7, 30.0 GHz
    * - trap (minimum)
      - both
-     - 9.05, 8.57, 7.80 GHz
-     - 8.59, 8.14, 7.42 GHz
-     - 9.58, 9.07, 8.25 GHz
+     - 9.1, 8.6, 7.8 GHz
+     - 8.6, 8.1, 7.4 GHz
+     - 9.6, 9.1, 8.2 GHz
 
-With every return at the planned routes' estimate, both tanks resonate at 32.6 to 36.7 GHz,
+With every return at the planned routes' estimate, both tanks resonate at 32.6 to 36.5 GHz,
 inside the fourth harmonic's 30 to 36 GHz, with 96 to 140 ohm at the peak. Half the estimate
-lifts them to 37.6 to 43.7 GHz, still below 40 GHz at slow. The tanks therefore miss design
+lifts them to 37.6 to 43.6 GHz, still below 40 GHz at slow. The tanks therefore miss design
 review B3 with the planned routes, and the row ``study:return_inductance`` stays open. The
 floorplan must return every path from a tank tap (its own cmim, the lattice return's cmim, the
 sense units' and the tap feed's ``vcc`` end) well below half of the estimate, which means the
@@ -748,19 +792,61 @@ passives lower it by 18 % under the fast corner's. The gain at 8 GHz stays withi
 both crossings. The slow crossing's overdrive run at 9 GHz did not settle, so its figures are
 missing; it stays listed under ``study:crossings``.
 
+The same script at 88cab92, with the output tap's feed, the damped replica loop and 16 ns of
+settle, gave:
+
+.. list-table:: From ``python3 scripts/corner_crossing.py`` at 88cab92
+   :header-rows: 1
+
+   * - crossing
+     - target, class-C current at 8 GHz
+     - ``conv_gain_db``
+     - ``hrr1_dbc``, ``hrr2_dbc``, ``hrr4_dbc``
+     - ``vce_max_v`` at 0.5 and 3.5 dBm
+     - ``pdc_mw`` at 0.5 and 3.5 dBm
+     - largest servo error at 3.5 dBm
+   * - slow devices, bcs passives, 125 C
+     - 4.83, 4.75 mA
+     - -3.12 dB
+     - 32.1, 41.4, 38.0
+     - 0.94, 1.05 V
+     - 15.5, 16.2 mW
+     - 0.9 %
+   * - fast devices, wcs passives, -40 C
+     - 2.42, 2.38 mA
+     - -1.85 dB
+     - 35.6, 47.4, 30.7
+     - 1.15, 1.16 V
+     - 15.7, 23.8 mW
+     - 3.8 %
+
+Both crossings now meet every row of the locked corners that these benches print, and the slow
+crossing's overdrive run at 9 GHz settles with 22 ns. The fast crossing's ``harmonics`` run
+needed 22 ns as well. At the slow crossing the ``harmonics`` bench's information run at the
+nominal code (15) stopped at 17 ns with a time step too small in the replica npn13G2
+(``xqrep``), so that bench exited with a failure after printing the map code's figures; it is
+listed under ``study:crossings``.
+
 What the schematic misses
 -------------------------
 
-* The amplifier cascode reaches 1.65 V at the fast corner and 9 GHz with 0.5 dBm and
-  1.76 V with 3.5 dBm, against 1.5 V (see "Amplifier under drive").
-* The ``supply`` bench fails its own settle guard at tt: after 16 ns the tone-off sidebands
-  read -59.2 dBc against -60 dBc. At slow and fast the spur reads -42.6 and -46.9 dBc.
+* The common-mode resonance of both tanks falls to 32.6 to 36.5 GHz with every return path at
+  the planned routes' estimate (see "Common-mode resonance and return inductance"), so the
+  floorplan must return each path with well under half that inductance.
+* The half-emitter fault leaves ``hrr2`` at 25.4 dBc or more, so its row cannot catch it
+  (see "Half-emitter fault").
 * The amplifier's quiescent current is 2.92 mA a side at tt, 2.49 mA at slow and 3.34 mA at
   fast, so it draws 6.7 mA at the fast corner against the plan's 6 mA (operating points of the
-  schematic at the corners' codes).
-* The output return loss is 1.4 to 1.8 dB, because the output lattice is matched to the amplifier
+  schematic at the corners' codes, at 0995868).
+* The cascodes' base current rises by 23 uA with the drive at slow (read by the ``supply``
+  bench's start run), which drops the cascode bases 10 mV more across the 430 ohm filter. The
+  filter's whole drop under drive has not been checked against the plan's 15 mV.
+* The amplifier cascode saturates briefly at the bottom of its swing at the fast corner and
+  9 GHz, which bounds the swing (see "Amplifier under drive").
+* The output return loss is 1.3 to 1.8 dB, because the output lattice is matched to the amplifier
   under drive, not to 50 ohm at the quiescent point.
-* The ripple over the band is 3.2 dB at the fast corner, against the 1.5 dB stretch row.
+* The ripple over the band is 3.1 dB at the fast corner, against the 1.5 dB stretch row, and the
+  conversion loss at slow is 3.3 dB against the 1.28 dB stretch row.
 * The servo's search stops on the ratio of the sense and target drops, so under mismatch the
   benches simulate the class-C current at its target rather than at the sample's own static
   error, which the ``loop`` bench reads only at the three corners.

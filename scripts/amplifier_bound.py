@@ -3,7 +3,6 @@
 import argparse
 import concurrent.futures
 import os
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -78,11 +77,8 @@ def run_case(job):
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
         handle.write(corner_crossing.header(kit, label, os.path.join(ROOT, "models", "inductors.spice"), values))
-    environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist,
-                       SIGNOFF_TEMP=f"{values['temperature']:g}", SIGNOFF_PROCESS=values["process"],
-                       SIGNOFF_VDD=f"{values['vdd']:g}", SIGNOFF_VCC=f"{values['vcc']:g}", SIGNOFF_CORNER=label)
     script = ONE_RUN.format(benches=os.path.join(ROOT, "benches"), frequency=frequency, power=power, figure=figure)
-    result = subprocess.run([sys.executable, "-c", script], env=environment, capture_output=True, text=True)
+    result = corner_crossing.run_at_corner([sys.executable, "-c", script], label, values, folder, header, netlist)
     for line in result.stdout.splitlines():
         if line.startswith(f"{figure} = "):
             return name, label, float(line.split("=")[1])

@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import math
 import os
-import subprocess
 import sys
 import time
 
@@ -75,22 +74,10 @@ def error_pct(target, measured):
 
 def parse_run(text):
     """Target and class-C current in mA from the printed figures of one run."""
-    values = {}
-    for line in text.splitlines():
-        name, separator, value = line.partition(" = ")
-        if not separator or name not in FIGURES:
-            continue
-        if name in values:
-            raise TableError(f"{name} is printed twice")
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise TableError(f"{name} is not a number: {value!r}") from None
-        if not math.isfinite(values[name]):
-            raise TableError(f"{name} is {value}")
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise TableError(f"the run printed no {', '.join(missing)}")
+    try:
+        values = corner_crossing.read_figures(text, FIGURES)
+    except corner_crossing.RunError as error:
+        raise TableError(str(error)) from None
     return values["target_ma"], values["class_c_ma"]
 
 
@@ -98,23 +85,16 @@ def run_one(job):
     """One settled harmonic run, as a table row."""
     label, values, frequency, code, map_code, folder, header, netlist = job
     row = {"corner": label, "frequency": frequency, "code": code, "mark": mark(code, map_code), "failure": None}
-    os.makedirs(folder, exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist,
-                       SIGNOFF_TEMP=f"{values['temperature']:g}", SIGNOFF_PROCESS=values["process"],
-                       SIGNOFF_VDD=f"{values['vdd']:g}", SIGNOFF_VCC=f"{values['vcc']:g}", SIGNOFF_CORNER=label)
-    environment.pop("SIGNOFF_SEED", None)
     script = ONE_RUN.format(benches=os.path.join(ROOT, "benches"), frequency=frequency, power=POWER_DBM,
                             code=code, figures=FIGURES)
-    result = subprocess.run([sys.executable, "-c", script], env=environment, capture_output=True, text=True)
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
+
+    # drop a mismatch seed inherited from the shell, so that every run is nominal
+    result = corner_crossing.run_at_corner([sys.executable, "-c", script], label, values, folder, header, netlist,
+                                           keep_seed=False)
     try:
-        if result.returncode != 0:
-            lines = (result.stderr or result.stdout).strip().splitlines() or ["no output"]
-            raise TableError(f"exit {result.returncode}: {lines[-1]}")
-        row["target"], row["measured"] = parse_run(result.stdout)
+        row["target"], row["measured"] = parse_run(corner_crossing.checked_output(result))
         row["error"] = error_pct(row["target"], row["measured"])
-    except TableError as error:
+    except (corner_crossing.RunError, TableError) as error:
         row["failure"] = str(error)
     return row
 

@@ -255,12 +255,13 @@ def lowest(rows, name, view):
 
 
 # runs
+# KLU is left out because the whole netlist's operating point failed under it at the fast
+# corner once the replica loop was damped; the default solver converges.
 def control(found, start, stop, output="zcm.dat"):
     end_a, end_b = (f"v(xdut.{end})" for end in found["ends"])
     return "\n".join([
         ".control",
         "set num_threads=1",
-        "option klu",
         f"ac dec {POINTS_PER_DECADE} {start:.6e} {stop:.6e}",
         f"let zcm = ({end_a} + {end_b}) / 2 - v({GROUND})",
         "set wr_vecnames",

@@ -32,6 +32,10 @@ class CornerError(ValueError):
     pass
 
 
+class RunError(ValueError):
+    pass
+
+
 def corner_values(path, entry):
     """One corner entry of a limits file, laid out as CROSSINGS."""
     name = entry["name"]
@@ -110,6 +114,55 @@ def header(kit, crossing, inductors, values=None):
     ]) + "\n"
 
 
+def corner_environment(label, values, folder, header, netlist, keep_seed=True):
+    """The SIGNOFF_* variables from which a bench takes its corner, header, netlist and run folder."""
+    environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist,
+                       SIGNOFF_TEMP=f"{values['temperature']:g}", SIGNOFF_PROCESS=values["process"],
+                       SIGNOFF_VDD=f"{values['vdd']:g}", SIGNOFF_VCC=f"{values['vcc']:g}", SIGNOFF_CORNER=label)
+    if not keep_seed:
+        environment.pop("SIGNOFF_SEED", None)
+    return environment
+
+
+def run_at_corner(command, label, values, folder, header, netlist, keep_seed=True):
+    """Run a command in a corner's environment and keep its output as run.log in the run folder."""
+    os.makedirs(folder, exist_ok=True)
+    environment = corner_environment(label, values, folder, header, netlist, keep_seed)
+    result = subprocess.run(command, env=environment, capture_output=True, text=True)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    return result
+
+
+def checked_output(result):
+    """Standard output of a run that exited cleanly."""
+    if result.returncode != 0:
+        lines = (result.stderr or result.stdout).strip().splitlines() or ["no output"]
+        raise RunError(f"exit {result.returncode}: {lines[-1]}")
+    return result.stdout
+
+
+def read_figures(text, names):
+    """Figures printed as "name = value" between other lines, each exactly once and finite."""
+    values = {}
+    for line in text.splitlines():
+        name, separator, value = line.partition(" = ")
+        if not separator or name not in names:
+            continue
+        if name in values:
+            raise RunError(f"{name} is printed twice")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise RunError(f"{name} is not a number: {value!r}") from None
+        if not math.isfinite(values[name]):
+            raise RunError(f"{name} is {value}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RunError(f"the run printed no {', '.join(missing)}")
+    return values
+
+
 def list_table(title, rows):
     """A reStructuredText list-table whose first row is the heading."""
     lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
@@ -141,10 +194,7 @@ def main(arguments=None):
     header_path = os.path.join(folder, "header.spice")
     with open(header_path, "w") as handle:
         handle.write(header(kit, options.crossing, os.path.join(ROOT, "models", "inductors.spice")))
-    environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_HEADER=header_path,
-                       SIGNOFF_NETLIST=os.path.abspath(options.netlist), SIGNOFF_TEMP=f"{values['temperature']:g}",
-                       SIGNOFF_PROCESS=values["process"], SIGNOFF_VDD=f"{values['vdd']:g}",
-                       SIGNOFF_VCC=f"{values['vcc']:g}", SIGNOFF_CORNER=options.crossing)
+    environment = corner_environment(options.crossing, values, folder, header_path, os.path.abspath(options.netlist))
     print(f"crossing: {options.bench} at {options.crossing} in {folder}", flush=True)
     return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "tripler.py"), options.bench],
                           env=environment).returncode

@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import math
 import os
-import subprocess
 import sys
 import time
 
@@ -147,22 +146,10 @@ def corner_run(bench):
 # runs
 def parse_run(text):
     """The figures that one corner's run printed."""
-    values = {}
-    for line in text.splitlines():
-        name, separator, value = line.partition(" = ")
-        if not separator or name not in FIGURES:
-            continue
-        if name in values:
-            raise BudgetError(f"{name} is printed twice")
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise BudgetError(f"{name} is not a number: {value!r}") from None
-        if not math.isfinite(values[name]):
-            raise BudgetError(f"{name} is {value}")
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise BudgetError(f"the run printed no {', '.join(missing)}")
+    try:
+        values = corner_crossing.read_figures(text, FIGURES)
+    except corner_crossing.RunError as error:
+        raise BudgetError(str(error)) from None
     if values["bias_code"] != int(values["bias_code"]):
         raise BudgetError(f"bias code {values['bias_code']} is not a whole number")
     values["bias_code"] = int(values["bias_code"])
@@ -172,21 +159,14 @@ def parse_run(text):
 
 def run_one(job):
     label, values, folder, header, netlist = job
-    os.makedirs(folder, exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist,
-                       SIGNOFF_TEMP=f"{values['temperature']:g}", SIGNOFF_PROCESS=values["process"],
-                       SIGNOFF_VDD=f"{values['vdd']:g}", SIGNOFF_VCC=f"{values['vcc']:g}", SIGNOFF_CORNER=label)
-    environment.pop("SIGNOFF_SEED", None)
     script = ONE_RUN.format(benches=os.path.join(ROOT, "benches"), scripts=os.path.join(ROOT, "scripts"))
-    result = subprocess.run([sys.executable, "-c", script], env=environment, capture_output=True, text=True)
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
+
+    # drop a mismatch seed inherited from the shell, so that every run is nominal
+    result = corner_crossing.run_at_corner([sys.executable, "-c", script], label, values, folder, header, netlist,
+                                           keep_seed=False)
     try:
-        if result.returncode != 0:
-            lines = (result.stderr or result.stdout).strip().splitlines() or ["no output"]
-            raise BudgetError(f"exit {result.returncode}: {lines[-1]}")
-        return label, parse_run(result.stdout), None
-    except BudgetError as error:
+        return label, parse_run(corner_crossing.checked_output(result)), None
+    except (corner_crossing.RunError, BudgetError) as error:
         return label, None, str(error)
 
 

@@ -1,7 +1,8 @@
-# Locked corners and shared report tables
+# Locked corners, runs at a corner and shared report tables
 import importlib
 import os
 import re
+import subprocess
 import sys
 
 import pytest
@@ -14,6 +15,15 @@ import corner_crossing  # noqa: E402
 from ametripler import biasmap  # noqa: E402
 
 TT = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\nparams = {vcc = 1.5}\n'
+PROGRESS = ["tripler: run, 9 GHz, 0.5 dBm, code 25, tone off, settle 10.0 ns",
+            "tripler: run servo settled at 0.5400 V after 1 runs (0 retried), 1.0141 of target"]
+FIGURES = ("target_ma", "class_c_ma")
+SLOW = {"temperature": 125.0, "process": "ss", "vdd": 1.08, "vcc": 1.35}
+PRINT_SIGNOFF = ("import os, sys\n"
+                 "for name in sorted(os.environ):\n"
+                 "    if name.startswith('SIGNOFF_'):\n"
+                 "        print(name, '=', os.environ[name])\n"
+                 "print('bench: done', file=sys.stderr)\n")
 
 
 def limits_case(tmp_path, old, new):
@@ -140,6 +150,61 @@ def test_garbled_limits_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(corner_crossing.CornerError, match="garbled.toml"):
         corner_crossing.locked_corners(str(path))
+
+
+# runs at a corner
+@pytest.mark.parametrize("keep_seed, seed", [(True, "7"), (False, None)])
+def test_a_run_gets_its_corner_and_leaves_its_log(tmp_path, monkeypatch, keep_seed, seed):
+    for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(name)
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    folder = tmp_path / "run"
+    result = corner_crossing.run_at_corner([sys.executable, "-c", PRINT_SIGNOFF], "slow", SLOW, str(folder),
+                                           "header.spice", "tripler.spice", keep_seed=keep_seed)
+    print(result.stdout)
+    variables = dict(line.split(" = ") for line in corner_crossing.checked_output(result).splitlines())
+    assert variables.pop("SIGNOFF_SEED", None) == seed
+    assert variables == {"SIGNOFF_CORNER": "slow", "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": "header.spice",
+                         "SIGNOFF_NETLIST": "tripler.spice", "SIGNOFF_PROCESS": "ss", "SIGNOFF_TEMP": "125",
+                         "SIGNOFF_VCC": "1.35", "SIGNOFF_VDD": "1.08"}
+    assert (folder / "run.log").read_text() == result.stdout + "bench: done\n"
+
+
+@pytest.mark.parametrize("stdout, stderr, message", [
+    ("tripler: run\n", "Traceback\nFailure: no servo\n", "exit 3: Failure: no servo"),
+    ("tripler: run\nstopped at 2 ns\n", "", "exit 3: stopped at 2 ns"),
+    ("", "  \n", "exit 3: no output"),
+])
+def test_a_run_that_exits_with_an_error_fails_with_its_last_line(stdout, stderr, message):
+    result = subprocess.CompletedProcess(["bench"], 3, stdout, stderr)
+    with pytest.raises(corner_crossing.RunError, match=f"^{message}$"):
+        corner_crossing.checked_output(result)
+
+
+def test_a_clean_exit_hands_over_its_output_despite_warnings():
+    result = subprocess.CompletedProcess(["bench"], 0, "target_ma = 3.4188\n", "warning: slow step\n")
+    assert corner_crossing.checked_output(result) == "target_ma = 3.4188\n"
+
+
+# printed figures
+def test_only_the_named_figures_are_read():
+    text = "\n".join([PROGRESS[0], "target_ma = 3.418800", "settle_ns = nan", PROGRESS[1], "class_c_ma = 3.466900"])
+    assert corner_crossing.read_figures(text, FIGURES) == {"target_ma": pytest.approx(3.4188),
+                                                           "class_c_ma": pytest.approx(3.4669)}
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([], "printed no target_ma, class_c_ma"),
+    (["target_ma = 3.4188"], "printed no class_c_ma"),
+    (["class_c_ma = 3.4669"], "printed no target_ma"),
+    (["target_ma = 3.41x8", "class_c_ma = 3.4669"], "not a number"),
+    (["target_ma = ", "class_c_ma = 3.4669"], "not a number"),
+    (["target_ma = nan", "class_c_ma = 3.4669"], "is nan"),
+    (["target_ma = 3.4188", "class_c_ma = 3.4669", "target_ma = 3.5"], "printed twice"),
+])
+def test_missing_or_garbled_run_output_fails(lines, message):
+    with pytest.raises(corner_crossing.RunError, match=message):
+        corner_crossing.read_figures("\n".join(PROGRESS + lines), FIGURES)
 
 
 # report tables
