@@ -20,12 +20,12 @@ from ametripler.ngspice import SimulationError, run  # noqa: E402
 from ametripler.wrdata import BenchError, read_waveforms  # noqa: E402
 
 # time grid: 128 points an input period, 8 periods analysed after the settle time
-# The class-A bias dips when the drive starts and takes about 15 ns to recover, and the devices
-# heat for tens of ns. A run that has not settled after the first settle time runs once more
-# with the longer one before it fails. The supply runs start under load and take the first.
+# The devices heat and the bias loops move for tens of ns after the drive starts, most at the
+# fast corner. A run that has not settled after the first settle time runs once more with the
+# longer one before it fails. The supply runs start under load and take the longer one.
 POINTS = 128
 PERIODS = 8
-SETTLE_S = (16e-9, 22e-9)
+SETTLE_S = (10e-9, 16e-9)
 SUPPLY_SETTLE_S = 16e-9
 
 # drive and supplies
