@@ -311,7 +311,7 @@ which is no longer built.
        is checked against a Neumann sum.
      - k: ``tests/test_inductor_model.py`` against the Neumann sum; ``python3
        scripts/common_mode.py`` brackets the return of every path from each tap and reads 32.6
-       to 36.5 GHz at the planned routes' estimate, so the row stays open (pending
+       to 36.7 GHz at the planned routes' estimate, so the row stays open (pending
        ``study:return_inductance``, tripler design, "Common-mode resonance and return
        inductance")
    * - T1

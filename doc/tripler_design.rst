@@ -123,16 +123,16 @@ at code 7 at fast and 3.96 mA at code 25 at slow).
 
 The amplifier's ``amp_bias`` comes from a replica npn13G2 (Nx=2) with a scaled emitter
 resistor, lifted by a PTAT level shift for the replica's lower current density, and held by a
-PMOS shunt loop. The replica's collector node carries a 1.4 pF cmim to ``vss``, and the 30 pF
-decoupling of ``amp_bias`` sits behind a 2.5 kohm rppd, whose zero near 2 MHz holds the loop's
-phase at its crossing. With the decoupling straight on ``amp_bias`` and the collector
-capacitor across to it, the loop had 10 to 20 degrees of phase margin and rang near 11 MHz for
-over 100 ns at tt whenever the drive started. Double-injection runs of the whole tripler at its
-quiescent point (scratch decks, not kept in the project) read 73, 76 and 71 degrees at
-crossings of 12.1, 5.3 and 18.7 MHz at tt, slow and fast after the change, with the same DC
-value of ``amp_bias``. The price is a higher impedance at ``amp_bias`` above a few MHz, so the
-first dip when the drive starts is about twice as deep (4 to 5 mV for a 5 uA step) and
-recovers within about 15 ns.
+PMOS shunt loop. This loop is poorly damped: double-injection runs of the whole tripler at its
+quiescent point (scratch decks, not kept in the project) read 12, 20 and 10 degrees of phase
+margin at tt, slow and fast, and ``amp_bias`` rings near 11 MHz for over 100 ns at tt when the
+drive starts. A damped variant was tried at 88cab92: the replica's collector capacitor (a 30 um
+cmim) returned to ``vss`` and ``amp_bias``'s 30 pF decoupling behind a 2.5 kohm rppd, which read
+73, 76 and 71 degrees in the same runs. The rppd raised the impedance of ``amp_bias`` above a
+few MHz, though, and the ``supply`` bench in the two-core ``.ci/run`` of 2967929 (stopped
+before its end) read the ``vcc`` tone's spur at -37.2, -38.3 and -38.1 dBc at tt, slow and
+fast against -40 dBc, so the variant was reverted. A damping that keeps ``amp_bias`` stiff at
+50 MHz is still to be found.
 
 The reference's start-up is an NMOS that pulls ``pgate`` down while a copy of one ``core_e``
 transistor carries no current, against a weak chain of four long PMOS devices. The core also has
@@ -218,7 +218,7 @@ The script also times each bias quantity against its own value at the end of the
 reference's PMOS gate ``pgate``, ``amp_bias``, the amplifier's current (the drop across the
 output tap's 30 ohm feed), the servo's target and ``class_c_bias``. It prints the time after the
 ramp from which each stays within 3 % of its end value, and its change over the last 1 us. The
-12 us run at 27b9bf6 (the output tap's feed in place, the replica loop not yet damped) took
+12 us run at 27b9bf6 (the design as it stands) took
 127 minutes on one core of a shared machine and gave:
 
 .. list-table:: From ``python3 scripts/servo_startup.py --stop 12e-6`` at 27b9bf6, slow devices, -40 C, code 8
@@ -256,8 +256,7 @@ ramp from which each stays within 3 % of its end value, and its change over the 
 The reference and the amplifier's bias reach their values within 4 us of the ramp, and the
 target within 6.2 us. The class-C bias and the amplifier's current still move in the last
 microsecond, because the class-C current is still closing on its target and the amplifier's
-rectified current follows the drive that the generator delivers. The same run has not been
-made on the final schematic, whose damped replica loop changes ``amp_bias``'s first microseconds.
+rectified current follows the drive that the generator delivers.
 
 Amplifier under drive
 ---------------------
@@ -272,13 +271,13 @@ current drops the tank about 0.2 V below the cascode bases at its quiescent poin
 drive, since its average current rises with the drive. At the fast corner and 9 GHz the
 cascode's collector then swings down close to its emitter at the bottom of each cycle, so the
 cascode saturates briefly there and bounds the swing. At the slow corner the gain falls by
-0.14 dB (see the table).
+0.15 dB (see the table).
 
 ``python3 scripts/amplifier_bound.py`` draws each variant from the parameter file with one change
 and runs it once at the fast corner, 9 GHz and 3.5 dBm, and once at the slow corner, 8 GHz and
 0.5 dBm:
 
-.. list-table:: From ``python3 scripts/amplifier_bound.py`` at 88cab92
+.. list-table:: From ``python3 scripts/amplifier_bound.py`` at 27b9bf6
    :header-rows: 1
 
    * - change
@@ -286,40 +285,40 @@ and runs it once at the fast corner, 9 GHz and 3.5 dBm, and once at the slow cor
      - ``conv_gain_db`` at slow, 8 GHz
    * - none (30 ohm tap feed, 20 ohm emitter resistors)
      - 1.27 V
-     - -3.43 dB
+     - -3.34 dB
    * - tap on ``vcc`` without its feed (the earlier design)
      - 1.76 V
-     - -3.29 dB
+     - -3.19 dB
    * - tap feed 20 ohm
-     - 1.41 V
-     - -3.37 dB
+     - 1.43 V
+     - -3.27 dB
    * - tap feed 40 ohm
      - 1.20 V
-     - -3.52 dB
+     - -3.44 dB
    * - emitter resistors 25 ohm
      - 1.37 V
-     - -4.93 dB
+     - -4.90 dB
    * - emitter resistors 30 ohm
-     - 1.32 V
+     - 1.31 V
      - -6.26 dB
    * - 670 ohm rppd across the output tank
      - 1.20 V
-     - -5.09 dB
+     - -4.99 dB
    * - 1.32 kohm rppd across the output tank
      - 1.20 V
-     - -4.36 dB
+     - -4.26 dB
    * - amplifier replica source 45 units in place of 53
-     - 1.28 V
-     - -3.81 dB
+     - 1.29 V
+     - -3.72 dB
    * - amplifier replica source 38 units in place of 53
      - 1.32 V
-     - -4.25 dB
+     - -4.15 dB
 
 The rows below the tap feed's change each add to it. In the design without the feed (the same
 script at d72a81b), degeneration and tank loads traded about 0.08 V of swing at fast for each dB
 of gain at slow, which the slow corner's margin
-to the -6 dB row could not pay for. The feed costs 0.14 dB at slow for 0.48 V at fast, because it
-acts only where the swing is large. 40 ohm would leave 0.08 V more margin at fast for another
+to the -6 dB row could not pay for. The feed costs 0.15 dB at slow for 0.49 V at fast, because it
+acts only where the swing is large. 40 ohm would leave 0.06 V more margin at fast for another
 0.1 dB at slow, and puts the cascode deeper into saturation at the bottom of the swing, so 30 ohm
 is kept.
 
@@ -339,7 +338,7 @@ corner (code 7), 3.42 mA at tt (code 15) and 3.96 mA at the slow corner (code 25
 codes and reads the servo's target and the class-C current it holds. The map's code of each
 corner is marked, and code 15 is the nominal code.
 
-.. list-table:: From ``python3 scripts/bias_table.py`` at 88cab92: servo target and class-C current in mA, 0.5 dBm
+.. list-table:: From ``python3 scripts/bias_table.py`` at 27b9bf6: servo target and class-C current in mA, 0.5 dBm
    :header-rows: 1
 
    * - code
@@ -354,11 +353,11 @@ corner is marked, and code 15 is the nominal code.
      - fast 9 GHz
    * - 0
      - 1.817
-     - 1.860
-     - 1.856
+     - 1.864
+     - 1.855
      - 1.613
      - 1.619
-     - 1.619
+     - 1.618
      - 2.085
      - 2.091
      - 2.098
@@ -368,10 +367,10 @@ corner is marked, and code 15 is the nominal code.
      - 2.261
      - 1.993
      - 2.056
-     - 2.044
-     - 2.575
-     - 2.561
-     - 2.543
+     - 2.043
+     - 2.576
+     - 2.563
+     - 2.546
    * - 7
      -
      -
@@ -379,99 +378,99 @@ corner is marked, and code 15 is the nominal code.
      -
      -
      -
-     - 2.941 (map)
-     - 2.963
-     - 2.937
+     - 2.942 (map)
+     - 2.964
+     - 2.939
    * - 8
      - 2.674
-     - 2.606
-     - 2.615
+     - 2.608
+     - 2.618
      - 2.371
-     - 2.404
+     - 2.403
      - 2.395
      - 3.063
-     - 3.091
-     - 3.063
+     - 3.107
+     - 3.064
    * - 12
      - 3.100
-     - 3.080
-     - 3.085
-     - 2.747
-     - 2.648
-     - 2.643
+     - 3.082
+     - 3.087
+     - 2.748
+     - 2.650
+     - 2.644
      - 3.548
      - 3.582
-     - 3.434
+     - 3.417
    * - 15
      - 3.419 (map)
-     - 3.490
-     - 3.409
+     - 3.479
+     - 3.400
      - 3.029
-     - 2.979
-     - 2.972
+     - 2.981
+     - 2.973
      - 3.911
-     - 3.927
-     - 3.881
+     - 3.926
+     - 3.880
    * - 16
      - 3.524
-     - 3.511
-     - 3.408
+     - 3.479
+     - 3.400
      - 3.122
-     - 3.086
-     - 3.078
+     - 3.088
+     - 3.079
      - 4.029
-     - 4.036
-     - 3.987
+     - 4.057
+     - 3.985
    * - 20
      - 3.947
-     - 3.943
+     - 3.942
      - 3.938
      - 3.496
      - 3.499
      - 3.488
      - 4.511
-     - 4.463
-     - 4.402
+     - 4.484
+     - 4.399
    * - 24
      - 4.369
-     - 4.338
-     - 4.327
+     - 4.336
+     - 4.326
      - 3.868
      - 3.883
      - 3.868
      - 4.991
-     - 4.863
-     - 4.973
+     - 4.886
+     - 4.971
    * - 25
      -
      -
      -
-     - 3.960 (map)
+     - 3.961 (map)
      - 3.974
-     - 3.959
+     - 3.958
      -
      -
      -
    * - 28
-     - 4.790
-     - 4.711
-     - 4.694
+     - 4.791
+     - 4.707
+     - 4.692
      - 4.238
-     - 4.227
-     - 4.220
-     - 5.470
-     - 5.434
-     - 5.434
+     - 4.216
+     - 4.219
+     - 5.471
+     - 5.433
+     - 5.433
    * - 31
      - 5.106
-     - 4.977
-     - 4.956
+     - 4.972
+     - 4.952
      - 4.515
-     - 4.484
-     - 4.464
-     - 5.829
+     - 4.483
+     - 4.473
+     - 5.830
+     - 5.773
      - 5.775
-     - 5.776
 
 Each run's current is where the settled-state search stopped, within its 4 % tolerance, so the
 columns show that the servo holds its target at both band edges at every code, not the loop's
@@ -607,7 +606,7 @@ shows the step-up from 50 ohm to the bases and the output balun the step-down to
 stages add up to the conversion gain because both ports see 50 ohm, and the script fails if
 their sum and the conversion gain of the same run differ by more than 0.05 dB.
 
-.. list-table:: From ``python3 scripts/gain_budget.py`` at 88cab92, 8 GHz, 0.5 dBm
+.. list-table:: From ``python3 scripts/gain_budget.py`` at 27b9bf6, 8 GHz, 0.5 dBm
    :header-rows: 1
 
    * - stage
@@ -619,39 +618,39 @@ their sum and the conversion gain of the same run differ by more than 0.05 dB.
      - 25
      - 7
    * - class-C current
-     - 3.47 mA
-     - 4.02 mA
-     - 2.95 mA
+     - 3.46 mA
+     - 4.01 mA
+     - 2.93 mA
    * - input network
      - +8.00 dB
      - +7.75 dB
      - +8.02 dB
    * - generator
-     - -9.60 dB
+     - -9.62 dB
      - -7.97 dB
-     - -11.36 dB
+     - -11.39 dB
    * - inter-stage
      - -0.16 dB
      - -0.19 dB
      - -0.15 dB
    * - amplifier and output tank
-     - +8.17 dB
-     - +4.23 dB
-     - +10.97 dB
+     - +8.11 dB
+     - +4.31 dB
+     - +10.92 dB
    * - output balun
      - -7.53 dB
      - -7.24 dB
      - -7.86 dB
    * - conversion gain
-     - -1.12 dB
-     - -3.43 dB
-     - -0.38 dB
+     - -1.20 dB
+     - -3.34 dB
+     - -0.46 dB
 
 The input network hardly moves over the corners. The bias map recovers 3.4 dB of the
 generator's loss at slow against fast by its higher class-C current (design review R5), while
-the amplifier loses 6.7 dB from fast to slow. The amplifier stage therefore sets the spread of
-the conversion gain over the corners (3.1 dB) and the margin to the -6 dB row at slow
-(2.6 dB). The trap's cost named in design review T5 no longer appears as a stage of its own,
+the amplifier loses 6.6 dB from fast to slow. The amplifier stage therefore sets the spread of
+the conversion gain over the corners (2.9 dB) and the margin to the -6 dB row at slow
+(2.7 dB). The trap's cost named in design review T5 no longer appears as a stage of its own,
 because the servo holds the class-C current and the trap's coil is part of the base resonance.
 
 Common-mode resonance and return inductance
@@ -673,7 +672,7 @@ units from ``generator_tap`` to ``vcc``, and the lattice return's cmim and the f
 from ``output_tap``. The own view leaves those paths ideal and flatters both tanks, so the every
 return view is the one that counts.
 
-.. list-table:: From ``python3 scripts/common_mode.py`` on the schematic of 88cab92; resonance at 0.5, 1 and 2 times the route estimate
+.. list-table:: From ``python3 scripts/common_mode.py`` at 27b9bf6; resonance at 0.5, 1 and 2 times the route estimate
    :header-rows: 1
 
    * - coil
@@ -683,14 +682,14 @@ return view is the one that counts.
      - fast
    * - generator tank (peak)
      - own decoupling
-     - 47.0, 49.5, 50.9 GHz
-     - 41.9, 44.9, 46.9 GHz
-     - 50.8, 52.5, 53.9 GHz
+     - 47.1, 49.5, 50.9 GHz
+     - 42.0, 44.9, 46.9 GHz
+     - 50.9, 52.6, 54.0 GHz
    * - generator tank (peak)
      - every return
-     - 41.7, 35.1, 27.7 GHz
-     - 39.3, 33.2, 26.3 GHz
-     - 43.6, 36.5, 28.8 GHz
+     - 41.8, 35.2, 27.8 GHz
+     - 39.4, 33.2, 26.3 GHz
+     - 43.7, 36.7, 28.9 GHz
    * - output tank (peak)
      - own decoupling
      - 51.5 GHz at every scale
@@ -698,18 +697,18 @@ return view is the one that counts.
      - 53.4 GHz at every scale
    * - output tank (peak)
      - every return
-     - 39.4, 34.1, 28.9 GHz
+     - 39.4, 34.2, 28.9 GHz
      - 37.6, 32.6, 27.7 GHz
      - 41.0, 35.7, 30.0 GHz
    * - trap (minimum)
      - both
-     - 9.1, 8.6, 7.8 GHz
-     - 8.6, 8.1, 7.4 GHz
-     - 9.6, 9.1, 8.2 GHz
+     - 9.05, 8.57, 7.80 GHz
+     - 8.59, 8.14, 7.42 GHz
+     - 9.58, 9.07, 8.25 GHz
 
-With every return at the planned routes' estimate, both tanks resonate at 32.6 to 36.5 GHz,
+With every return at the planned routes' estimate, both tanks resonate at 32.6 to 36.7 GHz,
 inside the fourth harmonic's 30 to 36 GHz, with 96 to 140 ohm at the peak. Half the estimate
-lifts them to 37.6 to 43.6 GHz, still below 40 GHz at slow. The tanks therefore miss design
+lifts them to 37.6 to 43.7 GHz, still below 40 GHz at slow. The tanks therefore miss design
 review B3 with the planned routes, and the row ``study:return_inductance`` stays open. The
 floorplan must return every path from a tank tap (its own cmim, the lattice return's cmim, the
 sense units' and the tap feed's ``vcc`` end) well below half of the estimate, which means the
@@ -792,49 +791,26 @@ passives lower it by 18 % under the fast corner's. The gain at 8 GHz stays withi
 both crossings. The slow crossing's overdrive run at 9 GHz did not settle, so its figures are
 missing; it stays listed under ``study:crossings``.
 
-The same script at 88cab92, with the output tap's feed, the damped replica loop and 16 ns of
-settle, gave:
-
-.. list-table:: From ``python3 scripts/corner_crossing.py`` at 88cab92
-   :header-rows: 1
-
-   * - crossing
-     - target, class-C current at 8 GHz
-     - ``conv_gain_db``
-     - ``hrr1_dbc``, ``hrr2_dbc``, ``hrr4_dbc``
-     - ``vce_max_v`` at 0.5 and 3.5 dBm
-     - ``pdc_mw`` at 0.5 and 3.5 dBm
-     - largest servo error at 3.5 dBm
-   * - slow devices, bcs passives, 125 C
-     - 4.83, 4.75 mA
-     - -3.12 dB
-     - 32.1, 41.4, 38.0
-     - 0.94, 1.05 V
-     - 15.5, 16.2 mW
-     - 0.9 %
-   * - fast devices, wcs passives, -40 C
-     - 2.42, 2.38 mA
-     - -1.85 dB
-     - 35.6, 47.4, 30.7
-     - 1.15, 1.16 V
-     - 15.7, 23.8 mW
-     - 3.8 %
-
-Both crossings now meet every row of the locked corners that these benches print, and the slow
-crossing's overdrive run at 9 GHz settles with 22 ns. The fast crossing's ``harmonics`` run
-needed 22 ns as well. At the slow crossing the ``harmonics`` bench's information run at the
-nominal code (15) stopped at 17 ns with a time step too small in the replica npn13G2
-(``xqrep``), so that bench exited with a failure after printing the map code's figures; it is
-listed under ``study:crossings``.
+The same script at 27b9bf6, the design as it stands, read a largest collector-emitter voltage
+of 1.16 V and 23.7 mW at 3.5 dBm at the fast crossing (servo error 3.9 %), and 0.97 V at 8 GHz
+at the slow crossing, whose 9 GHz run again still moved 0.011 dB a block after 16 ns. At the fast
+crossing the ``harmonics`` run still moved 0.016 dB a block after 16 ns, and at the slow
+crossing its information run at the nominal code did not converge, so neither ``harmonics``
+run completed there. With the damped replica loop and 16 ns of settle that were tried later
+(88cab92, see "Bias and class-C current servo"), both crossings completed and held every
+printed row (``vce_max_v`` 1.05 and 1.16 V at 3.5 dBm, 16.2 and 23.8 mW), except the slow
+crossing's run at the nominal code.
 
 What the schematic misses
 -------------------------
 
-* The common-mode resonance of both tanks falls to 32.6 to 36.5 GHz with every return path at
+* The common-mode resonance of both tanks falls to 32.6 to 36.7 GHz with every return path at
   the planned routes' estimate (see "Common-mode resonance and return inductance"), so the
   floorplan must return each path with well under half that inductance.
 * The half-emitter fault leaves ``hrr2`` at 25.4 dBc or more, so its row cannot catch it
   (see "Half-emitter fault").
+* The class-A replica bias loop has 10 to 20 degrees of phase margin and rings for over 100 ns
+  when the drive starts (see "Bias and class-C current servo").
 * The amplifier's quiescent current is 2.92 mA a side at tt, 2.49 mA at slow and 3.34 mA at
   fast, so it draws 6.7 mA at the fast corner against the plan's 6 mA (operating points of the
   schematic at the corners' codes, at 0995868).

@@ -1156,16 +1156,15 @@ The figures are computed by ``ametripler/analysis/spectrum.py``:
   must lie at or below -60 dBc, 20 dB under the limit, or the bench fails before the tone-on
   runs.
 
-The devices heat and the bias nodes move for tens of ns after the drive starts, so every
-transient settles for 16 ns before its window, and a run that has not settled is run once more
-with 22 ns, from the servo state that the first found. The ``supply`` runs take 16 ns.
+The devices heat and the bias loops move for tens of ns after the drive starts, most at the
+fast corner, so every transient settles for 10 ns before its window, and a run that has not
+settled is run once more with 16 ns, from the servo state that the first found. The
+``supply`` runs take 16 ns from the start.
 
-When the drive starts, the generator tap's drop as the class-C current starts and the
-amplifier's base current under drive pull ``amp_bias`` down by a few mV, and it recovers within
-about 15 ns. Until its loop was damped (see the tripler design), the class-A replica bias rang
-for over 100 ns instead (near 11 MHz with a 130 ns decay at tt). The cascode-base filter sags
-with the cascodes' base current for longer still. Before its tone-off run, the ``supply`` bench
-therefore runs 5 ns
+The class-A replica bias loop (``amp_bias``) rings for over 100 ns when the drive starts (near
+11 MHz with a 130 ns decay at tt), kicked by the generator tap's drop as the class-C current
+starts and by the amplifier's base current under drive, and the cascode-base filter sags with
+the cascodes' base current. Before its tone-off run, the ``supply`` bench therefore runs 5 ns
 with ``amp_bias`` and ``cascode_base`` held on 10 nF and reads the extra current that each gives
 under drive. Every supply run then starts with sources to the on-chip ``vss`` that draw those
 currents from the two nodes, released over 1 ns, and the servo target's current from
