@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Tripler benches
 import argparse
+import functools
 import math
 import os
 import re
@@ -79,7 +80,31 @@ PREVIEW_FACTOR = 1.04
 LOOP_STEP_V = 2e-3
 LOOP_HZ = (1e3, 1e9)
 LOOP_POINTS = 20
-LOOP_STATIC_STEP_V = 1e-3
+
+# the servo's rest: how far the sense node's offset from the target is swept each way, and the step
+REST_REACH_V = 0.06
+REST_STEP_V = 5e-4
+
+# A rest sweep that fails runs again with the next options. KLU and a gmin of 0.1 nS let the
+# sweeps of two fast samples pass that failed with the defaults; that gmin alone moved the rest of
+# three runs by under 1 uV. The third set is a last try.
+REST_OPTIONS = ("", "klu gmin=1e-10", "gmin=1e-9")
+
+# The reference's gate ran 0.55 V below vdd at tt and 0.51 V at fast in operating points of the
+# schematic, and a node set there starts it. With the reference off the target's drop read
+# 0.64 mV, where the smallest target drop, at code 0 at slow, is about 8 mV.
+PGATE_DROP_V = 0.52
+REST_DROP_MIN_V = 5e-3
+
+# The rest bench's bound runs put the class-C current this far from its target on either side:
+# the bar of the configuration's servo rows, which every sample's rest must meet.
+REST_BOUND_PCT = 10.0
+# Their searches stop within 1 % of the scale that puts them just past the bar. At fast, a run
+# 10 % low still moved 0.016 dB a block after 16 ns, so they may take a third, longer settle.
+BOUND_TOLERANCE = 0.01
+BOUND_SETTLE_S = SETTLE_S + (24e-9,)
+BOUND_KEYS = ("class_c_ma", "target_ma", "servo_error_pct", "conv_gain_db", "hrr1_dbc", "hrr2_dbc", "hrr4_dbc",
+              "pdc_mw", "vce_max_v")
 
 # output match
 MATCH_HZ = (22.5e9, 27e9)
@@ -96,25 +121,48 @@ class Failure(RuntimeError):
 INERT = re.compile(r"^\s*x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+npn13G2\b", re.IGNORECASE)
 
 
-KICK = re.compile(r"^\s*xmstart_kick\s", re.IGNORECASE)
+KICK = re.compile(r"^(\s*xmstart_kick\s+\S+\s+)(\S+)(\s)", re.IGNORECASE)
 
 
-def without_inert(text):
-    """The netlist without devices that carry no current once the block runs, and their count.
+def without_inert(text, kick=False):
+    """The netlist without the devices that carry no current once the block runs, and their count.
 
     These are the npn13G2 devices whose four terminals share one net (the pairs' dummies), which
     add no capacitance between nets either, and the reference's start-up kick, whose gate sits at
     the saturated sense transistor's 10 mV once the reference runs. Under the kit's mismatch model
-    both sent some operating points to NaN or to no convergence.
+    both sent some transient operating points to NaN or to no convergence. The dummies are left
+    out. The kick stays as an instance with its gate on vss, because the kit draws each
+    instance's mismatch in netlist order, so that a copy that keeps the kick working (KICK true,
+    for operating points without initial conditions) draws the same mismatch for every device.
     """
-    kept, removed = [], 0
+    kept, changed = [], 0
     for line in text.splitlines(keepends=True):
         match = INERT.match(line)
-        if (match and len(set(match.groups())) == 1) or KICK.match(line):
-            removed += 1
+        if match and len(set(match.groups())) == 1:
+            changed += 1
             continue
+        if not kick and KICK.match(line):
+            line = KICK.sub(r"\1vss\3", line, count=1)
+            changed += 1
         kept.append(line)
-    return "".join(kept), removed
+    return "".join(kept), changed
+
+
+def without_self_heating(text):
+    """The netlist with every npn13G2's self-heating switched off.
+
+    The rest's operating points failed under self-heating for some mismatch samples at fast, as
+    its temperature went to NaN. The servo's amplifiers carry a few uA, so their own heating moves
+    their offsets by far less than the sweep's resolution. The instances and their order stay, so
+    each keeps its mismatch draw.
+    """
+    lines = []
+    for line in text.splitlines(keepends=True):
+        if INERT.match(line):
+            body = line.rstrip("\r\n")
+            line = body + " selft=0" + line[len(body):]
+        lines.append(line)
+    return "".join(lines)
 
 
 class Corner:
@@ -139,6 +187,7 @@ class Corner:
                 raise Failure(f"{path} is not there")
         self.code = biasmap.corner_code(self.temperature, self.process)
         self.guess = SEARCH_GUESS_V + SEARCH_GUESS_V_PER_K * (self.temperature - 27.0)
+        self.resting = None
         with open(self.netlist) as handle:
             text = handle.read()
         try:
@@ -149,44 +198,80 @@ class Corner:
         # simulate a copy without the inert devices; the loop's AC run keeps them, because its
         # operating point has no initial conditions and needs the start-up kick
         self.full_netlist = self.netlist
-        text, self.inert = without_inert(text)
+        simulated, self.inert = without_inert(text)
         if self.inert:
             os.makedirs(self.folder, exist_ok=True)
             self.netlist = os.path.join(self.folder, "simulated.spice")
             with open(self.netlist, "w") as handle:
-                handle.write(text)
+                handle.write(simulated)
 
-    def first_guess(self, frequency, power_dbm):
-        return self.guess + SEARCH_GUESS_V_AT_HZ.get(frequency, 0.0) + SEARCH_GUESS_V_PER_DB * (power_dbm - POWER_DBM)
+        # The rest's operating points have no initial conditions, so they keep the kick working;
+        # they run the same instances, and so the same mismatch draws, without self-heating.
+        os.makedirs(self.folder, exist_ok=True)
+        self.rest_netlist = os.path.join(self.folder, "rest.spice")
+        with open(self.rest_netlist, "w") as handle:
+            handle.write(without_self_heating(without_inert(text, kick=True)[0]))
+
+    def rest(self):
+        """The servo's own rest at this corner and sample, found once for the bench's runs."""
+        if self.resting is None:
+            self.resting = rest_state(self)
+        return self.resting
+
+    def first_guess(self, frequency, power_dbm, scale=None):
+        """The integrator's first guess, moved by the class-C current's scale against its target."""
+        scale = rest_scale(self.rest()) if scale is None else scale
+        return (self.guess + SEARCH_GUESS_V_AT_HZ.get(frequency, 0.0) + SEARCH_GUESS_V_PER_DB * (power_dbm - POWER_DBM)
+                + self.slope() * math.log(scale))
+
+    def slope(self):
+        return SEARCH_SLOPE_V * (self.temperature + 273.15) / 300.15
 
 
 def probe(net):
     return f"v({net})"
 
 
-def search(corner, step, stop, window, guess, period, fixed=False):
+def search_target(corner, scale=None):
+    """The drop that the search holds the sense drop to: the target's less the rest's offset, so
+    that the class-C current sits where the servo itself rests, or SCALE times the target's."""
+    if scale is None:
+        return f"v(vcc) - v(xdut.servo_target) - {corner.rest()['offset_v']:.9g}"
+    return f"{scale:.9g} * (v(vcc) - v(xdut.servo_target))"
+
+
+def rest_scale(state):
+    """The class-C current at the servo's rest over its target."""
+    scale = 1 - state["offset_v"] / state["drop_v"]
+    if not scale > 0:
+        raise Failure(f"the servo rests with the sense node {state['offset_v'] * 1e3:.4g} mV above the target, "
+                      f"more than the target's drop of {state['drop_v'] * 1e3:.4g} mV, so with no class-C current")
+    return scale
+
+
+def search(corner, step, stop, window, guess, period, fixed=False, scale=None, tolerance=servo.TOLERANCE):
     """Nutmeg search for the class-C servo's settled state over the analysed window.
 
     A fixed run takes the guess as it is, one run whatever it reads. The window ends a quarter
     step before the run, so that rounding never puts its end past the last time point.
     """
     end = stop - step / 4
-    limits = {"tolerance": 0.5, "max_steps": 1} if fixed else {}
+    limits = {"tolerance": 0.5, "max_steps": 1} if fixed else {"tolerance": tolerance}
 
     # a mismatch sample's guess is least sure, so a short run refines it first
     if corner.seed and not fixed:
         preview_stop = round((PREVIEW_SETTLE_S + window) / step) * step
         limits["preview"] = (f"tran {step:.9e} {preview_stop:.9e} 0 {step:.9e}", preview_stop - step / 4 - window,
                              preview_stop - step / 4, PREVIEW_FACTOR)
-    return servo.control(INTEGRATOR, "servo_ic", guess, SEARCH_SLOPE_V * (corner.temperature + 273.15) / 300.15,
-                         *SEARCH_RANGE_V, "v(vcc) - v(xdut.generator_tap)", "v(vcc) - v(xdut.servo_target)",
+    return servo.control(INTEGRATOR, "servo_ic", guess, corner.slope(),
+                         *SEARCH_RANGE_V, "v(vcc) - v(xdut.generator_tap)", search_target(corner, scale),
                          end - window, end, f"tran {step:.9e} {stop:.9e} 0 {step:.9e}",
                          period=period, companions=[("servo_base_ic", None, 0.0),
                                                     ("servo_pre_ic", corner.vcc - PRE_DROP_V, 0.5)], **limits)
 
 
 def deck(corner, frequency, power_dbm, code, tone, step, stop, window, vectors, guess=None, fixed=False,
-         start=None):
+         start=None, scale=None, tolerance=servo.TOLERANCE):
     parameters = tripler.load()["generator"]
     return render("tripler", header=corner.header, netlist=corner.netlist, frequency=frequency,
                   power_dbm=power_dbm, package_h=PACKAGE_H, vcc=corner.vcc, vdd=corner.vdd,
@@ -194,16 +279,23 @@ def deck(corner, frequency, power_dbm, code, tone, step, stop, window, vectors, 
                   amplitude=f"{2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10)):.9g}",
                   omega=f"{2 * math.pi * frequency:.12g}", sense=parameters["sense_unit"],
                   sense_units=parameters["sense_units"], guess=f"{guess:.9g}",
-                  pre=f"{corner.vcc - PRE_DROP_V:.6g}",
-                  search=search(corner, step, stop, window, guess, 1 / frequency, fixed), vectors=vectors,
+                  pre=f"{corner.vcc - PRE_DROP_V:.6g}", pgate=f"{corner.vdd - PGATE_DROP_V:.6g}",
+                  search=search(corner, step, stop, window, guess, 1 / frequency, fixed, scale, tolerance),
+                  vectors=vectors,
                   start=start, output="out.dat")
 
 
 def transient(corner, tag, frequency, power_dbm=POWER_DBM, code=None, tone=None, window_s=None, full=True,
-              settle_s=SETTLE_S[0], guess=None, fixed=False, start=None, drift_limit=servo.DRIFT_LIMIT_V):
-    """Run one coherent transient and return its time grid, columns and analysis window."""
+              settle_s=SETTLE_S[0], guess=None, fixed=False, start=None, drift_limit=servo.DRIFT_LIMIT_V,
+              scale=None, tolerance=servo.TOLERANCE):
+    """Run one coherent transient and return its time grid, columns and analysis window.
+
+    The servo rests where its own loop does, or, with SCALE, at that many times its target; the
+    search stops within TOLERANCE of it.
+    """
     code = corner.code if code is None else code
-    guess = corner.first_guess(frequency, power_dbm) if guess is None else guess
+    guess = corner.first_guess(frequency, power_dbm, scale) if guess is None else guess
+    start = tap_start() if start is None else start
     step = 1.0 / (POINTS * frequency)
     window = PERIODS / frequency if window_s is None else window_s
     settle = math.ceil(settle_s * frequency) / frequency
@@ -215,13 +307,12 @@ def transient(corner, tag, frequency, power_dbm=POWER_DBM, code=None, tone=None,
                     "v(xdut.generator_tap)", "v(xdut.servo_target)", "v(xdut.class_c_bias)", "v(sense_copy)",
                     "v(xdut.amp_base_a)", "v(xdut.amp_base_b)"]
         vectors += [probe(net) for net in nets if probe(net) not in vectors]
-    if start:
-        vectors += [hold_probe(index) for index in range(len(start["holds"]))]
+    vectors += [hold_probe(index) for index in range(len(start["holds"]))]
     folder = os.path.join(corner.folder, tag)
     print(f"tripler: {tag}, {frequency / 1e9:g} GHz, {power_dbm:g} dBm, code {code}, "
           f"tone {tone or 'off'}, settle {settle * 1e9:.1f} ns", flush=True)
     log = run(deck(corner, frequency, power_dbm, code, tone, step, samples * step, window, vectors, guess, fixed,
-                   start), folder, outputs=["out.dat"], tolerated=servo.RECOVERED)
+                   start, scale, tolerance), folder, outputs=["out.dat"], tolerated=servo.RECOVERED)
     try:
         state = servo.settled(log, drift_limit)
     except servo.ServoError as error:
@@ -233,12 +324,14 @@ def transient(corner, tag, frequency, power_dbm=POWER_DBM, code=None, tone=None,
     return time, columns, window, state
 
 
-def harmonic_run(corner, tag, frequency, power_dbm=POWER_DBM, code=None, retry=True):
-    """Figures of one run, run again with the longer settle time while it still moves."""
+def harmonic_run(corner, tag, frequency, power_dbm=POWER_DBM, code=None, retry=True, scale=None,
+                 tolerance=servo.TOLERANCE, settles=SETTLE_S):
+    """Figures of one run, run again with each longer settle time while it still moves."""
     guess = None
-    for attempt, settle in enumerate(SETTLE_S if retry else SETTLE_S[:1]):
-        time, columns, _, state = transient(corner, tag if attempt == 0 else f"{tag}_long", frequency, power_dbm,
-                                            code, settle_s=settle, guess=guess)
+    for attempt, settle in enumerate(settles if retry else settles[:1]):
+        name = tag if attempt == 0 else f"{tag}_long" if attempt == 1 else f"{tag}_long{attempt}"
+        time, columns, _, state = transient(corner, name, frequency, power_dbm, code, settle_s=settle, guess=guess,
+                                            scale=scale, tolerance=tolerance)
         result = analyse(corner, time, columns, frequency, power_dbm, state)
         guess = state["ic_v"]
         if abs(result["settle_db"]) <= spectrum.SETTLE_LIMIT_DB:
@@ -330,6 +423,7 @@ def bench_harmonics(corner, frequency=8e9, power_dbm=POWER_DBM):
     result = checked(harmonic_run(corner, "harmonics", frequency, power_dbm), "harmonics")
     print(f"bias_code = {corner.code}")
     show_run("", result)
+    show("rest_error_pct", (rest_scale(corner.rest()) - 1) * 100)
 
     # the nominal code's figures, for information only, so an unsettled run is printed, not failed
     nominal = biasmap.nominal_code()
@@ -338,6 +432,50 @@ def bench_harmonics(corner, frequency=8e9, power_dbm=POWER_DBM):
         print(f"nominal_code = {nominal}")
         for key in ("conv_gain_db", "hrr2_dbc", "pdc_mw", "vce_max_v", "class_c_ma", "settle_db"):
             show(f"nominal_{key}", other[key])
+
+
+def bench_rest(corner, frequency=8e9):
+    """The servo's own rest with no drive, and at the nominal corner the figures of runs with the
+    class-C current at either bound that the configuration's servo rows admit."""
+    state = corner.rest()
+    print(f"bias_code = {corner.code}")
+    show("rest_offset_mv", state["offset_v"] * 1e3)
+    show("target_drop_mv", state["drop_v"] * 1e3)
+    show("rest_error_pct", (rest_scale(state) - 1) * 100)
+    if corner.seed:
+        return
+    results = {}
+    for label, scale in bound_scales().items():
+        tag = f"rest_{label}"
+        results[label] = checked(harmonic_run(corner, tag, frequency, scale=scale, tolerance=BOUND_TOLERANCE,
+                                              settles=BOUND_SETTLE_S), tag)
+        for key in BOUND_KEYS:
+            show(f"{label}_{key}", results[label][key])
+    for key, value in bound_figures(results).items():
+        show(key, value)
+
+
+def bound_scales(bar_pct=None, tolerance=None):
+    """The search's class-C current over its target for each bound run, so that a run stopping
+    anywhere within its tolerance lies at or past the bar."""
+    bar = (REST_BOUND_PCT if bar_pct is None else bar_pct) / 100
+    tolerance = BOUND_TOLERANCE if tolerance is None else tolerance
+    return {"low": (1 - bar) / (1 + tolerance), "high": (1 + bar) / (1 - tolerance)}
+
+
+def bound_figures(results):
+    """The worst of the runs at the class-C current's bounds (a dict of bound name to run figures)."""
+    if len(results) < 2:
+        raise Failure("the bound figures need the runs at both bounds")
+    runs = list(results.values())
+    return {
+        "bound_conv_gain_db": min(run["conv_gain_db"] for run in runs),
+        "bound_hrr1_dbc": min(run["hrr1_dbc"] for run in runs),
+        "bound_hrr2_dbc": min(run["hrr2_dbc"] for run in runs),
+        "bound_hrr4_dbc": min(run["hrr4_dbc"] for run in runs),
+        "bound_pdc_mw": max(run["pdc_mw"] for run in runs),
+        "bound_vce_max_v": max(run["vce_max_v"] for run in runs),
+    }
 
 
 def bench_edge(corner):
@@ -448,6 +586,13 @@ def start_loads(time, columns, frequency, window, nodes=START_NODES):
     return loads
 
 
+def tap_start():
+    """The start of every transient: a source draws the servo target's current from the generator
+    tap and hands it over to the class-C stage, with no bias node held or loaded."""
+    return {"tap_release": f"{TAP_RELEASE_S:.6g}", "release": f"{LOAD_RELEASE_S:.6g}", "hold_f": f"{START_HOLD_F:g}",
+            "holds": (), "loads": []}
+
+
 def supply_start(corner, frequency):
     """Start of the supply runs, with the loads of the slow bias nodes under drive."""
     with open(corner.netlist) as handle:
@@ -455,8 +600,7 @@ def supply_start(corner, frequency):
     missing = [node for node in START_NODES if node not in nets]
     if missing:
         raise Failure(f"the netlist has no {', '.join(missing)} for the supply runs to start under load")
-    start = {"tap_release": f"{TAP_RELEASE_S:.6g}", "release": f"{LOAD_RELEASE_S:.6g}",
-             "hold_f": f"{START_HOLD_F:g}", "holds": START_NODES, "loads": []}
+    start = dict(tap_start(), holds=START_NODES)
 
     # Let the integrator drift, because the supply runs search their own servo state.
     time, columns, window, _ = transient(corner, "supply_start", frequency, window_s=START_WINDOW_S, full=False,
@@ -512,6 +656,66 @@ def bench_match(corner):
     show("rl_out_min_db", float(np.min(-20 * np.log10(reflection))))
 
 
+def rest_sweep(deck, folder):
+    """Run a rest deck with each set of options in turn until one runs through, and return its
+    log and folder.
+
+    DECK renders the deck for the extra options. Each attempt runs in its own folder, and each
+    that stops short is printed.
+    """
+    for attempt, options in enumerate(REST_OPTIONS):
+        where = folder if attempt == 0 else f"{folder}_{attempt}"
+        try:
+            return run(deck(options=options and f" {options}"), where, outputs=["rest.dat"]), where
+        except SimulationError:
+            if attempt == len(REST_OPTIONS) - 1:
+                raise
+            print(f"tripler: the rest sweep {os.path.basename(where)} stopped short; running it again with "
+                  f".options {REST_OPTIONS[attempt + 1]}", flush=True)
+
+
+def rest_state(corner):
+    """The servo's own rest with no drive: the sense node's offset from the target, in volts.
+
+    The loop is opened at the sense node and the integrator held at the corner's first guess, so
+    the class-C stage cannot pull the operating point; the offset at which the integrator takes
+    no current is where the closed loop settles, with every amplifier's offset in it. One sweep
+    raises the sense node from the target's voltage and one lowers it.
+    """
+    points = round(REST_REACH_V / REST_STEP_V) + 1
+    sweeps = {}
+    for direction in ("above", "below"):
+        deck = functools.partial(
+            render, "tripler_rest", header=corner.header, netlist=corner.rest_netlist, package_h=PACKAGE_H,
+            vcc=corner.vcc, vdd=corner.vdd, code=corner.code, bits=biasmap.bits(corner.code),
+            hold=f"{corner.guess:.9g}", pre=f"{corner.vcc - PRE_DROP_V:.6g}", pgate=f"{corner.vdd - PGATE_DROP_V:.6g}",
+            direction=direction, reach=f"{REST_REACH_V:g}", step=f"{REST_STEP_V:g}", output="rest.dat")
+        folder = os.path.join(corner.folder, f"rest_{direction}")
+        print(f"tripler: rest, no drive, integrator held at {corner.guess:.4f} V, sense node swept {direction} "
+              "the target", flush=True)
+        _, folder = rest_sweep(deck, folder)
+        sweep, columns = read_waveforms(os.path.join(folder, "rest.dat"), ["current", "drop"], scale="v-sweep")
+        if len(sweep) != points:
+            raise Failure(f"rest: the sweep {direction} the target gave {len(sweep)} points, expected {points}")
+        sweeps[direction] = (sweep, columns)
+
+    # one sweep of rising offset: the one below reversed, then the one above past its start
+    below, above = sweeps["below"], sweeps["above"]
+    offset = np.concatenate([-below[0][::-1], above[0][1:]])
+    current = np.concatenate([below[1]["current"][::-1], above[1]["current"][1:]])
+    drops = np.concatenate([below[1]["drop"][::-1], above[1]["drop"][1:]])
+    try:
+        found = servo.rest_offset(offset, current)
+    except servo.ServoError as error:
+        raise Failure(f"rest: {error}") from error
+    drop = float(np.interp(found, offset, drops))
+    if not drop >= REST_DROP_MIN_V:
+        raise Failure(f"rest: the target's drop reads {drop * 1e3:.4g} mV at the rest, below "
+                      f"{REST_DROP_MIN_V * 1e3:g} mV, as with the reference off")
+    print(f"tripler: rest at {found * 1e3:+.4f} mV from the target, target drop {drop * 1e3:.4f} mV", flush=True)
+    return {"offset_v": found, "drop_v": drop}
+
+
 def plant_gain(first, second):
     """Volts of sense drop for each volt of class-C bias, between two runs a small step apart."""
     step = second["class_c_bias_v"] - first["class_c_bias_v"]
@@ -525,51 +729,19 @@ def plant_gain(first, second):
     return gain
 
 
-STATIC = re.compile(r"^servo static: current (\S+) drop (\S+)\s*$", re.M)
-STATIC_STEP = re.compile(r"^servo static: stepped (\S+)\s*$", re.M)
-
-
-def static_error(current, stepped, step, drop):
-    """The servo's class-C current error at equilibrium, in % of its target.
-
-    CURRENT is the integrator's current with the sense node at the target's voltage and STEPPED
-    the same with the sense node STEP volts higher (less class-C current). The error amplifier
-    balances where the sense node sits CURRENT / slope below the target, so the generator draws
-    that much more drop than the target's DROP.
-    """
-    slope = (stepped - current) / step
-    if not all(math.isfinite(value) for value in (current, stepped, drop)) or not drop > 0:
-        raise Failure("the static-error runs gave no usable current or target drop")
-    if slope == 0:
-        raise Failure("the error amplifier's current did not move with the sense node")
-    return current / slope / drop * 100
-
-
-def loop_static(log):
-    found, stepped = STATIC.search(log), STATIC_STEP.search(log)
-    if not found or not stepped:
-        raise Failure("the loop run printed no static-error lines")
-    try:
-        current, drop, stepped = float(found.group(1)), float(found.group(2)), float(stepped.group(1))
-    except ValueError as error:
-        raise Failure(f"a static-error line does not parse: {error}") from error
-    return static_error(current, stepped, LOOP_STATIC_STEP_V, drop)
-
-
 def loop_response(corner, hold):
-    """AC response of the class-C bias to the sense node with the integrator held at HOLD, and the
-    servo's static error."""
+    """AC response of the class-C bias to the sense node with the integrator held at HOLD."""
     start, stop = LOOP_HZ
     deck = render("tripler_loop", header=corner.header, netlist=corner.full_netlist, package_h=PACKAGE_H,
                   vcc=corner.vcc, vdd=corner.vdd, code=corner.code, bits=biasmap.bits(corner.code),
                   hold=f"{hold:.9g}", points=LOOP_POINTS, start=f"{start:.6e}", stop=f"{stop:.6e}",
-                  static_step=f"{LOOP_STATIC_STEP_V:g}", output="loop.dat")
+                  output="loop.dat")
     folder = os.path.join(corner.folder, "loop_ac")
     print(f"tripler: loop_ac, {start:g} to {stop:g} Hz, integrator held at {hold:.4f} V", flush=True)
-    log = run(deck, folder, outputs=["loop.dat"])
+    run(deck, folder, outputs=["loop.dat"])
     frequency, columns = read_waveforms(os.path.join(folder, "loop.dat"), ["real(gain)", "imag(gain)"],
                                         scale="frequency")
-    return frequency, columns["real(gain)"] + 1j * columns["imag(gain)"], loop_static(log)
+    return frequency, columns["real(gain)"] + 1j * columns["imag(gain)"]
 
 
 def bench_loop(corner, frequency=8e9):
@@ -579,7 +751,8 @@ def bench_loop(corner, frequency=8e9):
                                           fixed=True)
     second = analyse(corner, time, columns, frequency, POWER_DBM, stepped)
     plant = plant_gain(first, second)
-    hertz, response, static = loop_response(corner, state["ic_v"])
+    hertz, response = loop_response(corner, state["ic_v"])
+    static = (rest_scale(corner.rest()) - 1) * 100
     try:
         crossing, margin = servo.margin(hertz, plant * response)
     except servo.ServoError as error:
@@ -597,7 +770,7 @@ def bench_loop(corner, frequency=8e9):
         raise Failure(f"loop: {error}") from error
 
 
-BENCHES = {"harmonics": bench_harmonics, "band": bench_band, "edge": bench_edge,
+BENCHES = {"harmonics": bench_harmonics, "rest": bench_rest, "band": bench_band, "edge": bench_edge,
            "overdrive": bench_overdrive, "supply": bench_supply, "match": bench_match, "loop": bench_loop}
 
 
@@ -609,7 +782,7 @@ def main(arguments=None):
         corner = Corner()
         print(f"tripler: {options.bench} at {corner.process}, {corner.temperature:g} C, vdd {corner.vdd:g} V, "
               f"vcc {corner.vcc:g} V, seed {corner.seed or 'none'}; {corner.inert} devices that carry no "
-              "current once the block runs left out of the simulated copy", flush=True)
+              "current once the block runs left out of the simulated copy or switched off", flush=True)
         BENCHES[options.bench](corner)
     except (Failure, SimulationError, BenchError, spectrum.SpectrumError, servo.ServoError,
             biasmap.BiasMapError, tripler.TriplerError) as error:

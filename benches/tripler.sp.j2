@@ -39,6 +39,9 @@ xr_sense_copy{{ index }} sense_copy 0 0 rppd w={{ sense.w }}u l={{ sense.l }}u
 .param servo_pre_ic={{ pre }}
 .ic v(xdut.x_bias.servo_int)={servo_ic} v(xdut.base_a)={servo_base_ic}
 + v(xdut.base_b)={servo_base_ic} v(xdut.x_bias.pre_a)={servo_pre_ic} v(xdut.x_bias.pre_b)={servo_pre_ic}
+
+* The reference starts from its running gate voltage: the simulated copy has no start-up kick.
+.nodeset v(xdut.x_bias.pgate)={{ pgate }}
 {%- if start %}
 
 * supply start

@@ -40,15 +40,5 @@ set wr_vecnames
 set wr_singlescale
 set numdgt=15
 wrdata {{ output }} real(gain) imag(gain)
-
-* static error: the current into the hold at the target and 1 mV above it
-op
-let hold_current = i(vhold)
-let target_drop = v(vcc) - v(xdut.servo_target)
-echo "servo static: current $&hold_current drop $&target_drop"
-alter vinject dc = {{ static_step }}
-op
-let hold_current = i(vhold)
-echo "servo static: stepped $&hold_current"
 .endc
 .end

@@ -823,6 +823,7 @@ What the schematic misses
   under drive, not to 50 ohm at the quiescent point.
 * The ripple over the band is 3.1 dB at the fast corner, against the 1.5 dB stretch row, and the
   conversion loss at slow is 3.3 dB against the 1.28 dB stretch row.
-* The servo's search stops on the ratio of the sense and target drops, so under mismatch the
-  benches simulate the class-C current at its target rather than at the sample's own static
-  error, which the ``loop`` bench reads only at the three corners.
+* The servo's pre-amplifier, one npn13G2 instance a side, rests the class-C current -57 to
+  +62 % from its target over 40 mismatch samples at tt, slow and fast (``rest`` bench, row
+  ``servo_rest_mc``), because the kit draws each instance's area with a 10 % sigma whatever its
+  Nx and the sense drop is 19 to 25 mV.

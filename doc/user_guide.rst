@@ -1068,11 +1068,12 @@ Tripler benches
 
 Every tripler bench is a ``command`` bench of ``signoff``: ``python3 benches/tripler.py NAME``
 reads the corner that ``signoff`` sets (``SIGNOFF_TEMP``, ``SIGNOFF_PROCESS``, ``SIGNOFF_VDD``,
-``SIGNOFF_VCC`` and ``SIGNOFF_SEED``), renders its deck from ``benches/tripler.sp.j2`` or
+``SIGNOFF_VCC`` and ``SIGNOFF_SEED``), renders its decks from ``benches/tripler.sp.j2``,
+``benches/tripler_rest.sp.j2``, ``benches/tripler_loop.sp.j2`` or
 ``benches/tripler_match.sp.j2``, includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs
 ngspice with one thread in its own folder under ``$SIGNOFF_DIR`` and prints its figures. It
 exits non-zero when a setting is missing or garbled, ngspice fails or writes a table that does
-not parse, a run has not settled, or the class-C servo's settled state is not found.
+not parse, a run has not settled, or the class-C servo's rest or settled state is not found.
 
 .. list-table::
    :header-rows: 1
@@ -1085,7 +1086,15 @@ not parse, a run has not settled, or the class-C servo's settled state is not fo
      - ``conv_gain_db``, ``hrr1_dbc``, ``hrr2_dbc``, ``hrr4_dbc``, ``pdc_mw``, ``vce_max_v``,
        ``vce_min_ce_v``, ``goertzel_diff_db``, ``settle_db``, ``balance_db``, ``balance_deg``,
        ``class_c_ma``, ``target_ma``, ``servo_error_pct``, ``class_c_bias_v``, ``servo_ic_v``,
-       ``servo_drift_mv``, ``rl_in_db``, ``bias_code``, and ``nominal_*``
+       ``servo_drift_mv``, ``rl_in_db``, ``rest_error_pct``, ``bias_code``, and ``nominal_*``
+   * - ``rest``
+     - the servo's rest with no drive (the 40 samples of ``servo_rest_mc`` at tt, slow and fast);
+       at each corner without a seed also 8 GHz at 0.5 dBm with the class-C current just past
+       10 % below and above its target
+     - ``rest_error_pct``, ``rest_offset_mv``, ``target_drop_mv``; ``low_*`` and ``high_*``
+       for each bound run, and ``bound_conv_gain_db``, ``bound_hrr1_dbc``, ``bound_hrr2_dbc``,
+       ``bound_hrr4_dbc`` (the lower of the two), ``bound_pdc_mw`` and ``bound_vce_max_v``
+       (the higher)
    * - ``band``
      - 7.5, 8, 8.5 and 9 GHz at 0.5 dBm
      - ``ripple_db``, ``gain_min_db``, ``hrr1_min_dbc``, ``hrr2_min_dbc``, ``hrr4_min_dbc``,
@@ -1103,7 +1112,8 @@ not parse, a run has not settled, or the class-C servo's settled state is not fo
    * - ``loop``
      - 8 GHz at 0.5 dBm at the settled state and 2 mV above it, and an AC run of the rest of
        the servo loop from 1 kHz to 1 GHz
-     - ``phase_margin_deg``, ``bandwidth_mhz``, ``plant_v_per_v``, ``class_c_ma``
+     - ``phase_margin_deg``, ``bandwidth_mhz``, ``plant_v_per_v``, ``class_c_ma``,
+       ``static_error_pct`` (the rest's error)
    * - ``match``
      - ngspice ``sp`` at the quiescent point, 46 points over 22.5 to 27 GHz
      - ``rl_out_min_db``
@@ -1164,14 +1174,25 @@ settled is run once more with 16 ns, from the servo state that the first found. 
 The class-A replica bias loop (``amp_bias``) rings for over 100 ns when the drive starts (near
 11 MHz with a 130 ns decay at tt), kicked by the generator tap's drop as the class-C current
 starts and by the amplifier's base current under drive, and the cascode-base filter sags with
-the cascodes' base current. Before its tone-off run, the ``supply`` bench therefore runs 5 ns
-with ``amp_bias`` and ``cascode_base`` held on 10 nF and reads the extra current that each gives
-under drive. Every supply run then starts with sources to the on-chip ``vss`` that draw those
-currents from the two nodes, released over 1 ns, and the servo target's current from
-``generator_tap``, handed over to the class-C stage within 0.375 ns. The bench fails if a start
-current exceeds 1 mA. Sources are used instead of initial conditions, because an initial
-condition on the tap returns its holding current through ground and rings the whole chip on
-the package inductors.
+the cascodes' base current. Every transient therefore starts with a source to the on-chip
+``vss`` that draws the servo target's current from ``generator_tap`` and hands it over to the
+class-C stage within 0.375 ns, so that the tap sits near its driven level from the start.
+Without it, 7 of the 30 mismatch samples at tt that finished in one schematic run, and the fast
+corner, still moved more than 0.01 dB a block after 16 ns. Before its tone-off run, the ``supply`` bench also runs 5 ns with ``amp_bias``
+and ``cascode_base`` held on 10 nF and reads the extra current that each gives under drive, and
+every supply run starts with sources that draw those currents from the two nodes, released over
+1 ns. The bench fails if a start current exceeds 1 mA. Sources are used instead of initial
+conditions, because an initial condition on the tap returns its holding current through ground
+and rings the whole chip on the package inductors. The stand-in of the bench tests carries a
+snubber on its ``vcc`` for the same reason.
+
+Every transient also starts the reference from a node set of its PMOS gate 0.52 V below
+``vdd``, because the simulated copy has no start-up kick, and one mismatch sample at tt
+otherwise settled with the reference off. A run may also abort at its very last step, where
+ngspice's accumulated time falls about 1e-24 s short of the stop and that step fails in a
+saturated npn13G2 (1 of 40 samples in one run); its data covers the window, so the search counts
+at most one such abort a whole run besides its retries, and tolerates the empty-netlist report
+with which ngspice ends when it was the deck's last analysis.
 
 ``tests/test_tripler_bench.py`` runs the benches on a stand-in (``tests/cases/tripler_standin.spice``)
 whose output current is a polynomial of the input voltage, scaled by the supplies, so that
@@ -1190,7 +1211,10 @@ The servo settles in microseconds, far longer than a transient at 24 GHz can run
 transient bench searches for its settled state instead (``ametripler/analysis/servo.py``). The
 deck holds the integrator ``servo_int`` at a parameter with ``.ic`` during the operating point,
 and the search alters that parameter and resets within one ngspice run. Each step runs the whole
-transient and reads the window's mean sense drop over the mean target drop. The first step is a
+transient and reads the window's mean sense drop over the mean target drop less the servo's
+rest offset (see "Servo rest"), so that the class-C current settles where the servo's own loop,
+with its amplifiers' offsets, puts it at that corner or sample. The first guess is moved by the
+rest's error at the search's slope. The first step is a
 Newton step on the logarithm of that ratio with 85 mV a neper at 300 K (scaled with absolute
 temperature), and later steps are secants held inside the bracket that the runs have found.
 The search stops within 4 % of the target, or fails after six runs. For a mismatch sample,
@@ -1210,9 +1234,10 @@ its own balance and the bases reach it through their feeds within a fraction of 
 1 Tohm shunt on every node (``rshunt``) and a truncation factor of 1 (``trtol``) help the same
 way. When a step's transient still stops short (an operating point or a first step that does
 not converge, which moved with a fraction of a mV of initial condition), the search runs that
-step again from 0.5 mV higher, at most four times in a search, and prints ``servo search:
-retry``. ngspice's lines for such a run are not counted as errors, but the bench fails unless
-every aborted analysis in the log has its retry line. In the two-core ``.ci/run`` of d72a81b,
+step again from 0.25 mV higher, with the pre-amplifier outputs' start moved by 5 or 10 mV
+either way in turn, at most 20 times in a search, and prints ``servo search: retry``. ngspice's lines for such a run are not counted as errors, but the bench fails unless
+every retry line has its aborted analysis, and every other aborted analysis belongs to a whole
+run that aborted at its last step (see "Tripler benches"). In the two-core ``.ci/run`` of d72a81b,
 22 of the 157 runs of 119 searches were retried and one mismatch sample (33) still failed; with
 the start-up kick left out of the simulated copy (see below), the run of 0995868 retried 3 of
 133.
@@ -1221,6 +1246,46 @@ Each bench prints ``servo_drift_mv``, the change of the integrator's mean from t
 first input period to its last, and fails when it exceeds 1 mV. With the 30 pF integrator it
 reads 0.01 mV or less. The search also prints one line a step in the bench's log
 (``servo search: step ...``).
+
+Servo rest
+~~~~~~~~~~
+
+The servo rests where the error amplifier's current into the integrator is zero, which sets the
+sense drop apart from the target's by the offset of its pre-amplifier, followers and
+transconductor. ``benches/tripler_rest.sp.j2`` opens the loop at the sense node: it holds the
+integrator at the corner's first guess through a 1 GH inductor, drives ``generator_tap`` at the
+target's voltage plus a swept offset of -60 to +60 mV in 0.5 mV steps (a DC sweep, no drive),
+and reads the current into the held integrator. ``ametripler/analysis/servo.py`` finds the one
+crossing of that current by linear interpolation, and fails unless the current changes sign once
+and rises through zero, as negative feedback needs. ``rest_offset_mv`` is the sense node's
+offset above the target's voltage at the rest, ``target_drop_mv`` the target's drop there, and
+``rest_error_pct`` the class-C current at the rest against its target, minus the offset over the
+drop. The bench fails when the target's drop is under 5 mV (a reference that has not started
+left 0.64 mV) or the offset exceeds the whole drop.
+
+The rest deck simulates the same copy of the netlist as the transients, so that each instance
+keeps its mismatch draw, with three changes that do not touch the servo's amplifiers: the
+class-C bases are held at ``vss`` through 1 GH inductors (with the class-C pair on, operating
+points failed in a class-C npn13G2 for some samples at fast), every npn13G2 has its
+self-heating switched off (``selft=0``; the servo's amplifiers carry a few uA), and the
+reference starts from a node set of its gate 0.52 V below ``vdd``, because the copy has no
+start-up kick and one sample at tt came up with the reference off without it.
+
+Every bench that searches finds the rest once, with the same corner and seed, before its first
+transient. The ``rest`` bench prints it, and at each corner without a seed also runs the
+harmonics at 8 GHz with the class-C current just past the servo rows' 10 % on either side: each
+search stops within 1 % of a scale chosen so that its run lies between 10 and 12 % from the
+target, and may take a third settle of 24 ns. Its rows ``*_rest_bound`` hold the specification's
+figures there, and ``servo_rest_mc`` holds every sample's rest within 10 % at tt, slow and fast,
+so the two together stand for every sample at every corner. ``harmonics`` and ``edge`` run their
+tt samples at each sample's own rest (rows ``*_mc``).
+
+``tests/test_tripler_bench.py`` runs the ``rest`` bench on the stand-in, whose error amplifier
+charges its integrator with 1 uS times the sense node's rise above the target less 0.3 mV: the
+bench reads 0.301 mV where the hand calculation gives 0.3 mV (the 1 Tohm shunts move it by about
+a microvolt) and -1.00 % of class-C current. A stand-in whose amplifier is reversed fails as
+positive feedback, one whose offset lies beyond the sweep fails, and one whose target drops
+1.5 mV fails as a reference that is off.
 
 ``tests/test_servo.py`` runs the search on a resistor and a diode behind a unity buffer
 (``tests/cases/servo_diode.sp.j2``): it finds 0.6950 V where the hand calculation for 100 uA
@@ -1242,16 +1307,12 @@ come from its first unity crossing, interpolated in log frequency, and the bench
 ``signoff/tripler.toml``). ``tests/test_servo.py`` holds the margin to a hand calculation of an
 integrator with a pole and a zero, and fails a loop of 44.8 degrees.
 
-The same deck then reads the servo's static error: two operating points give the current into
-the held integrator with the sense node at the target's voltage and 1 mV above it. The
-amplifiers balance where that current is zero, so their offset over the slope, relative to the
-target's drop, is the class-C current's error in the real loop (``static_error_pct``, row
-``servo_static_error``). The transient benches do not include it: their search stops on the
-ratio of the sense and target drops, so ``servo_error_pct`` is the error of the simulated
-state, within 4 % by construction, and the class-C current of the real loop differs from it by
-the static error. At slow devices and -40 C (not a corner of the configuration) the loop deck's
-operating point did not converge with the integrator held at 0.55 to 0.57 V, so the loop bench
-has been run at tt, slow and fast only.
+The bench prints the rest's error as the servo's static error (``static_error_pct``, row
+``servo_static_error``; see "Servo rest"). The transient benches
+run at the rest, so ``servo_error_pct`` is the error of the simulated state against the target,
+within 4 % of the rest's. At slow devices and -40 C (not a corner of the configuration) the loop
+deck's operating point did not converge with the integrator held at 0.55 to 0.57 V, so the loop
+bench has been run at tt, slow and fast only.
 
 Start-up and crossings outside CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -193,10 +193,12 @@ def deck(header_path, netlist, frequency, vectors, code):
     settle = math.ceil(bench.SETTLE_S[-1] * frequency) / frequency
     samples = round((settle + bench.PERIODS / frequency) / step)
     corner = types.SimpleNamespace(header=header_path, netlist=netlist, vcc=VCC, vdd=VDD, temperature=TEMPERATURE_C,
-                                   seed="")
+                                   seed="", slope=lambda: bench.SEARCH_SLOPE_V * (TEMPERATURE_C + 273.15) / 300.15)
     window = bench.PERIODS / frequency
+
+    # the study holds the class-C current at its target, not at the servo's rest
     text = bench.deck(corner, frequency, bench.POWER_DBM, code, None, step, samples * step, window, vectors,
-                      guess=bench.SEARCH_GUESS_V)
+                      guess=bench.SEARCH_GUESS_V, scale=1.0)
 
     # save the device currents, which a transient drops unless named
     anchor = "\n.control\n"

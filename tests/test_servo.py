@@ -197,8 +197,16 @@ def test_retries_are_read_and_accounted():
                      "servo search: done 1"])
     state = servo.settled(log)
     assert (state["runs"], state["retries"]) == (2, 1)
+    # a retry with no abort, and more aborts than runs, fail
     with pytest.raises(servo.ServoError, match="aborted analyses"):
-        servo.settled(log.replace("servo search: retry 0 ic 0.54\n", ""))
+        servo.settled(log.replace("tran simulation(s) aborted\n", ""))
+    with pytest.raises(servo.ServoError, match="aborted analyses"):
+        servo.settled("tran simulation(s) aborted\n" * 3 + log)
+    # a whole run may abort at its last step, once
+    late = log + "\ntran simulation(s) aborted"
+    assert servo.settled(late)["runs"] == 2
+    with pytest.raises(servo.ServoError, match="aborted analyses"):
+        servo.settled(late + "\ntran simulation(s) aborted")
     with pytest.raises(servo.ServoError, match="does not parse"):
         servo.settled(log.replace("retry 0 ic 0.54", "retry zero ic 0.54"))
     with pytest.raises(servo.ServoError, match="stopped short"):
@@ -226,3 +234,44 @@ def test_preview_sets_the_first_step_and_is_never_accepted(tmp_path):
     with pytest.raises(servo.ServoError, match="positive factor"):
         servo.control("int", "servo_ic", 0.65, 0.026, 0.2, 1.0, "v(a)", "v(b)", 8e-9, 10e-9, "tran 10p 10n",
                       preview=("tran 10p 4n", 3e-9, 4e-9, 0.0))
+
+
+def test_rest_offset_against_a_hand_calculation():
+    # a current of 2 uS (offset - 1.3 mV) crosses zero at 1.3 mV, between the points at 1 and 1.5 mV
+    offset = np.arange(-0.01, 0.0100001, 5e-4)
+    found = servo.rest_offset(offset, 2e-6 * (offset - 1.3e-3))
+    print(f"rest at {found * 1e3:.6f} mV, 1.3 mV by hand")
+    assert found == pytest.approx(1.3e-3, abs=1e-9)
+
+
+def test_rest_offset_takes_a_zero_on_the_grid():
+    offset = np.array([-1e-3, 0.0, 1e-3])
+    assert servo.rest_offset(offset, np.array([-1e-7, 0.0, 2e-7])) == 0.0
+
+
+def test_rest_offset_reads_a_saturating_current_between_its_neighbours():
+    # a tanh that saturates on both sides crosses at -2 mV; linear interpolation over 0.5 mV
+    # points around it lands within a microvolt for this slope
+    offset = np.arange(-0.06, 0.0600001, 5e-4)
+    current = 3e-6 * np.tanh((offset + 2e-3) / 0.01)
+    assert servo.rest_offset(offset, current) == pytest.approx(-2e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("current, message", [
+    (np.array([1e-7, 5e-8, -1e-8, -2e-7]), "feeds back positively"),
+    (np.array([-3e-7, -2e-7, -1e-7, -1e-9]), "keeps one sign"),
+    (np.array([1e-9, 2e-7, 3e-7, 4e-7]), "keeps one sign"),
+    (np.array([-1e-7, 1e-7, -1e-7, 1e-7]), "changes sign 3 times"),
+    (np.array([-1e-7, 0.0, 0.0, 1e-7]), "zero at more than one point"),
+    (np.array([-1e-7, np.nan, 1e-7, 2e-7]), "not a number"),
+    (np.array([-1e-7, 1e-7]), "two or more points of offset and current"),
+])
+def test_rest_offset_refuses_a_sweep_without_one_rising_crossing(current, message):
+    offset = np.linspace(-1e-3, 1e-3, 4)
+    with pytest.raises(servo.ServoError, match=message):
+        servo.rest_offset(offset, current)
+
+
+def test_rest_offset_refuses_offsets_that_do_not_rise():
+    with pytest.raises(servo.ServoError, match="do not rise"):
+        servo.rest_offset(np.array([0.0, 1e-3, 1e-3]), np.array([-1e-7, 1e-7, 2e-7]))

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -329,7 +330,7 @@ def test_plant_gain_refuses_a_lost_step_and_a_reversed_sense(second, message):
         bench.plant_gain(loop_run(3.0, 0.540, 0.0150), second)
 
 
-def test_only_dummies_and_the_start_up_kick_are_left_out():
+def test_dummies_are_left_out_and_the_start_up_kick_switched_off():
     text = ("* pair\n.subckt pair c_a b_a e_a vss\n"
             "xqd1 vss vss vss vss npn13G2 Nx=2\n"
             "xqa1 c_a b_a e_a vss npn13G2 Nx=2\n"
@@ -338,28 +339,190 @@ def test_only_dummies_and_the_start_up_kick_are_left_out():
             "xmstart_kick pgate start_g vss vss sg13_lv_nmos w=0.5u l=4.0u ng=1\n"
             "xmstart_load0 start_g vss vdd vdd sg13_lv_pmos w=0.15u l=10.0u ng=1\n"
             "xr1 vss vss vss rppd w=1u l=1u\n.ends pair\n")
-    kept, removed = bench.without_inert(text)
+    kept, changed = bench.without_inert(text)
     print(kept)
-    assert removed == 3
-    assert "xqd1" not in kept and "XQD3" not in kept and "xmstart_kick" not in kept
-    assert "xmstart_load0" in kept
+    assert changed == 3
+    assert "xqd1" not in kept and "XQD3" not in kept
+    assert "xmstart_kick pgate vss vss vss sg13_lv_nmos w=0.5u l=4.0u ng=1\n" in kept
+    assert "xmstart_load0 start_g vss vdd vdd" in kept
     assert "xqa1 c_a" in kept and "xqd2 vss vss e_a" in kept and "xr1 vss vss vss" in kept
 
+    # the copy for operating points keeps the kick as it is, and leaves the same dummies out
+    working, changed = bench.without_inert(text, kick=True)
+    assert changed == 2
+    assert "xmstart_kick pgate start_g vss vss" in working
+    assert working.replace("start_g vss vss sg13_lv_nmos", "vss vss vss sg13_lv_nmos") == kept
 
-def test_static_error_against_a_hand_calculation():
-    # 0.2 uA into the integrator at the target, 0.4 uA less 1 mV higher: the slope is -0.4 mS and
-    # the amplifier balances 0.5 mV of sense drop away, 2.5 % of a 20 mV target drop
-    assert bench.static_error(0.2e-6, -0.2e-6, 1e-3, 0.02) == pytest.approx(-2.5)
-    assert bench.static_error(-0.2e-6, -0.6e-6, 1e-3, 0.02) == pytest.approx(2.5)
+
+# the servo's own rest
+
+# The stand-in's error amplifier charges the integrator with 1 uS (v(sense) - v(target) - 0.3 mV),
+# so the rest puts the sense node 0.3 mV above the target. The target's drop is 560 ohm times
+# 3/56 mA, 30 mV, so the class-C current rests 0.3 / 30 = 1 % below its target.
+STANDIN_REST_OFFSET_MV = 0.3
+STANDIN_TARGET_DROP_MV = 560 * 3 / 56
 
 
-@pytest.mark.parametrize("log, message", [
-    ("", "no static-error lines"),
-    ("servo static: current 1e-7 drop 0.02\n", "no static-error lines"),
-    ("servo static: current 1e-7 drop 0.02\nservo static: stepped 1e-7\n", "did not move"),
-    ("servo static: current 1e-7 drop -0.02\nservo static: stepped 0\n", "no usable"),
-    ("servo static: current nan drop 0.02\nservo static: stepped 0\n", "no usable"),
+@pytest.fixture(scope="module")
+def rest(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rest")
+    result = run_bench("rest", environment(kit, folder))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
+def test_rest_reads_the_standin_offset_by_hand(rest):
+    checks = {"rest_offset_mv": STANDIN_REST_OFFSET_MV, "target_drop_mv": STANDIN_TARGET_DROP_MV,
+              "rest_error_pct": -STANDIN_REST_OFFSET_MV / STANDIN_TARGET_DROP_MV * 100}
+    # the deck's 1 Tohm from every node to ground draws picoamperes from the integrator's hold,
+    # which move the rest by about a microvolt at 1 uS
+    tolerance = {"rest_offset_mv": 2e-3, "target_drop_mv": 1e-3, "rest_error_pct": 0.01}
+    for name, value in checks.items():
+        measured = printed_figure(rest, name)
+        print(f"{name}: {measured:.5f} against {value:.5f} by hand")
+        assert measured == pytest.approx(value, abs=tolerance[name])
+
+
+def test_rest_bounds_put_the_class_c_current_at_either_side(rest):
+    # each bound run stops at or past 0.9 or 1.1 times the target, by at most twice its tolerance
+    span = 2 * bench.BOUND_TOLERANCE
+    for label, bar in (("low", 0.9), ("high", 1.1)):
+        ratio = printed_figure(rest, f"{label}_class_c_ma") / printed_figure(rest, f"{label}_target_ma")
+        print(f"{label} bound: class-C current {ratio:.4f} of its target against the bar {bar}")
+        if label == "low":
+            assert bar * (1 - span) <= ratio <= bar
+        else:
+            assert bar <= ratio <= bar * (1 + span)
+    # the stand-in's output does not depend on the class-C current, so both bounds read the
+    # hand-calculated harmonics, and the bound figures are those of the worse run
+    assert printed_figure(rest, "bound_conv_gain_db") == pytest.approx(dbm(CURRENTS[3]) - 0.5, abs=0.05)
+    assert printed_figure(rest, "bound_pdc_mw") == max(printed_figure(rest, "low_pdc_mw"),
+                                                       printed_figure(rest, "high_pdc_mw"))
+
+
+def test_harmonics_rests_where_the_standin_servo_does(harmonics):
+    rest_error = printed_figure(harmonics, "rest_error_pct")
+    error = printed_figure(harmonics, "servo_error_pct")
+    print(f"class-C current {error:+.3f} % from its target, rest {rest_error:+.3f} %")
+    assert rest_error == pytest.approx(-1.0, abs=0.01)
+    assert abs((1 + error / 100) / (1 + rest_error / 100) - 1) <= bench.servo.TOLERANCE
+
+
+def test_a_sample_prints_its_rest_without_bound_runs(kit, tmp_path):
+    result = run_bench("rest", environment(kit, tmp_path, SIGNOFF_SEED="3"))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert printed_figure(result.stdout, "rest_error_pct") == pytest.approx(-1.0, abs=0.01)
+    assert "bound_conv_gain_db" not in result.stdout
+
+
+@pytest.mark.parametrize("change, message", [
+    ("berror vss servo_int i = -1u*(v(sense, target) - 0.3m)", "feeds back positively"),
+    ("berror vss servo_int i = 1u*(v(sense, target) - 90m)", "keeps one sign"),
 ])
-def test_static_error_refuses_missing_or_garbled_lines(log, message):
-    with pytest.raises(bench.Failure, match=message):
-        bench.loop_static(log)
+def test_a_standin_without_a_rest_in_reach_fails(kit, tmp_path, change, message):
+    netlist = tmp_path / "unrested.spice"
+    netlist.write_text(open(STANDIN).read().replace("berror vss servo_int i = 1u*(v(sense, target) - 0.3m)", change))
+    result = run_bench("rest", environment(kit, tmp_path, SIGNOFF_NETLIST=str(netlist)))
+    print(result.stderr.strip())
+    assert result.returncode != 0 and message in result.stderr
+
+
+def test_a_standin_whose_target_does_not_drop_fails(kit, tmp_path):
+    # a target current of a twentieth leaves 1.5 mV of drop, as a reference that did not start
+    netlist = tmp_path / "dead.spice"
+    netlist.write_text(open(STANDIN).read().replace("itarget servo_target vss dc 53.571428571428571u",
+                                                    "itarget servo_target vss dc 2.6785714u"))
+    result = run_bench("rest", environment(kit, tmp_path, SIGNOFF_NETLIST=str(netlist)))
+    print(result.stderr.strip())
+    assert result.returncode != 0 and "as with the reference off" in result.stderr
+
+
+@pytest.mark.parametrize("offset, drop, scale", [(0.3e-3, 30e-3, 0.99), (-0.6e-3, 60e-3, 1.01)])
+def test_rest_scale_against_a_hand_calculation(offset, drop, scale):
+    assert bench.rest_scale({"offset_v": offset, "drop_v": drop}) == pytest.approx(scale, abs=1e-12)
+
+
+@pytest.mark.parametrize("offset, passes", [(29.9e-3, True), (30.1e-3, False)])
+def test_a_rest_past_the_whole_target_drop_fails(offset, passes):
+    state = {"offset_v": offset, "drop_v": 30e-3}
+    if passes:
+        assert bench.rest_scale(state) > 0
+    else:
+        with pytest.raises(bench.Failure, match="no class-C current"):
+            bench.rest_scale(state)
+
+
+@pytest.mark.parametrize("bar, tolerance", [(10.0, 0.01), (5.0, 0.04)])
+def test_bound_scales_put_a_search_at_or_past_the_bar(bar, tolerance):
+    scales = bench.bound_scales(bar, tolerance)
+    print(scales)
+    assert scales["low"] * (1 + tolerance) == pytest.approx(1 - bar / 100, abs=1e-12)
+    assert scales["high"] * (1 - tolerance) == pytest.approx(1 + bar / 100, abs=1e-12)
+    assert scales["low"] < 1 - bar / 100 and scales["high"] > 1 + bar / 100
+
+
+def bound_run(gain, hrr1, hrr2, hrr4, pdc, vce):
+    return {"conv_gain_db": gain, "hrr1_dbc": hrr1, "hrr2_dbc": hrr2, "hrr4_dbc": hrr4, "pdc_mw": pdc,
+            "vce_max_v": vce}
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_bound_figures_pick_the_worst_in_either_order(order):
+    runs = {"low": bound_run(-3.0, 30.0, 41.0, 27.0, 15.0, 1.2), "high": bound_run(-2.0, 31.0, 40.0, 28.0, 16.0, 1.3)}
+    figures = bench.bound_figures({name: runs[name] for name in order})
+    assert figures == {"bound_conv_gain_db": -3.0, "bound_hrr1_dbc": 30.0, "bound_hrr2_dbc": 40.0,
+                       "bound_hrr4_dbc": 27.0, "bound_pdc_mw": 16.0, "bound_vce_max_v": 1.3}
+
+
+def test_bound_figures_need_both_runs():
+    with pytest.raises(bench.Failure, match="both bounds"):
+        bench.bound_figures({"low": bound_run(-3.0, 30.0, 41.0, 27.0, 15.0, 1.2)})
+
+
+def test_the_rest_bounds_are_the_servo_rows_bar(root):
+    # the bound runs stand for every sample that the rest row admits, so they sit on its bar
+    with open(os.path.join(root, "signoff", "tripler.toml"), "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    for name in ("servo_rest_mc", "servo_error_mc", "servo_error"):
+        assert (rows[name]["min"], rows[name]["max"]) == (-bench.REST_BOUND_PCT, bench.REST_BOUND_PCT)
+
+
+def test_self_heating_is_switched_off_on_every_npn13g2_alone():
+    text = ("xqa1 c_a b_a e_a vss npn13G2 Nx=2\n"
+            "XQB c b e vss NPN13G2 Nx=1\r\n"
+            "xr1 a b vss rppd w=1u l=1u\n"
+            "xm1 d g s b sg13_lv_nmos w=1u l=1u\n")
+    changed = bench.without_self_heating(text)
+    print(changed)
+    assert changed == ("xqa1 c_a b_a e_a vss npn13G2 Nx=2 selft=0\n"
+                       "XQB c b e vss NPN13G2 Nx=1 selft=0\r\n"
+                       "xr1 a b vss rppd w=1u l=1u\n"
+                       "xm1 d g s b sg13_lv_nmos w=1u l=1u\n")
+
+
+def test_a_failed_rest_sweep_runs_again_with_the_next_options(monkeypatch, tmp_path, capsys):
+    tried = []
+
+    def fake_run(text, folder, outputs=()):
+        tried.append(text)
+        if "klu" not in text:
+            raise bench.SimulationError("ngspice failed in the fake sweep")
+        return "log"
+
+    monkeypatch.setattr(bench, "run", fake_run)
+    folder = str(tmp_path / "rest_above")
+    assert bench.rest_sweep(lambda options: f"deck{options}", folder) == ("log", folder + "_1")
+    assert tried == ["deck", "deck klu gmin=1e-10"]
+    printed = capsys.readouterr().out
+    assert "again with .options klu gmin=1e-10" in printed
+    # signoff takes a printed line that says failed or error for a failed run
+    assert "fail" not in printed.lower() and "error" not in printed.lower()
+
+
+def test_a_rest_sweep_that_fails_with_every_option_fails(monkeypatch, tmp_path):
+    def fake_run(text, folder, outputs=()):
+        raise bench.SimulationError(f"ngspice failed on {text}")
+
+    monkeypatch.setattr(bench, "run", fake_run)
+    with pytest.raises(bench.SimulationError, match="gmin=1e-9"):
+        bench.rest_sweep(lambda options: f"deck{options}", str(tmp_path))

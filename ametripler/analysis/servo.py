@@ -17,11 +17,14 @@ NUDGE_V = 0.25e-3
 SHIFT_V = 0.01
 RETRIES = 20
 
-# ngspice's lines for such a transient, which a search's retry lines must account for
+# ngspice's lines for such a transient, which a search's retry lines must account for. A run
+# may also abort at its very end, where ngspice's accumulated time falls about 1e-24 s short of
+# the stop and that last step fails: its data covers the window, and when it is the deck's last
+# analysis ngspice ends by reporting an empty netlist.
 ABORTED = "simulation(s) aborted"
 LAST_TIME = 'rhs "time[length(time) - 1]" invalid'
 RECOVERED = ("timestep too small", ABORTED, "the operating point could not be simulated",
-             "transient solution failed", "transient op failed", LAST_TIME)
+             "transient solution failed", "transient op failed", LAST_TIME, "incomplete or empty netlist")
 
 # the loop's own bars from the plan's signal path
 PHASE_MARGIN_MIN_DEG = 45.0
@@ -223,9 +226,13 @@ def steps(log):
         raise ServoError(f"every run of the settled-state search stopped short ({retries} tries)")
     if [entry["step"] for entry in found] != list(range(len(found))):
         raise ServoError("the search steps in the log are out of order")
+    # every run that stopped short aborted and was retried; a run that covered its window may
+    # also have aborted at its last step
     aborted = sum(ABORTED in line.lower() for line in log.splitlines())
-    if aborted != retries:
-        raise ServoError(f"the log holds {aborted} aborted analyses against {retries} retried steps")
+    previews = sum(1 for line in log.splitlines() if PREVIEW.match(line.strip()))
+    if not retries <= aborted <= retries + len(found) + previews:
+        raise ServoError(f"the log holds {aborted} aborted analyses against {retries} retried steps "
+                         f"of {len(found) + previews} whole runs")
     return found, done
 
 
@@ -298,3 +305,38 @@ def settle_time(time, ratio, band):
     if outside[-1] == len(time) - 1:
         raise ServoError(f"the ratio ends at {ratio[-1]:.4f}, outside {band:.0%} of one")
     return float(time[outside[-1] + 1])
+
+
+
+def rest_offset(offset, current):
+    """The offset at which the integrator's current crosses zero in a sweep of rising offsets.
+
+    OFFSET is the sense node's voltage above the target's and CURRENT the integrator's. The sweep
+    must hold one crossing; it is interpolated linearly between the two points around it. The
+    current must rise through it: a sense node above the target means too little class-C current,
+    so the integrator must then be charged, as the loop's negative feedback needs.
+    """
+    offset = np.asarray(offset, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if offset.ndim != 1 or offset.shape != current.shape or len(offset) < 2:
+        raise ServoError("the rest sweep needs two or more points of offset and current")
+    if not np.all(np.isfinite(offset)) or not np.all(np.isfinite(current)) or np.any(np.diff(offset) <= 0):
+        raise ServoError("the rest sweep holds a value that is not a number, or offsets that do not rise")
+    sign = np.sign(current)
+    kept = np.flatnonzero(sign != 0)
+    if len(kept) < len(sign) - 1:
+        raise ServoError("the integrator's current is zero at more than one point of the rest sweep")
+    changes = np.flatnonzero(sign[kept][1:] != sign[kept][:-1])
+    if not len(changes):
+        raise ServoError(f"the integrator's current keeps one sign from {offset[0] * 1e3:g} to "
+                         f"{offset[-1] * 1e3:g} mV, so the loop does not rest inside the sweep")
+    if len(changes) > 1:
+        raise ServoError(f"the integrator's current changes sign {len(changes)} times in the rest sweep")
+    before, after = kept[changes[0]], kept[changes[0] + 1]
+    if current[before] > 0:
+        raise ServoError("the integrator's current falls through zero in the rest sweep, so the loop "
+                         "feeds back positively there")
+    if after - before == 2:
+        return float(offset[before + 1])
+    fraction = current[before] / (current[before] - current[after])
+    return float(offset[before] + fraction * (offset[after] - offset[before]))

@@ -4,12 +4,17 @@
 xq c b e e npn13G2 Nx=2
 .ends standin_pair
 
-.subckt standin_bias class_c_bias vcc vss
+.subckt standin_bias class_c_bias vcc vss sense target
 cint servo_int vss 30p
 eclass class_c_drive vss servo_int vss 1
 rclass class_c_drive class_c_bias 1
 rpre_a vcc pre_a 10meg
 rpre_b vcc pre_b 10meg
+* error amplifier: 1 uS from the sense node's rise above the target, less an offset of 0.3 mV,
+* charges the integrator, so the servo rests with the sense node 0.3 mV above the target
+berror vss servo_int i = 1u*(v(sense, target) - 0.3m)
+* the reference's gate, which the rest bench starts at its running voltage
+rpgate pgate vss 1meg
 .ends standin_bias
 
 .subckt tripler rf_in rf_out bias_code4 bias_code3 bias_code2 bias_code1 bias_code0 vcc vdd vss
@@ -27,8 +32,11 @@ rtap vcc generator_tap 10
 bgenerator generator_tap vss i = 3m*exp((v(class_c_bias, vss) - 0.5)/0.05)
 rtarget vcc servo_target 560
 itarget servo_target vss dc 53.571428571428571u
-x_bias class_c_bias vcc vss standin_bias
+x_bias class_c_bias vcc vss generator_tap servo_target standin_bias
 cdecouple vcc vss 100p
+* a snubber, as on the tripler, damps the package resonance that the benches' start excites
+rsnubber vcc snubber 2.2
+csnubber snubber vss 200p
 * amplifier bases, which the benches save for the gain budget
 ramp_base_a amp_base_a vss 1k
 ramp_base_b amp_base_b vss 1k
