@@ -92,7 +92,7 @@ REST_OPTIONS = ("", "klu gmin=1e-10", "gmin=1e-9")
 
 # The reference's gate ran 0.55 V below vdd at tt and 0.51 V at fast in operating points of the
 # schematic, and a node set there starts it. With the reference off the target's drop read
-# 0.64 mV, where the smallest target drop, at code 0 at slow, is about 8 mV.
+# 0.64 mV, where the smallest target drop, at code 0 at slow, is about 34 mV.
 PGATE_DROP_V = 0.52
 REST_DROP_MIN_V = 5e-3
 

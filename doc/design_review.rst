@@ -371,3 +371,9 @@ which is no longer built.
      - the per-corner figures in the tripler design document, from ``signoff run
        signoff/tripler.toml``, and the budget by stage from ``python3 scripts/gain_budget.py``
        (tripler design, "Gain budget")
+   * - M1
+     - One npn13G2 a side in the servo's pre-amplifier rested the class-C current -57 to +62 %
+       from target over 40 mismatch samples.
+     - blocking
+     - Pre-amplifier and follower banks of separate instances; sense drop 3.5 times larger.
+     - ``servo_rest_mc``, ``*_mc``, ``*_rest_bound`` rows

@@ -67,14 +67,15 @@ Signal path
        tt with the planned route's 36 pH of return, 9.8 GHz without it
    * - class-C pair
      - two units of npn13G2 Nx=2 a side in common centroid with dummies
-     - average current at the servo's target, 2.9 to 4.0 mA over the corners
+     - average current at the servo's rest, 1.2 to 2.3 % below its target of 2.9 to 4.0 mA at
+       the corners (see "Servo offset over mismatch")
    * - generator cascode
      - two units of Nx=4 a side, bases on ``cascode_base``
      - ``cascode_base`` fed from ``vcc`` through 430 ohm and 100 pF
    * - generator tank
      - inductor3 w 5 um, d 60 um, 60 fF across it, 1.85 kohm rppd load, tap fed from ``vcc``
-       through seven rppd units (w 5 um, l 0.5 um) in parallel, the servo's sense resistor
-     - 497 pH, k 0.41; sense resistor 5.7 ohm at tt
+       through two rppd units (w 5 um, l 0.5 um) in parallel, the servo's sense resistor
+     - 497 pH, k 0.41; sense resistor 20.0 ohm at tt
    * - fundamental trap
      - inductor2 w 5 um, d 100 um between two 1.8 pF cmim across the tank
      - 886 pH at 8 GHz
@@ -102,17 +103,24 @@ rppd, PMOS sources of 2 by 8 um units and an sg13_lv amplifier), the class-C cur
 its target DAC, and the amplifier's replica bias. No MOS device connects to ``vcc``.
 
 The servo senses the generator's average current across the rppd in the ``vcc`` feed of the
-generator tank's centre tap, ahead of the tap's 20 pF decoupling. A string of eight units of
-the same rppd from ``vcc`` to ``servo_target`` carries the DAC's current, so the two nodes drop
-by the same voltage when the generator draws 56 times the DAC current, whatever the rppd corner
-and temperature. An npn13G2 pair with rppd loads on ``vcc`` compares the two nodes with a gain
-of about 10, npn13G2 followers shift its outputs into the ``vdd`` domain, and a symmetrical
+generator tank's centre tap, ahead of the tap's 20 pF decoupling: two units (w 5 um, l 0.5 um)
+in parallel. A string of 28 units of the same rppd from ``vcc`` to ``servo_target`` carries
+the DAC's current, so the two nodes drop by the same voltage when the generator draws 56 times
+the DAC current, whatever the rppd corner and temperature. The drop is 56 to 83 mV at the
+corners' codes. An npn13G2 pair with rppd loads on ``vcc`` compares the two nodes with a gain
+of about 4, npn13G2 followers shift its outputs into the ``vdd`` domain, and a symmetrical
 sg13_lv transconductor (every input drain on a diode) charges the 30 pF integrator
-``servo_int``. A buffer copies ``servo_int`` onto ``class_c_bias``
-through its npn13G2 shunt output, which feeds the class-C bases through the 199 ohm rppd feeds.
-The pre-amplifier keeps the transconductor's own systematic offset (0.2 to 1.2 mV over the
-corners with the integrator between 0.4 and 0.8 V, operating points of the bias block alone)
-from reaching the 10 to 27 mV sense signal at full size.
+``servo_int``. A buffer copies ``servo_int`` onto ``class_c_bias`` through its
+npn13G2 shunt output, which feeds the class-C bases through the 199 ohm rppd feeds.
+
+The servo's offset sets the class-C current. The kit's mismatch model draws each npn13G2
+instance's area with a 10 % sigma whatever its Nx, so one pair of instances differs by about
+3.7 mV of VBE (sigma), and the sense drop must be large against the offset that such pairs
+leave. Each side of the pre-amplifier is therefore a bank of eight separate Nx=1 instances and
+each follower a bank of four, which divide their offsets by the square root of the count, and
+the sense drop is 56 to 83 mV. The pre-amplifier's gain of about 4 keeps the loop gain where
+the integrator and the transconductor had it with a sense drop of a quarter, and still divides
+the followers' and the transconductor's offsets well below the sense drop.
 
 The DAC adds binary-weighted groups of four PMOS units (2 by 8 um, from the reference's gate) to
 a fixed part of 64 units and copies the sum through an NMOS mirror and an npn13G2 cascode into
@@ -147,7 +155,7 @@ The loop gain is the class-C stage's sensitivity (the sense drop over ``class_c_
 two transients 2 mV apart) times the AC response from the sense node to ``class_c_bias`` with the
 integrator held. The ``loop`` bench reads it at each corner:
 
-.. list-table:: From the ``loop`` bench in the two-core ``.ci/run`` of 0995868
+.. list-table:: From the ``loop`` bench, ``signoff sim signoff/tripler.toml rest overdrive loop match --samples 0`` on the schematic of RUNCOMMIT
    :header-rows: 1
 
    * - corner
@@ -156,26 +164,96 @@ integrator held. The ``loop`` bench reads it at each corner:
      - unity-gain frequency
      - phase margin
    * - tt
-     - 3.45 mA
-     - 0.239
-     - 0.50 MHz
-     - 78.9 degrees
+     - 3.41 mA
+     - 0.830
+     - 0.75 MHz
+     - 73.7 degrees
    * - slow
-     - 4.01 mA
-     - 0.210
-     - 0.20 MHz
-     - 84.7 degrees
+     - 3.92 mA
+     - 0.733
+     - 0.25 MHz
+     - 83.8 degrees
    * - fast
-     - 2.95 mA
-     - 0.258
-     - 1.12 MHz
-     - 69.4 degrees
+     - 2.90 mA
+     - 0.891
+     - 1.63 MHz
+     - 61.1 degrees
 
 A hand calculation agrees at tt: the transconductance from the sense node to the integrator's
-current was 404 uS in an operating point of the bias block alone with the integrator at 0.5 V,
-and 404 uS times 0.239 over 2 pi times 30.3 pF is 0.51 MHz. The loop is an integrator with
-its next poles in the pre-amplifier, the followers and the buffer, well above 5 MHz, so its phase
-margin stays near 70 to 85 degrees.
+current is 177 uS, the slope of the rest sweep (see "Servo offset over mismatch") between 1 mV
+below and 1 mV above the target in the same schematic, and 177 uS times 0.830 over 2 pi times
+30.3 pF is 0.77 MHz. The loop is an integrator with its next poles in the pre-amplifier, the
+followers, the transconductor and the buffer; at the fast corner they take the phase margin down
+to 61 degrees.
+
+Servo offset over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``rest`` bench finds where the servo's own loop rests: with the loop opened at the sense
+node and no drive, the sense node's offset from the target at which the transconductor's
+current into the integrator is zero (user guide, "Servo rest"). Every transient bench then holds
+the class-C current there, so the benches simulate the servo as built, with its offsets.
+
+.. list-table:: Class-C current at the servo's rest against its target, ``rest`` bench, RESTRUN
+   :header-rows: 1
+
+   * - corner
+     - without mismatch
+     - 40 mismatch samples, lowest to highest
+     - sigma
+   * - tt
+     - -1.39 %
+     - RESTTT
+     - RESTTTS
+   * - slow
+     - -2.32 %
+     - RESTSLOW
+     - RESTSLOWS
+   * - fast
+     - -1.15 %
+     - RESTFAST
+     - RESTFASTS
+
+With one npn13G2 instance a side in the pre-amplifier and a 19 to 25 mV sense drop, the same
+bench read -57 to +62 % over the same samples (design review M1). The offset that remains comes
+from the banks' own spread, the followers and the transconductor; the row ``servo_rest_mc``
+holds every sample within 10 %.
+
+At each corner without mismatch, the ``rest`` bench also runs the harmonics at 8 GHz with the
+class-C current 10.4 to 12.2 % below and above its target. The worse of each pair (rows
+``*_rest_bound``, from the same run as the loop table) meets every row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - row
+   * - ``bound_conv_gain_db``
+     - -1.78
+     - -3.73
+     - -1.09
+     - -6 dB or more
+   * - ``bound_hrr1_dbc``, ``bound_hrr2_dbc``, ``bound_hrr4_dbc``
+     - 33.8, 43.6, 32.4
+     - 32.5, 41.4, 34.6
+     - 34.9, 43.2, 32.0
+     - 25, 20, 25 or more
+   * - ``bound_pdc_mw``
+     - 16.5
+     - 14.3
+     - 18.4
+     - 25 or less
+   * - ``bound_vce_max_v``
+     - 1.01
+     - 0.91
+     - 1.14
+     - 1.5 or less
+
+The ``harmonics`` and ``edge`` benches run their 40 samples at tt at each sample's own rest
+(rows ``*_mc``; figures in "Results on the schematic").
 
 Start-up
 ~~~~~~~~
@@ -184,7 +262,9 @@ Start-up
 runs the tripler for 5 us at 16 points an input period, at slow devices and -40 C by default.
 It prints the settling times of the class-C current to within 10 % and 3 % of the target,
 counted from the end of the ramp, and the final values of the bias nodes and supply currents.
-The 12 us run at slow devices and -40 C (``python3 scripts/servo_startup.py --stop 12e-6``, at
+Every start-up run below is of a schematic before the servo's sense resistor, pre-amplifier and
+followers took their present sizes (design review M1); the transconductor and the integrator,
+which set the slew, are the same, and the runs have not been repeated. The 12 us run at slow devices and -40 C (``python3 scripts/servo_startup.py --stop 12e-6``, at
 d72a81b) took 98 minutes on one core, so it runs outside CI. It gave:
 
 .. list-table::
@@ -823,7 +903,6 @@ What the schematic misses
   under drive, not to 50 ohm at the quiescent point.
 * The ripple over the band is 3.1 dB at the fast corner, against the 1.5 dB stretch row, and the
   conversion loss at slow is 3.3 dB against the 1.28 dB stretch row.
-* The servo's pre-amplifier, one npn13G2 instance a side, rests the class-C current -57 to
-  +62 % from its target over 40 mismatch samples at tt, slow and fast (``rest`` bench, row
-  ``servo_rest_mc``), because the kit draws each instance's area with a 10 % sigma whatever its
-  Nx and the sense drop is 19 to 25 mV.
+* The servo's rest compares the sense drop with the target's, so the mismatch of the two sense
+  units against the 28 target units, and of the DAC, which move the class-C current against the
+  value that the code means, is in no figure.
