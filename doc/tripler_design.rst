@@ -36,10 +36,12 @@ Ports
      - class-C bias code, ``vdd`` CMOS levels, ``bias_code4`` the most significant bit
    * - ``vcc``
      - supply
-     - 1.5 V, HBT stacks, tanks and output lattice
+     - 1.5 V, HBT stacks, tanks and output lattice; raise it only once ``vdd`` is up and the bias
+       block has started (see "Start-up"), and take it down before ``vdd``: with ``vcc`` up while
+       ``vdd`` is off or the bias is still starting, npn13G2 devices see more than 1.5 V
    * - ``vdd``
      - supply
-     - 1.2 V, bias block
+     - 1.2 V, bias block; up first and down last
    * - ``vss``
      - ground
      -
@@ -289,9 +291,8 @@ An operating point of the bias block alone at this corner, with the sense node a
 voltage less its whole drop, gives the error amplifier's largest output current as 2.79 uA,
 and 2.79 uA over the integrator's six 58 um cmim squares (30.3 pF at 1.5 fF/um2) is
 0.092 V/us, 10 % above the slew of the run; the buffer's input pair adds to the integrator's
-capacitance. The servo's stated
-settling time from start-up is therefore 12 us after both supplies reach their values, set by
-that slew. The other corners' start-up was run on the bias block alone, before the 0.15 pF
+capacitance. With the drive on, at slow devices and -40 C, the servo's stated settling time
+from start-up is therefore 12 us after both supplies reach their values, set by that slew. The other corners' start-up was run on the bias block alone, before the 0.15 pF
 capacitor on the kick gate was added.
 
 The script also times each bias quantity against its own value at the end of the run: the

@@ -1063,6 +1063,10 @@ an extracted netlist.
 pex and lef as not applicable and holds every row on the schematic (the items ``ROW/schematic``),
 while every row on the missing layout stays open in ``signoff/pending``.
 
+To power the block, bring ``vdd`` up first and raise ``vcc`` only once the bias block has
+started (see "Start-up" in the tripler design); take ``vcc`` down before ``vdd``. With ``vcc``
+up while ``vdd`` is off or the bias is still starting, npn13G2 devices see more than 1.5 V.
+
 Tripler benches
 ---------------
 
