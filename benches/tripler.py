@@ -641,7 +641,8 @@ def bench_match(corner):
     start, stop = MATCH_HZ
     deck = render("tripler_match", header=corner.header, netlist=corner.netlist, package_h=PACKAGE_H,
                   vcc=corner.vcc, vdd=corner.vdd, code=corner.code, bits=biasmap.bits(corner.code),
-                  points=MATCH_POINTS, start=f"{start:.6e}", stop=f"{stop:.6e}", output="match.dat")
+                  pgate=f"{corner.vdd - PGATE_DROP_V:.6g}", points=MATCH_POINTS, start=f"{start:.6e}",
+                  stop=f"{stop:.6e}", output="match.dat")
     folder = os.path.join(corner.folder, "match")
     print(f"tripler: match, {start / 1e9:g} to {stop / 1e9:g} GHz, code {corner.code}", flush=True)
     run(deck, folder, outputs=["match.dat"])

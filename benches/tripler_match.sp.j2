@@ -21,6 +21,10 @@ vport_in rf_in vss dc 0 ac 0 portnum 2 z0 50
 
 xdut rf_in rf_out bias_code4 bias_code3 bias_code2 bias_code1 bias_code0 vcc vdd vss tripler
 
+* The reference starts from its running gate voltage: the simulated copy's start-up kick is off,
+* and without the node set the operating point failed at tt.
+.nodeset v(xdut.x_bias.pgate)={{ pgate }}
+
 .control
 set num_threads=1
 * KLU cut the harmonics run by a sixth and gave the same harmonics to 1e-5 dB at tt
