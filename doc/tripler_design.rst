@@ -157,7 +157,7 @@ The loop gain is the class-C stage's sensitivity (the sense drop over ``class_c_
 two transients 2 mV apart) times the AC response from the sense node to ``class_c_bias`` with the
 integrator held. The ``loop`` bench reads it at each corner:
 
-.. list-table:: From the ``loop`` bench, ``signoff sim signoff/tripler.toml rest overdrive loop match --samples 0`` on the schematic of RUNCOMMIT
+.. list-table:: From the ``loop`` bench, ``signoff sim signoff/tripler.toml rest overdrive loop match edge`` of f15f21a
    :header-rows: 1
 
    * - corner
@@ -183,7 +183,7 @@ integrator held. The ``loop`` bench reads it at each corner:
 
 A hand calculation agrees at tt: the transconductance from the sense node to the integrator's
 current is 177 uS, the slope of the rest sweep (see "Servo offset over mismatch") between 1 mV
-below and 1 mV above the target in the same schematic, and 177 uS times 0.830 over 2 pi times
+below and 1 mV above the target in the same run, and 177 uS times 0.830 over 2 pi times
 30.3 pF is 0.77 MHz. The loop is an integrator with its next poles in the pre-amplifier, the
 followers, the transconductor and the buffer; at the fast corner they take the phase margin down
 to 61 degrees.
@@ -196,7 +196,7 @@ node and no drive, the sense node's offset from the target at which the transcon
 current into the integrator is zero (user guide, "Servo rest"). Every transient bench then holds
 the class-C current there, so the benches simulate the servo as built, with its offsets.
 
-.. list-table:: Class-C current at the servo's rest against its target, ``rest`` bench, RESTRUN
+.. list-table:: Class-C current at the servo's rest against its target, ``rest`` bench in the same run as the loop table
    :header-rows: 1
 
    * - corner
@@ -205,25 +205,25 @@ the class-C current there, so the benches simulate the servo as built, with its 
      - sigma
    * - tt
      - -1.39 %
-     - RESTTT
-     - RESTTTS
+     - -6.36 to +3.21 % (sample 7 lowest)
+     - 2.19 %
    * - slow
      - -2.32 %
-     - RESTSLOW
-     - RESTSLOWS
+     - -8.21 to +3.50 % (sample 7 lowest)
+     - 2.69 %
    * - fast
      - -1.15 %
-     - RESTFAST
-     - RESTFASTS
+     - -5.56 to +2.79 % (sample 7 lowest)
+     - 1.93 %
 
 With one npn13G2 instance a side in the pre-amplifier and a 19 to 25 mV sense drop, the same
-bench read -57 to +62 % over the same samples (design review M1). The offset that remains comes
+bench read -57 to +62 % over 40 samples a corner (design review M1). The offset that remains comes
 from the banks' own spread, the followers and the transconductor; the row ``servo_rest_mc``
 holds every sample within 10 %.
 
 At each corner without mismatch, the ``rest`` bench also runs the harmonics at 8 GHz with the
 class-C current 10.4 to 12.2 % below and above its target. The worse of each pair (rows
-``*_rest_bound``, from the same run as the loop table) meets every row:
+``*_rest_bound``, in the same run) meets every row:
 
 .. list-table::
    :header-rows: 1
@@ -563,9 +563,13 @@ own static error (the ``loop`` bench reads that). The target rises by 0.106 mA a
 Results on the schematic
 ------------------------
 
-The figures come from ``signoff run signoff/tripler.toml`` on the schematic, in the two-core
-``.ci/run`` of 27b9bf6. The 40 mismatch samples of ``hrr2_mc`` and ``hrr2_mc_edge`` run at tt.
-Each corner runs at the bias map's code for its temperature and process.
+The figures come from the schematic at f15f21a: ``harmonics``, ``band`` and ``supply`` from
+``signoff run signoff/tripler.toml`` in its two-core ``.ci/run``, and ``edge``, ``overdrive``,
+``loop`` and ``rest`` from ``signoff sim signoff/tripler.toml rest overdrive loop match edge`` of
+the same commit; ``match`` from ``signoff sim signoff/tripler.toml match`` of f1026e2, whose
+match deck starts the reference from a node set (at f15f21a its operating point failed at tt). The 40 mismatch samples of the ``*_mc`` rows and ``hrr2_mc_edge`` run at
+tt, those of ``servo_rest_mc`` at tt, slow and fast. Each corner runs at the bias map's code for
+its temperature and process, and every run holds the class-C current at the servo's own rest.
 
 .. list-table::
    :header-rows: 1
@@ -576,24 +580,24 @@ Each corner runs at the bias map's code for its temperature and process.
      - fast (code 7)
      - limit
    * - ``conv_gain_db`` at 8 GHz
-     - -1.20 dB
-     - -3.34 dB
-     - -0.46 dB
+     - -1.23 dB
+     - -3.35 dB
+     - -0.51 dB
      - -6 dB or more
    * - ``hrr1_dbc``, ``hrr2_dbc``, ``hrr4_dbc``
-     - 34.3, 44.4, 32.9
-     - 32.9, 42.9, 35.8
-     - 35.4, 44.1, 32.3
+     - 34.3, 43.6, 32.8
+     - 33.0, 42.2, 35.6
+     - 35.4, 43.4, 32.3
      - 25, 20, 25 or more
    * - ``pdc_mw``
      - 15.7
-     - 13.7
+     - 13.6
      - 17.7
      - 25 or less
    * - ``vce_max_v``
-     - 1.06
-     - 0.96
-     - 1.15
+     - 1.01
+     - 0.90
+     - 1.13
      - 1.5 or less
    * - ``vce_min_ce_v`` (R1)
      - 0.44
@@ -601,59 +605,59 @@ Each corner runs at the bias map's code for its temperature and process.
      - 0.57
      -
    * - servo target and class-C current (``target_ma``, ``class_c_ma``)
-     - 3.42, 3.46 mA
-     - 3.96, 4.01 mA
-     - 2.94, 2.93 mA
+     - 3.42, 3.41 mA
+     - 3.96, 3.92 mA
+     - 2.94, 2.90 mA
      -
+   * - ``rest`` ``rest_error_pct`` without mismatch
+     - -1.39
+     - -2.32
+     - -1.15
+     - within 10
    * - band ``hrr1_min_dbc``, ``hrr2_min_dbc``, ``hrr4_min_dbc``
-     - 33.5, 41.5, 30.7
-     - 30.2, 41.0, 32.2
-     - 33.8, 42.2, 26.6
+     - 33.6, 41.2, 30.7
+     - 30.4, 40.2, 32.1
+     - 33.9, 41.3, 26.6
      - 25, 20, 25
    * - band ``vce_max_v``
-     - 1.10
-     - 1.01
+     - 1.06
+     - 0.95
      - 1.28
      - 1.5 or less
    * - band ``pdc_max_mw``
-     - 19.7
-     - 14.8
+     - 19.6
+     - 14.7
      - 20.8
      - 25 or less
    * - band ``servo_error_max_pct``
-     - 1.8
-     - 1.2
-     - 0.8
+     - 3.0
+     - 2.3
+     - 1.5
      - 10 or less
    * - band ``balance_max_db``, ``balance_max_deg``
-     - 0.07, 0.55
+     - 0.07, 0.56
      - 0.11, 0.76
-     - 0.04, 0.71
+     - 0.04, 0.73
      - 0.5 dB, 3 degrees
    * - ``overdrive`` ``vce_max_v``, ``pdc_mw``, ``servo_error_max_pct``
-     - 1.11 V, 21.2 mW, 3.4
-     - 1.00 V, 15.3 mW, 3.7
-     - 1.27 V, 22.6 mW, 2.3
+     - 1.06 V, 21.1 mW, 2.1
+     - 0.94 V, 15.2 mW, 5.6
+     - 1.28 V, 22.4 mW, 0.8
      - 1.5 V or less, 10 or less
    * - ``overdrive`` ``balance_max_db``, ``balance_max_deg``
-     - 0.07, 0.45
-     - 0.11, 0.76
+     - 0.07, 0.46
+     - 0.11, 0.77
      - 0.03, 0.44
      - 0.5 dB, 3 degrees
    * - ``loop`` ``phase_margin_deg``, ``bandwidth_mhz``
-     - 78.9, 0.50
-     - 84.7, 0.20
-     - 69.5, 1.12
+     - 73.7, 0.75
+     - 83.8, 0.25
+     - 61.1, 1.63
      - 45 or more, below 5
-   * - ``loop`` ``static_error_pct``
-     - -2.1
-     - -2.8
-     - -1.7
-     - within 10
    * - ``supply`` ``spur_dbc`` (``floor_dbc``)
-     - -44.4 dBc (-75.3)
-     - -43.6 dBc (-78.4)
-     - -46.7 dBc (-75.5)
+     - -44.4 dBc (-73.4)
+     - -43.5 dBc (-79.4)
+     - -46.9 dBc (-73.0)
      - -40 dBc or less (floor -60)
    * - ``match`` ``rl_out_min_db``
      - 1.5
@@ -661,17 +665,20 @@ Each corner runs at the bias map's code for its temperature and process.
      - 1.8
      - 10 or more (stretch)
 
-Over the 40 samples the worst second-harmonic rejection read 34.0 dBc at 8 GHz (sample 18) and
-33.6 dBc at 9 GHz (sample 22), and the searched state lay within -2.8 to -0.1 % of the target.
-The balance rows come from ``band`` (0.5 dBm at 7.5, 8, 8.5 and 9 GHz) and ``overdrive``
-(3.5 dBm at 8 and 9 GHz); 7.5 and 8.5 GHz were not run at 3.5 dBm. The large-signal input
-return loss was 10.2, 8.2 and 11.1 dB at worst at tt, slow and fast. At the nominal code (15)
-the slow corner read -4.56 dB of gain with a 2.98 mA class-C current, and the fast corner
-+1.10 dB with 3.89 mA and 1.15 V.
+Over the 40 samples at tt, each at its own rest, the class-C current lay -8.0 to +0.7 % from its
+target (the rest itself -6.4 to +3.2 %, the search stopping within 4 % of it), the worst
+conversion gain read -3.42 dB (sample 5), the worst rejections 33.1 dBc of the fundamental
+(sample 5), 32.9 dBc of the second harmonic (sample 18) and 26.1 dBc of the fourth (sample 22),
+the highest power 20.0 mW (sample 32) and the largest collector-emitter voltage 1.01 V. At
+9 GHz (``edge``) the worst second-harmonic rejection read 32.8 dBc (sample 22). The balance rows come from
+``band`` (0.5 dBm at 7.5, 8, 8.5 and 9 GHz) and ``overdrive`` (3.5 dBm at 8 and 9 GHz); 7.5 and
+8.5 GHz were not run at 3.5 dBm. The large-signal input return loss was 10.2, 8.2 and 11.1 dB at worst at tt,
+slow and fast. At the nominal code (15) the slow corner read -4.68 dB of gain with a 2.87 mA
+class-C current, and the fast corner +1.09 dB with 3.86 mA and 1.14 V.
 
-The stretch rows stand as follows: the conversion loss is within 1.28 dB at tt (1.20 dB) and
-fast (0.46 dB) but not at slow (3.34 dB); the fundamental rejection is 32.2 dBc or more at
-every corner (32.9 dBc at worst, slow); the ripple is 1.9, 1.3 and 3.1 dB at tt, slow and fast
+The stretch rows stand as follows: the conversion loss is within 1.28 dB at tt (1.23 dB) and
+fast (0.51 dB) but not at slow (3.35 dB); the fundamental rejection is 32.2 dBc or more at
+every corner (33.0 dBc at worst, slow); the ripple is 1.9, 1.3 and 3.1 dB at tt, slow and fast
 against 1.5 dB; the input return loss reaches 10 dB at tt and fast but 8.2 dB at slow; and the
 output return loss is 1.3 to 1.8 dB against 10 dB.
 

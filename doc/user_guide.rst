@@ -1122,15 +1122,15 @@ not parse, a run has not settled, or the class-C servo's rest or settled state i
      - ngspice ``sp`` at the quiescent point, 46 points over 22.5 to 27 GHz
      - ``rl_out_min_db``
 
-Each bench simulates a copy of the netlist that leaves out the devices that carry no current
-once the block runs: the HBT pairs' dummies (an npn13G2 whose four terminals share one net,
-which adds no capacitance between nets either) and the reference's start-up kick, whose gate
-sits at the saturated sense transistor's 10 mV once the reference runs. Under the kit's
-mismatch model both sent some operating points to NaN or to no convergence: of four held
-states of mismatch sample 33 at 9 GHz that failed with the kick in place, three converged
-without it. The ``loop`` bench's settled and stepped runs read the same class-C currents at tt,
-slow and fast without the kick as with it, to every printed digit. The copy is ``simulated.spice`` in the bench's folder, and the bench's
-first line names how many devices it left out. The ``loop`` bench's AC run and
+Each bench simulates a copy of the netlist without the devices that carry no current once the
+block runs: the HBT pairs' dummies (an npn13G2 whose four terminals share one net, which adds no
+capacitance between nets either) are left out, and the reference's start-up kick, whose gate
+sits at the saturated sense transistor's 10 mV once the reference runs, stays with its gate on
+``vss``. Under the kit's mismatch model both sent some transient operating points to NaN or to
+no convergence. The kick keeps its instance because the kit draws each instance's mismatch in
+netlist order: the rest decks' copy keeps the kick working and draws the same mismatch for
+every device. The copy is ``simulated.spice`` in the bench's folder, and the bench's first line
+names how many devices it left out or switched off. The ``loop`` bench's AC run and
 ``python3 scripts/servo_startup.py`` keep every device: the AC run's operating point has no
 initial conditions, so the kick must start the reference there, and the start-up run simulates
 the start-up itself.
@@ -1190,9 +1190,10 @@ conditions, because an initial condition on the tap returns its holding current 
 and rings the whole chip on the package inductors. The stand-in of the bench tests carries a
 snubber on its ``vcc`` for the same reason.
 
-Every transient also starts the reference from a node set of its PMOS gate 0.52 V below
-``vdd``, because the simulated copy has no start-up kick, and one mismatch sample at tt
-otherwise settled with the reference off. A run may also abort at its very last step, where
+Every transient, and the ``match`` deck, also starts the reference from a node set of its PMOS
+gate 0.52 V below ``vdd``, because the simulated copy's start-up kick is off: one mismatch
+sample at tt otherwise settled with the reference off, and the ``match`` operating point at tt
+failed. A run may also abort at its very last step, where
 ngspice's accumulated time falls about 1e-24 s short of the stop and that step fails in a
 saturated npn13G2 (1 of 40 samples in one run); its data covers the window, so the search counts
 at most one such abort a whole run besides its retries, and tolerates the empty-netlist report
