@@ -68,12 +68,16 @@ def run_bench(name, env):
     return subprocess.run([sys.executable, BENCH, name], cwd=ROOT, env=env, capture_output=True, text=True)
 
 
-@pytest.fixture(scope="module")
-def harmonics(kit, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("harmonics")
-    result = run_bench("harmonics", environment(kit, folder))
+def standin_output(name, kit, tmp_path_factory):
+    """The printed output of one bench on the stand-in, which must exit cleanly."""
+    result = run_bench(name, environment(kit, tmp_path_factory.mktemp(name)))
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return result.stdout
+
+
+@pytest.fixture(scope="module")
+def harmonics(kit, tmp_path_factory):
+    return standin_output("harmonics", kit, tmp_path_factory)
 
 
 def test_harmonics_reads_the_standin_by_hand(harmonics):
@@ -365,10 +369,7 @@ STANDIN_TARGET_DROP_MV = 560 * 3 / 56
 
 @pytest.fixture(scope="module")
 def rest(kit, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rest")
-    result = run_bench("rest", environment(kit, folder))
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    return result.stdout
+    return standin_output("rest", kit, tmp_path_factory)
 
 
 def test_rest_reads_the_standin_offset_by_hand(rest):
