@@ -40,7 +40,8 @@ xr_sense_copy{{ index }} sense_copy 0 0 rppd w={{ sense.w }}u l={{ sense.l }}u
 .ic v(xdut.x_bias.servo_int)={servo_ic} v(xdut.base_a)={servo_base_ic}
 + v(xdut.base_b)={servo_base_ic} v(xdut.x_bias.pre_a)={servo_pre_ic} v(xdut.x_bias.pre_b)={servo_pre_ic}
 
-* The reference starts from its running gate voltage: the simulated copy has no start-up kick.
+* The reference starts from its running gate voltage: in the simulated copy the start-up kick
+* has its gate on vss.
 .nodeset v(xdut.x_bias.pgate)={{ pgate }}
 {%- if start %}
 

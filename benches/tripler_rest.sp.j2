@@ -36,9 +36,9 @@ vsweep target_copy xdut.generator_tap dc 0
 * The class-C bases are held at the held integrator's voltage through 1 GH inductors, so that the
 * class-C pair, which the opened loop leaves out, sits at its quiescent bias whatever the buffer
 * does: operating points failed in a class-C npn13G2 for some mismatch samples at fast with the
-* bases free, and with them at vss. The reference starts from its running gate voltage, because
-* the netlist has no start-up kick and one sample at tt came up with the reference off without
-* it, and the pre-amplifier's outputs from their balanced level.
+* bases free, and with them at vss. This copy keeps the start-up kick working. The reference also
+* starts from its running gate voltage and the pre-amplifier's outputs from their balanced level,
+* as in the transients; no rest deck has been run with the kick working and without these.
 vbase_hold base_hold vss dc {{ hold }}
 lbase_hold_a base_hold xdut.base_a 1e9
 lbase_hold_b base_hold xdut.base_b 1e9

@@ -377,3 +377,9 @@ which is no longer built.
      - blocking
      - Pre-amplifier and follower banks of separate instances; sense drop 3.5 times larger.
      - ``servo_rest_mc``, ``*_mc``, ``*_rest_bound`` rows
+   * - M2
+     - The user guide said the servo rows cover every sample at every corner; the pairs' own
+       mismatch fails ``hrr4`` for some samples at fast.
+     - minor
+     - The user guide says what they cover.
+     - fast harmonics Monte Carlo (user guide, "Servo rest")

@@ -897,6 +897,10 @@ What the schematic misses
   floorplan must return each path with well under half that inductance.
 * The half-emitter fault leaves ``hrr2`` at 25.4 dBc or more, so its row cannot catch it
   (see "Half-emitter fault").
+* The pairs' own mismatch moves the fourth harmonic whatever the servo does: at the fast corner
+  some mismatch samples read ``hrr4`` below the specification's 25 dBc (figures and run in the
+  user guide, "Servo rest"). The specification holds ``hrr4`` at the corners, and ``.ci/run``
+  runs the harmonics over mismatch at tt only.
 * The class-A replica bias loop has 10 to 20 degrees of phase margin and rings for over 100 ns
   when the drive starts (see "Bias and class-C current servo").
 * The amplifier's quiescent current is 2.92 mA a side at tt, 2.49 mA at slow and 3.34 mA at

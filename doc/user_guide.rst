@@ -1268,13 +1268,15 @@ offset above the target's voltage at the rest, ``target_drop_mv`` the target's d
 drop. The bench fails when the target's drop is under 5 mV (a reference that has not started
 left 0.64 mV) or the offset exceeds the whole drop.
 
-The rest deck simulates the same copy of the netlist as the transients, so that each instance
-keeps its mismatch draw, with three changes that do not touch the servo's amplifiers: the
-class-C bases are held at ``vss`` through 1 GH inductors (with the class-C pair on, operating
-points failed in a class-C npn13G2 for some samples at fast), every npn13G2 has its
-self-heating switched off (``selft=0``; the servo's amplifiers carry a few uA), and the
-reference starts from a node set of its gate 0.52 V below ``vdd``, because the copy has no
-start-up kick and one sample at tt came up with the reference off without it.
+The rest deck simulates a copy of the netlist with the same instances in the same order as the
+transients' copy, so that each instance keeps its mismatch draw, and with the start-up kick
+working, since a DC sweep has no initial conditions. It changes three things that leave the
+servo's amplifiers' circuit as it is: the class-C bases are held at the held integrator's voltage
+through 1 GH inductors (with the bases free, and with them at ``vss``, operating points failed in
+a class-C npn13G2 for some samples at fast), every npn13G2 has its self-heating switched off
+(``selft=0``; the servo's amplifiers carry a few uA), and the reference starts from a node set of
+its gate 0.52 V below ``vdd`` and the pre-amplifier's outputs from their balanced level, as in
+the transients. No rest deck has been run with the kick working and without that node set.
 
 Every bench that searches finds the rest once, with the same corner and seed, before its first
 transient. The ``rest`` bench prints it, and at each corner without a seed also runs the
@@ -1282,8 +1284,14 @@ harmonics at 8 GHz with the class-C current just past the servo rows' 10 % on ei
 search stops within 1 % of a scale chosen so that its run lies between 10 and 12 % from the
 target, and may take a third settle of 24 ns. Its rows ``*_rest_bound`` hold the specification's
 figures there, and ``servo_rest_mc`` holds every sample's rest within 10 % at tt, slow and fast,
-so the two together stand for every sample at every corner. ``harmonics`` and ``edge`` run their
-tt samples at each sample's own rest (rows ``*_mc``).
+so the two together cover the class-C current's spread over mismatch. They do not cover the
+pairs' own mismatch, which moves the even harmonics whatever the servo does: at the fast corner
+some mismatch samples fail the fourth-harmonic row, and ``.ci/run`` runs the harmonics over
+mismatch at tt only. In ``signoff sim signoff/tripler.toml harmonics --corner fast --samples 40``
+of 91eea9b, 3 of the 40 samples read ``hrr4_dbc`` below 25 dBc (21.5 dBc at worst, sample 22),
+each with its class-C current within 6 % of its target, where the fast corner without mismatch
+read 32.3 dBc in the same run; those samples met the gain, ``hrr2`` and power rows.
+``harmonics`` and ``edge`` run their tt samples at each sample's own rest (rows ``*_mc``).
 
 ``tests/test_tripler_bench.py`` runs the ``rest`` bench on the stand-in, whose error amplifier
 charges its integrator with 1 uS times the sense node's rise above the target less 0.3 mV: the
