@@ -1549,10 +1549,10 @@ CI time table
 -------------
 
 CI runs ``.ci/run`` on a fresh clone with an empty HOME. The table gives the wall time of each
-step from the script's progress lines, in one run of commit 0995868 held to two cores
-(``taskset -c 0,1``). The whole run must end within 60 minutes on two cores, and the target is
-45. An earlier run of d72a81b, whose retries still shifted the class-C bases, took 1944 s for
-the tripler's configuration.
+step from the script's progress lines, in one run of commit 5dd8b7f held to two cores
+(``taskset -c 0,1``) of an otherwise idle eight-core development machine. The whole run must end
+within 60 minutes on two cores, and the target is 45: this run took 101 minutes, over both. The
+project's CI ran the landing of 91eea9b, whose code differs only in two deck comments, in 2316 s.
 
 .. list-table::
    :header-rows: 1
@@ -1562,32 +1562,37 @@ the tripler's configuration.
      - seconds
    * - package install
      - pip, packages already present
-     - 1
+     - 2
    * - ``make``
      - 18 layouts in one KLayout run, 2 decks, the tripler schematic, own extraction of 6 cells
-     - 6
+     - 13
    * - pytest (with the geometry check)
-     - 912 tests and 13 listed misses
-     - 40
+     - 1109 tests and 13 listed misses
+     - 128
    * - ``signoff run signoff/primitives.toml``
      - drc, lvs and pex of 18 cells, the ``mirror`` bench at three corners, 40 ``pair``
        samples, 4 faults that each redraw the library
-     - 41
+     - 111
    * - ``signoff run signoff/tripler.toml``
-     - on the schematic, each transient a settled-state search: ``harmonics`` at three corners
-       (two more at the nominal code) and 40 samples, ``edge`` 40 samples, ``band`` 12,
-       ``overdrive`` 6, ``supply`` 9 with 16 ns of settle, ``loop`` 3 searches, 3 stepped runs
-       and 3 AC runs, ``match`` 3; 118 searches took 133 transients (3 of them retried) and 80
-       short previews
-     - 1220
+     - on the schematic: 218 servo rests (two DC sweeps each; 123 in ``rest``, 120 of them
+       mismatch samples at three corners, 43 in ``harmonics``, 40 in ``edge``), 128
+       settled-state searches that took 152 transients (6 retried) and 80 short previews
+       (``harmonics`` 45 searches, ``edge`` 40, ``band`` 12, ``supply`` 12 with 16 ns of settle,
+       ``overdrive`` 7, ``loop`` 6 and 3 AC runs, ``rest`` 6 at the bounds), ``match`` 3; the
+       half-emitter fault took 385 s of the total
+     - 5824
    * - ``make test``
      - geometry check, pytest and every configuration
-     - 1301
+     - 6063
    * - whole ``.ci/run``
      -
-     - 1308
+     - 6078
 
-80 of the tripler's 118 searches are mismatch samples. Alone on one core, a ``harmonics``
-run of the schematic at tt (11 ns simulated) took 31.6 s without KLU and 25.9 s with it, and
-the same run with an ideal stand-in for the bias block took 7.6 s, so most of the time goes to
-the bias block's MOS models.
+The benches run side by side on the two cores; from their files' times, ``edge`` spanned
+1891 s, ``harmonics`` 1448 s, ``supply`` 882 s, ``band`` 813 s, ``rest`` 673 s,
+``overdrive`` 484 s, ``loop`` 331 s and ``match`` 10 s. Each bench finds the rests of its own
+runs, so each tt mismatch sample's rest is found three times, once each in ``harmonics``,
+``edge`` and ``rest``. 80 of the 128 searches are mismatch samples. Alone on one core, a
+``harmonics`` run of the schematic at tt (11 ns simulated) took 31.6 s without KLU and 25.9 s
+with it, and the same run with an ideal stand-in for the bias block took 7.6 s, so most of the
+time goes to the bias block's MOS models.
