@@ -378,8 +378,8 @@ which is no longer built.
      - Pre-amplifier and follower banks of separate instances; sense drop 3.5 times larger.
      - ``servo_rest_mc``, ``*_mc``, ``*_rest_bound`` rows
    * - M2
-     - The user guide said the servo rows cover every sample at every corner; the pairs' own
-       mismatch fails ``hrr4`` for some samples at fast.
+     - The user guide said the servo rows cover every sample at every corner; pair mismatch
+       fails ``hrr4`` for some fast samples.
      - minor
      - The user guide says what they cover.
-     - fast harmonics Monte Carlo (user guide, "Servo rest")
+     - fast harmonics ``signoff sim`` outside CI (user guide, "Servo rest")
