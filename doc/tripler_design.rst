@@ -299,8 +299,8 @@ The script also times each bias quantity against its own value at the end of the
 reference's PMOS gate ``pgate``, ``amp_bias``, the amplifier's current (the drop across the
 output tap's 30 ohm feed), the servo's target and ``class_c_bias``. It prints the time after the
 ramp from which each stays within 3 % of its end value, and its change over the last 1 us. The
-12 us run at 27b9bf6 (the design as it stands) took
-127 minutes on one core of a shared machine and gave:
+12 us run at 27b9bf6 (before the servo's sense and pre-amplifier change) took 127 minutes on
+one core of a shared machine and gave:
 
 .. list-table:: From ``python3 scripts/servo_startup.py --stop 12e-6`` at 27b9bf6, slow devices, -40 C, code 8
    :header-rows: 1
@@ -879,7 +879,7 @@ passives lower it by 18 % under the fast corner's. The gain at 8 GHz stays withi
 both crossings. The slow crossing's overdrive run at 9 GHz did not settle, so its figures are
 missing; it stays listed under ``study:crossings``.
 
-The same script at 27b9bf6, the design as it stands, read a largest collector-emitter voltage
+The same script at 27b9bf6, before the servo's sense and pre-amplifier change, read a largest collector-emitter voltage
 of 1.16 V and 23.7 mW at 3.5 dBm at the fast crossing (servo error 3.9 %), and 0.97 V at 8 GHz
 at the slow crossing, whose 9 GHz run again still moved 0.011 dB a block after 16 ns. At the fast
 crossing the ``harmonics`` run still moved 0.016 dB a block after 16 ns, and at the slow
